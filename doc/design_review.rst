@@ -1,0 +1,85 @@
+Design review
+=============
+
+This table lists the findings of the review of the plan, the fix that the plan takes for each, and the test, make target or signoff row that covers it. A second table below lists three cases from a second review of the plan. Where the covering test belongs to a part that is not built yet, the row names that part, and you will find its rows on the pending list until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - \#
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With V_f on in- and V_st on in+, CMP rose 0.3 us after TF rose and held RESET_B low at the TF fall, and TST never rose (T_f = 4 us, every corner).
+     - serious
+     - V_f drives in+ and V_st drives in-. CMP rises when V_f - V_st exceeds the built-in offset of about 15 mV, and the schematic, the model and the fault patch share this definition.
+     - Comes with the comparator. tf_sweep at tt must then show TST rising within 100 ns of the TF fall at T_f = 4 us.
+   * - 2
+     - A schematic-only patch for the doubled I_st multiplicity or the swapped pair left the extracted factor at 16 and failed only LVS, so the fault counted as not caught.
+     - serious
+     - Both patches edit the schematic and the layout together, so LVS passes and stretch_factor_tt catches them. The opened C_st unit is a layout patch with separate ``[[fault]]`` entries for lvs and for the factor.
+     - Comes with the stretcher and its tf_sweep bench, with the factor near 8 under the mirror fault.
+   * - 3
+     - Under the swapped-pair fault TST never rose, the edge measures failed and the post-processing stopped with an error, which signoff counts as no catch.
+     - serious
+     - T_st is measured in each frame as the integral of v(TST) / VDD over a fixed window, so a missing pulse reads zero. The post-processing tells a valid zero from a missing or garbled log and prints the number of frames without exactly one TST pulse.
+     - Comes with the stretcher's tf_sweep, its post-processing tests and the swapped-pair ``[[fault]]`` entry.
+   * - 4
+     - Node loading that is not 1:4 moved the factor by -0.6% to -3.7% in a schematic stand-in at tt, with no budget line for it. Equations (3) and (4) fed MIM values alone were about 2% off.
+     - serious
+     - A budget line of 0.5% for node loading and coupling. vst carries four times the switch diffusion and comparator gate area of vf, the tail must not couple into vf through the off device, and the model takes the total extracted node capacitance. The half-size dummy needs a switch of at least 0.84 um.
+     - Comes with the switched current cell, the input pair and the stretcher's model (tf_sweep and model at tt and ff_1v26_85c on the extracted netlist).
+   * - 5
+     - The Monte Carlo budget summed to a true sigma/mean of 1.28 to 1.32% against 1.333%, and a fixed set of 40 seeds read above the limit in 33 to 42% of resampled trials.
+     - serious
+     - The design is held to a true 1.1%, with 0.8% for the mirror and 0.7% for the rest. The mirror unit is seven nfet_01v8_lvt devices of W = 2 um and L = 20 um in series (280 um² of gate). Its gm/Id is 16.3 /V at 12.5 nA in the sizing script, which gives a ratio sigma/mean of 0.59% by the sizing formula.
+     - Signoff row mirror_spread (40 samples, sigma/mean at most 0.8%) with the bench ``benches/mirror.sp``, which reads 0.704%, and 0.596% with 300 samples (``signoff sim signoff/stretcher.toml mirror --samples 300``). ``tests/test_sizing.tcl`` covers the 0.7% target of the sizing script. The 500-sample run behind ``make mc`` comes with the stretcher.
+   * - 6
+     - The jitter budget left out the sink and diode noise, which brought the total to 19.5 ns. The bench injected noise at the comparator alone, trnoise does not repeat, and an rms over 50 frames spreads by about 10%, so the row would flake.
+     - serious
+     - Comparator noise is held to 0.72 mV and the total to 16.5 ns. The jitter bench adds noise currents across each sink and at the diode, uses seeded trrandom so that the figure repeats, and runs at least 50 frames (see also S2).
+     - Comes with the jitter and noise benches.
+   * - 7
+     - CI on two cores needed 110 to 125 core-minutes, or 55 to 62 minutes of wall time before the build. With ngspice's default largest step, tf_sweep alone took about 190 core-minutes.
+     - serious
+     - Every transient sets its largest step (100 ns, with one comparison run at 10 ns), and all frames of a run share one ngspice process. The jitter row runs at tt and five 85 C corners, with the reason written in the locked limits. Signoff is held to 80 core-minutes.
+     - ``make test``, which ``.ci/run`` calls, prints the wall and CPU time of the signoff run into the CI log. The rule of an explicit largest step applies to every transient bench (the mirror bench is DC only). The rest comes with the stretcher's benches.
+   * - 8
+     - At T_f = 8 us TST fell at 155 to 165 us, and the next PRE at 160 us cut it. The clip lowered the fitted factor, raised INL by 38 ns per us and made the jitter bench measure the PRE edge.
+     - serious
+     - The frame is 192 us (twelve clock periods), PRE lasts 4 us and TF rises at 6 us. The comparator's delay on the ramp stays below 10 us. The benches print the latest TST fall and the CMP-to-TST delay, which are held below 180 us and 10 us.
+     - The delay comes with the comparator. The latest TST fall comes with the stretcher's tf_sweep and the jitter bench at ff_1v26_85c and ss_1v14_85c.
+   * - 9
+     - A 100 mV supply drop just after PRE (ff_1v14_85c) left V_st above VDD. The precharge PMOS then conducted in reverse on vst only and moved the factor by -4.6% in a stand-in. No edge of the ripple bench fell in that phase.
+     - minor (stretch row)
+     - The ripple bench places edges at several phases of the frame, one of them between the end of PRE and the end of TF. A precharge level that does not follow a VDD drop is left to the design and to the gate doubler of release 2.
+     - Comes with the ripple bench (ff_1v14_85c, a falling edge between the end of PRE and the end of TF).
+
+Second review of the plan
+-------------------------
+
+The three cases below were found by reading the plan. S3 was simulated here on the extracted mirror and holds. S1 and S2 need the comparator and the jitter bench, which are not built yet, so their rules are written into the configuration and the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 32 26
+
+   * - \#
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - After a completed conversion CMP is high, and while PRE equalises the inputs only the built-in offset of about 15 mV drives it low again. A band-limited stage that needs up to about 127 mV·us to slew back has at most about 104 mV·us by the TF fall at T_f = 0.5 us. The flip-flop can then still be in reset, and TST never rises. tf_sweep hides this because its 0.5 us frame comes first, from a clean operating point.
+     - CMP must be low, with margin, before TF falls at T_f = 0.5 us after a completed conversion. tf_sweep runs a completed conversion before the measured 0.5 us frame at every corner.
+     - Not built yet. Row comparator_recovery (at least 1 us of margin) is in the configuration and on the pending list until the comparator exists, and the completed conversion before the 0.5 us frame comes with the stretcher's tf_sweep.
+   * - S2
+     - trrandom gives white samples, so sources sized to the white floor drop the comparator's flicker noise. For example, 0.5 mV white, 0.9 mV flicker and 0.38 mV from the rest add to 1.10 mV (22 ns), while a white-only bench reads 0.63 mV (12.6 ns).
+     - Each source is sized to the rms integrated from about 100 Hz (50 frames) to the comparator's bandwidth, flicker included, at each jitter corner. Seeded trnoise with its 1/f term is the alternative.
+     - Not built yet. The rule is written into the pending row of jitter, and comes with the noise and jitter benches.
+   * - S3
+     - At T_f = 150 us V_f collapses and the I_f sink leaves saturation. When TF falls the sink saturates again and disturbs the shared mirror gate, which recovers slowly. I_f is then several percent high in the next valid conversion (over 250 ns at the input at T_f = 8 us).
+     - The drain of the I_f sink is clamped so that the sink stays saturated when V_f collapses. A bench with T_f = 150 us followed by T_f = 8 us holds the second T_st to the INL limit.
+     - Still open. The bench ``benches/overrange.sp`` drives the extracted mirror with its I_f output held near 0 V from 30 us to 156 us, then measures the next frame. The gate rises by 30 mV and I_f is 13% high in the next T_f, so T_st is 654 to 802 ns long at the input over the corners, against the 250 ns limit. The error comes from the 280 um² units that the Monte Carlo margin needs, whose gates recover slowly. Row switch_overrange is on the pending list; the clamp comes with the switched current cell, and the bench with T_f = 150 us followed by 8 us with the stretcher.

@@ -1,0 +1,52 @@
+# Test helpers
+
+namespace eval test {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable failed 0
+}
+
+# Report one case: body returns true for a pass
+proc test::case {name body} {
+    variable failed
+    if {[catch {uplevel 1 $body} result]} {
+        puts "FAIL $name: error: [lindex [split $result \n] 0]"
+        incr failed
+    } elseif {[string is true -strict $result]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name: got $result"
+        incr failed
+    }
+    flush stdout
+}
+
+# Run a command, return {exit-code output}
+proc test::run {args} {
+    set code 0
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 0]
+        if {$status eq "CHILDSTATUS"} {
+            set code [lindex [dict get $options -errorcode] 2]
+        } else {
+            set code 127
+        }
+    }
+    return [list $code $output]
+}
+
+# Pick the value printed as "name = number"
+proc test::figure {text name} {
+    if {[regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+        return $value
+    }
+    return ""
+}
+
+proc test::near {a b tol} {
+    expr {[string is double -strict $a] && abs($a - $b) <= $tol}
+}
+
+proc test::done {} {
+    variable failed
+    exit [expr {$failed > 0}]
+}
