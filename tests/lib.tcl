@@ -27,6 +27,7 @@ proc test::run {args} {
         set status [lindex [dict get $options -errorcode] 0]
         if {$status eq "CHILDSTATUS"} {
             set code [lindex [dict get $options -errorcode] 2]
+            regsub {\n?child process exited abnormally$} $output "" output
         } else {
             set code 127
         }

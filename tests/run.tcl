@@ -31,11 +31,12 @@ set missed {}
 foreach file $files {
     puts "== $file"
     flush stdout
-    set output ""
-    set code [catch {exec tclsh $file 2>@1} output]
     set seen 0
     set fileFails 0
-    foreach line [split $output \n] {
+
+    # Read the file's report line by line, so progress shows as it runs
+    set pipe [open |[list tclsh $file 2>@1]]
+    while {[gets $pipe line] >= 0} {
         if {[regexp {^(PASS|FAIL) (\S+?):?(\s|$)} $line -> verdict name]} {
             incr seen
             if {$verdict eq "PASS"} {
@@ -53,7 +54,9 @@ foreach file $files {
         } elseif {[string trim $line] ne ""} {
             puts "   $line"
         }
+        flush stdout
     }
+    set code [catch {close $pipe}]
 
     # A file that stops without reporting a case counts as a failure
     if {$seen == 0} {

@@ -17,17 +17,6 @@ proc refused {result text} {
     expr {$code == 1 && [string match "*sizing: *$text*" $output]}
 }
 
-# Write a fake simulator, kept in tests/cases
-proc fake_ngspice {name body} {
-    global cases
-    set path [file join $cases $name]
-    set handle [open $path w]
-    puts -nonewline $handle $body
-    close $handle
-    file attributes $path -permissions 0755
-    return $path
-}
-
 # Run the defaults once, with ngspice, in a temporary folder of our own
 close [file tempfile scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] test_sizing]]
 file delete $scratch
@@ -166,15 +155,15 @@ test::case series_2_fails_target {
         && [test::figure [lindex $result 1] ratio_sigma_pct] > 0.7}
 }
 
-# Broken simulators
+# Broken simulators, kept in tests/cases
 test::case garbled_ngspice_fails {
-    set fake [fake_ngspice ngspice_garbled "#!/bin/sh\n# Fake ngspice with garbled output\necho 'v(ga) = 4.98156e-01'\necho 'v(gb) = 4.98?7e-01'\n"]
+    set fake [file join $cases ngspice_garbled]
     set result [sizing -ngspice $fake]
     expr {[refused $result {cannot read v(gb)}] && [test::figure [lindex $result 1] gm_id] eq ""}
 }
 
 test::case failing_ngspice_fails {
-    set fake [fake_ngspice ngspice_failing "#!/bin/sh\n# Fake ngspice that stops with an error\necho 'Error: could not find a valid modelname'\nexit 1\n"]
+    set fake [file join $cases ngspice_failing]
     refused [sizing -ngspice $fake] {ngspice failed: Error: could not find a valid modelname}
 }
 

@@ -1,0 +1,2 @@
+# Runner case: a test file that reports nothing
+puts "starting"
