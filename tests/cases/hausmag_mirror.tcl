@@ -1,21 +1,7 @@
-# Generator cases, run inside Magic
+# Guard ring and mirror cases, run inside Magic
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-foreach file {common guard_ring mirror} {
-    source [file join $root hausmag $file.tcl]
-}
-
-proc report {name passed {detail ""}} {
-    if {$passed} {puts "PASS $name"} else {puts "FAIL $name: $detail"}
-}
-
-# Expect an error whose text holds a phrase, and no cell left behind
-proc refused {name cell phrase body} {
-    set failed [catch {uplevel 1 $body} message]
-    set left [expr {[lsearch -exact [cellname list allcells] $cell] >= 0}]
-    report $name [expr {$failed && [string match *$phrase* $message] && !$left}] \
-        "failed=$failed left=$left message='$message'"
-}
+source [file join [file dirname [info script]] magic_lib.tcl]
+generators guard_ring mirror
 
 load scratch -silent
 
@@ -87,4 +73,4 @@ refused mirror_ring_spacing mirror_h "below the kit's diffusion to tap rule" {
 report mirror_ring_spacing_no_parts [expr {[lsearch -glob [cellname list allcells] mirror_h*] < 0}] \
     [cellname list allcells]
 
-quit -noprompt
+finish
