@@ -7,11 +7,17 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 CONFIG := signoff/stretcher.toml
 CELLS := hm_mirror
 HAUSMAG := $(wildcard hausmag/*.tcl)
+PYTHON_EXE ?= python3
+RING_REPORTS := build/ring
+
+# Cells of each layout that must sit inside a closed guard ring
+RINGED_hm_mirror := hm_mirror
 
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+RING_GDS = $(sort $(LAYOUTS) $(wildcard build/gds/*.gds))
 
-.PHONY: all layouts netlists sizing figures test clean
+.PHONY: all layouts netlists sizing figures ringcheck test clean
 
 all: layouts netlists sizing figures
 
@@ -27,6 +33,19 @@ build/gds/%.gds: layout/%.tcl $(HAUSMAG)
 build/xschem/%.spice: xschem/%.sch xschem/netlist.sh $(wildcard xschem/*.sch xschem/*.sym)
 	bash xschem/netlist.sh $* build/xschem
 
+ringcheck: $(RING_GDS:build/gds/%.gds=ringcheck-%)
+
+# Check one GDS, refusing one whose RINGED_ variable names no cell
+ringcheck-%: build/gds/%.gds
+	@mkdir -p $(RING_REPORTS)
+	@if [ -z "$(strip $(RINGED_$*))" ]; then \
+		echo "ringcheck: $<: RINGED_$* names no cell, so no guard ring of $* would be checked" \
+			| tee $(RING_REPORTS)/$*.txt; \
+		exit 1; \
+	fi
+	@$(PYTHON_EXE) checks/ring_check.py $< $(RINGED_$*) > $(RING_REPORTS)/$*.txt 2>&1; \
+		status=$$?; cat $(RING_REPORTS)/$*.txt; exit $$status
+
 sizing:
 	@echo "== sizing of equation (4)"
 	tclsh sizing/stretcher.tcl
@@ -40,6 +59,7 @@ figures: layouts netlists
 test: all
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
+	$(MAKE) --no-print-directory -k ringcheck || status=1; \
 	/usr/bin/time -f 'signoff run: wall %e s, cpu %U s user and %S s system' \
 		signoff run $(CONFIG) || status=1; \
 	exit $$status
