@@ -4,6 +4,8 @@ hausmag is a library of matched layout primitives for SkyWater SKY130, written a
 
 The stretcher discharges C_f = 1 pF with I_f = 50 nA for the fine interval T_f, then discharges C_st = 4 pF with I_st = 12.5 nA until a comparator sees V_st pass the held V_f. TST is high for 16 T_f plus a constant pedestal, so a slow counter at 62.5 kHz reads T_f with a fine LSB of 1 us. The sinks are units of one nfet_01v8_lvt mirror, so the factor depends on the mirror ratio and the capacitor ratio alone.
 
+The stretcher itself is not laid out yet. It has no schematic and no layout, and neither have its comparator, its precharge switches or its digital row. The configuration lists each of them at the files that its build will write, so signoff's drc, lvs and pex report them as missing, and `signoff/pending` carries a row for each. Only the primitive test cells in the table below have passed drc, lvs and pex.
+
 ## Getting started
 
 You need these tools on PATH: Magic, Netgen, KLayout, xschem, ngspice, OpenVAF, tclsh with tcllib, and `signoff`, the project's sign-off command. The sky130A kit must lie under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the Debian packages that the build uses (make, Tcl, tcllib, GNU time, rsync) at pinned versions and checks for the rest.
