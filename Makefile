@@ -5,7 +5,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/stretcher.toml
-CELLS := hm_mirror
+CELLS := hm_mirror hm_switch
 HAUSMAG := $(wildcard hausmag/*.tcl)
 
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -22,7 +22,7 @@ build/gds/%.gds: layout/%.tcl $(HAUSMAG)
 	@mkdir -p build/log
 	$(MAGIC) $< < /dev/null > build/log/$*.layout.log 2>&1 || { tail -n 30 build/log/$*.layout.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
-	@grep -E '^$* (rows|bbox):' build/log/$*.layout.log || true
+	@grep -E '^$* (rows|fingers|bbox):' build/log/$*.layout.log || true
 
 build/xschem/%.spice: xschem/%.sch xschem/netlist.sh $(wildcard xschem/*.sch xschem/*.sym)
 	bash xschem/netlist.sh $* build/xschem
