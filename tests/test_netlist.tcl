@@ -5,16 +5,21 @@ cd $test::root
 set folder [file join [pwd] build tests netlist]
 file delete -force $folder
 
-# The mirror netlists with its ports in order and one line per unit
-puts "netlisting hm_mirror"
-flush stdout
-lassign [test::run bash xschem/netlist.sh hm_mirror $folder] code output
-set text ""
-if {$code == 0} {
-    set handle [open $folder/hm_mirror.spice]
+# Netlist a cell and return its text, empty when netlisting fails
+proc netlist {cell} {
+    global folder
+    puts "netlisting $cell"
+    flush stdout
+    lassign [test::run bash xschem/netlist.sh $cell $folder] code output
+    if {$code} {return ""}
+    set handle [open $folder/$cell.spice]
     set text [read $handle]
     close $handle
+    return $text
 }
+
+# The mirror netlists with its ports in order and one line per unit
+set text [netlist hm_mirror]
 test::case netlist_mirror_ports {
     regexp -line {^\.subckt hm_mirror IBIAS ST F VSS$} $text
 }
@@ -25,6 +30,17 @@ test::case netlist_mirror_units {
 test::case netlist_unit_devices {
     set devices [regexp -all -line {^XM\d .*sky130_fd_pr__nfet_01v8_lvt L=20 W=2 } $text]
     expr {$devices == 7 ? 1 : $devices}
+}
+
+# The switched cell netlists with its ports in order and its seven devices
+set text [netlist hm_switch]
+test::case netlist_switch_ports {
+    regexp -line {^\.subckt hm_switch CAP SINK EN EN_B VCLAMP VDD VSS$} $text
+}
+test::case netlist_switch_devices {
+    set devices [regexp -all -line {^XM\S+ .*sky130_fd_pr__nfet_01v8_lvt } $text]
+    set dummies [regexp -all -line {^XMdummy CAP EN_B CAP VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 } $text]
+    expr {$devices == 7 && $dummies == 1 ? 1 : "$devices devices, $dummies dummies"}
 }
 
 # A missing schematic and a missing argument must fail
