@@ -43,6 +43,38 @@ proc test::figure {text name} {
     return ""
 }
 
+# Run a bench deck on a netlist at tt, 1.2 V, as signoff would feed it, and
+# return {exit-code output}; stand-ins without kit devices skip the models
+proc test::bench {deck netlist {models 1}} {
+    variable root
+    set folder [file join $root build tests bench_[file rootname [file tail $deck]]_[file rootname [file tail $netlist]]]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $root $deck]]
+    set body [lrange [split [read $handle] \n] 1 end]
+    close $handle
+    set text [list "* [file tail $deck] on [file tail $netlist]"]
+    if {$models} {
+        lappend text ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    }
+    lappend text ".param vdd=1.2" ".include [file normalize [file join $root $netlist]]" {*}$body
+    set handle [open $folder/deck.sp w]
+    puts $handle [join $text \n]
+    close $handle
+    puts "running [file tail $deck] on [file tail $netlist]"
+    flush stdout
+    test::run ngspice -b $folder/deck.sp
+}
+
+# Every value printed under a name
+proc test::values {text name} {
+    set found {}
+    foreach {- value} [regexp -all -inline -line "^$name = (\\S+)" $text] {
+        lappend found $value
+    }
+    return $found
+}
+
 proc test::near {a b tol} {
     expr {[string is double -strict $a] && abs($a - $b) <= $tol}
 }

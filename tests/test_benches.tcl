@@ -4,30 +4,11 @@ source [file join [file dirname [info script]] lib.tcl]
 cd $test::root
 set env(OMP_NUM_THREADS) 1
 
-# Run a bench deck on a netlist at tt, 1.2 V, as signoff would feed it
+# Run a bench deck, which must not fail
 proc bench {deck netlist} {
-    set folder [file join [pwd] build tests bench_[file rootname [file tail $deck]]_[file rootname [file tail $netlist]]]
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open $deck]
-    set body [lrange [split [read $handle] \n] 1 end]
-    close $handle
-    set text [list "* [file tail $deck] on [file tail $netlist]" \
-        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
-        ".param vdd=1.2" ".include [file normalize $netlist]" {*}$body]
-    set handle [open $folder/deck.sp w]
-    puts $handle [join $text \n]
-    close $handle
-    puts "running [file tail $deck] on [file tail $netlist]"
-    flush stdout
-    lassign [test::run ngspice -b $folder/deck.sp] code output
+    lassign [test::bench $deck $netlist] code output
     if {$code} {error "ngspice exited with $code"}
     return $output
-}
-
-# Every value printed under a name
-proc values {text name} {
-    regexp -all -inline -line "^$name = (\\S+)" $text
 }
 
 # Mirror bench: known ratios, and outputs swapped
@@ -40,8 +21,7 @@ foreach {variant low high} {
     ratio4p03 4.01 4.04
 } {
     set output [bench benches/mirror.sp tests/cases/mirror_$variant.spice]
-    set ratios {}
-    foreach {- value} [values $output ratio] {lappend ratios $value}
+    set ratios [test::values $output ratio]
     test::case mirror_bench_$variant {
         set ok [expr {[llength $ratios] == 3}]
         foreach value $ratios {

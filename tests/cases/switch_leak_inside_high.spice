@@ -1,0 +1,8 @@
+* Switched cell stand-in leak_inside_high, written by switch_variants.tcl
+.subckt hm_switch CAP SINK EN EN_B VCLAMP VDD VSS
+Smain CAP SINK EN VSS ideal
+Sdump VDD SINK EN_B VSS ideal
+Csink SINK VSS 10f
+Rleak CAP VSS 244.9G
+.model ideal sw vt=0.6 vh=0.01 ron=1k roff=1e18
+.ends
