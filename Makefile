@@ -5,13 +5,14 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/stretcher.toml
-CELLS := hm_mirror
+CELLS := hm_mirror hm_switch
 HAUSMAG := $(wildcard hausmag/*.tcl)
 PYTHON_EXE ?= python3
 RING_REPORTS := build/ring
 
 # Cells of each layout that must sit inside a closed guard ring
 RINGED_hm_mirror := hm_mirror
+RINGED_hm_switch := hm_switch
 
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -28,7 +29,7 @@ build/gds/%.gds: layout/%.tcl $(HAUSMAG)
 	@mkdir -p build/log
 	$(MAGIC) $< < /dev/null > build/log/$*.layout.log 2>&1 || { tail -n 30 build/log/$*.layout.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
-	@grep -E '^$* (rows|bbox):' build/log/$*.layout.log || true
+	@grep -E '^$* (rows|fingers|bbox):' build/log/$*.layout.log || true
 
 build/xschem/%.spice: xschem/%.sch xschem/netlist.sh $(wildcard xschem/*.sch xschem/*.sym)
 	bash xschem/netlist.sh $* build/xschem
@@ -53,6 +54,7 @@ sizing:
 figures: layouts netlists
 	@echo "== nominal figures on the extracted netlists"
 	signoff sim $(CONFIG) mirror --corner tt
+	signoff sim $(CONFIG) switch switch_leakage switch_clamp --corner tt
 	@# The overrange row is open (signoff/pending), so its miss does not stop the build
 	signoff sim $(CONFIG) overrange --corner tt || echo "overrange: row open, see signoff/pending"
 
