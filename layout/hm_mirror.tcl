@@ -14,8 +14,10 @@ puts "hm_mirror rows: [dict get $cell order]"
 puts "hm_mirror bbox: [dict get $cell bbox]"
 
 # Save the cells and the GDS
-load hm_mirror
 cd $out/mag
-foreach name {hm_mirror hm_mirror_ring hm_mirror_row} {save $name}
+foreach name {hm_mirror_ring hm_mirror_row hm_mirror} {
+    load $name
+    save $name
+}
 gds write $out/gds/hm_mirror.gds
 quit -noprompt
