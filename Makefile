@@ -5,7 +5,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/stretcher.toml
-CELLS := hm_mirror
+CELLS := hm_mirror hm_cap_array
 HAUSMAG := $(wildcard hausmag/*.tcl)
 
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -34,6 +34,7 @@ sizing:
 figures: layouts netlists
 	@echo "== nominal figures on the extracted netlists"
 	signoff sim $(CONFIG) mirror --corner tt
+	signoff sim $(CONFIG) cap_array --corner tt
 	@# The overrange row is open (signoff/pending), so its miss does not stop the build
 	signoff sim $(CONFIG) overrange --corner tt || echo "overrange: row open, see signoff/pending"
 
