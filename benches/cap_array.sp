@@ -12,17 +12,17 @@ set numdgt = 10
 * F driven, ST at AC ground
 ac lin 1 1e6 1e6
 let c_f = -imag(i(vf)) / (2 * pi * 1e6) * 1e15
-let c_sf = imag(i(vst)) / (2 * pi * 1e6) * 1e15
-set c_f_value = $&c_f
-set c_sf_value = $&c_sf
+let c_st_from_f = imag(i(vst)) / (2 * pi * 1e6) * 1e15
+set first = $curplot
 
 * ST driven, F at AC ground
+* Values from the first run are read from its plot, since a variable keeps only six digits
 alter vf ac = 0
 alter vst ac = 1
 ac lin 1 1e6 1e6
-let c_f_ff = $c_f_value
+let c_f_ff = {$first}.c_f
 let c_st_ff = -imag(i(vst)) / (2 * pi * 1e6) * 1e15
-let c_fs_ff = (imag(i(vf)) / (2 * pi * 1e6) * 1e15 + $c_sf_value) / 2
+let c_fs_ff = (imag(i(vf)) / (2 * pi * 1e6) * 1e15 + {$first}.c_st_from_f) / 2
 let ratio = c_st_ff / c_f_ff
 print c_f_ff
 print c_st_ff

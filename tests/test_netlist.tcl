@@ -5,16 +5,21 @@ cd $test::root
 set folder [file join [pwd] build tests netlist]
 file delete -force $folder
 
-# The mirror netlists with its ports in order and one line per unit
-puts "netlisting hm_mirror"
-flush stdout
-lassign [test::run bash xschem/netlist.sh hm_mirror $folder] code output
-set text ""
-if {$code == 0} {
-    set handle [open $folder/hm_mirror.spice]
+# Netlist one cell and return its text, empty when netlisting fails
+proc netlist {cell} {
+    global folder
+    puts "netlisting $cell"
+    flush stdout
+    lassign [test::run bash xschem/netlist.sh $cell $folder] code output
+    if {$code != 0} {return ""}
+    set handle [open $folder/$cell.spice]
     set text [read $handle]
     close $handle
+    return $text
 }
+
+# The mirror netlists with its ports in order and one line per unit
+set text [netlist hm_mirror]
 test::case netlist_mirror_ports {
     regexp -line {^\.subckt hm_mirror IBIAS ST F VSS$} $text
 }
@@ -25,6 +30,20 @@ test::case netlist_mirror_units {
 test::case netlist_unit_devices {
     set devices [regexp -all -line {^XM\d .*sky130_fd_pr__nfet_01v8_lvt L=20 W=2 } $text]
     expr {$devices == 7 ? 1 : $devices}
+}
+
+# The MIM array netlists with its ports in order, one line per unit and the dummies on VSS
+set text [netlist hm_cap_array]
+test::case netlist_cap_array_ports {
+    regexp -line {^\.subckt hm_cap_array F ST VSS$} $text
+}
+test::case netlist_cap_array_units {
+    set units {}
+    foreach {- top} [regexp -all -inline -line {^XC\S+ (\S+) VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 } $text] {
+        lappend units $top
+    }
+    set units [lsort $units]
+    expr {$units eq {F ST ST ST ST VSS VSS VSS VSS} ? 1 : $units}
 }
 
 # A missing schematic and a missing argument must fail
