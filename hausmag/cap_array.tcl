@@ -12,6 +12,9 @@ namespace eval hausmag {
         strip_west 0.43  strip_east 0.91  strip_north 0.14
     }
 
+    # Default unit side: the sizing script's mim_side_um of 1 pF on the 5 nm grid
+    variable cap_side 22.21
+
     # Routing on metal 4: track width and spacing, the gap between unit plates
     # of metal 3, the pitch of the bus levels above the array and the via4 pad.
     # The pads of a bridge keep a wider space from the track that they cross,
@@ -60,10 +63,10 @@ proc hausmag::cap_array_centroid {places net} {
 }
 
 proc hausmag::cap_array {args} {
-    set o [options hausmag::cap_array {
-        cell "" w 22.21 l 22.21 map {{D ST D} {ST F ST} {D ST D}} source VSS
-        spacing 0.3 ring_width 0.5
-    } $args]
+    variable cap_side
+    set o [options hausmag::cap_array [list \
+        cell "" w $cap_side l $cap_side map {{D ST D} {ST F ST} {D ST D}} source VSS \
+        spacing 0.3 ring_width 0.5] $args]
     dict with o {}
 
     # Check every parameter before anything is drawn

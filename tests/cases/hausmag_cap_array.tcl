@@ -21,6 +21,12 @@ report cap_places_map [expr {$found eq {D@0,2 ST@1,2 D@2,2 ST@0,1 F@1,1 ST@2,1 D
 set centre [lindex $places 4]
 report cap_places_pitch [same_point [list [dict get $centre x] [dict get $centre y]] {26.07 24.61}] $centre
 
+# The default side is the sizing script's 1 pF side on the 5 nm grid
+set sizing [exec tclsh [file join $root sizing stretcher.tcl] -no_sim -gm_id 16.27]
+regexp -line {^mim_side_um = (\S+)$} $sizing -> side
+report cap_default_side [expr {[info exists side] && [hausmag::snap $side] == $hausmag::cap_side}] \
+    "sizing [expr {[info exists side] ? $side : {none}}], generator $hausmag::cap_side"
+
 # Centroids of F and ST coincide for the stretcher's map and for one row
 set f [hausmag::cap_array_centroid $places F]
 set st [hausmag::cap_array_centroid $places ST]
