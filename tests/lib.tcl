@@ -45,7 +45,7 @@ proc test::figure {text name} {
 
 # Run a bench deck on a netlist at tt, 1.2 V, as signoff would feed it, and
 # return {exit-code output}; stand-ins without kit devices skip the models
-proc test::bench {deck netlist {models 1}} {
+proc test::bench {deck netlist {models 1} {ngspice ngspice}} {
     variable root
     set folder [file join $root build tests bench_[file rootname [file tail $deck]]_[file rootname [file tail $netlist]]]
     file delete -force $folder
@@ -63,7 +63,7 @@ proc test::bench {deck netlist {models 1}} {
     close $handle
     puts "running [file tail $deck] on [file tail $netlist]"
     flush stdout
-    test::run ngspice -b $folder/deck.sp
+    test::run $ngspice -b $folder/deck.sp
 }
 
 # Every value printed under a name

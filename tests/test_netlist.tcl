@@ -43,6 +43,20 @@ test::case netlist_switch_devices {
     expr {$devices == 7 && $dummies == 1 ? 1 : "$devices devices, $dummies dummies"}
 }
 
+# The MIM array netlists with its ports in order, one line per unit and the dummies on VSS
+set text [netlist hm_cap_array]
+test::case netlist_cap_array_ports {
+    regexp -line {^\.subckt hm_cap_array F ST VSS$} $text
+}
+test::case netlist_cap_array_units {
+    set units {}
+    foreach {- top} [regexp -all -inline -line {^XC\S+ (\S+) VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21 } $text] {
+        lappend units $top
+    }
+    set units [lsort $units]
+    expr {$units eq {F ST ST ST ST VSS VSS VSS VSS} ? 1 : $units}
+}
+
 # A missing schematic and a missing argument must fail
 lassign [test::run bash xschem/netlist.sh nokit_cell $folder] code output
 test::case netlist_missing_schematic {expr {$code != 0 && [string match "*no schematic*" $output]}}
