@@ -5,7 +5,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/stretcher.toml
-CELLS := hm_mirror
+CELLS := hm_mirror hm_pair
 HAUSMAG := $(wildcard hausmag/*.tcl)
 
 LAYOUTS := $(CELLS:%=build/gds/%.gds)

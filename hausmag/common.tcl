@@ -73,6 +73,20 @@ proc hausmag::in_cell {name body} {
     return $result
 }
 
+# Draw a generator's cells, removing every one of them if any step fails
+proc hausmag::draw_parts {caller parts body} {
+    foreach part $parts {
+        if {[lsearch -exact [cellname list allcells] $part] >= 0} {
+            error "$caller: cell '$part' exists already"
+        }
+    }
+    if {[catch {uplevel 1 $body} result options]} {
+        foreach part [lreverse $parts] {catch {cellname delete $part}}
+        return -options $options $result
+    }
+    return $result
+}
+
 # Place a cell as an instance with its own origin at the parent's origin
 proc hausmag::place {cell} {
     box 0 0 0 0

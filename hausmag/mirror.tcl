@@ -56,18 +56,9 @@ proc hausmag::mirror {args} {
     set rows [mirror_order $units $diode $dummies]
     set geometry [mirror_geometry $w $l $series [llength $nets] [llength $rows]]
 
-    # Draw the parts, and remove every one of them if any step fails
-    set parts [list ${cell}_row ${cell}_ring $cell]
-    foreach part $parts {
-        if {[lsearch -exact [cellname list allcells] $part] >= 0} {
-            error "$me: cell '$part' exists already"
-        }
+    draw_parts $me [list ${cell}_row ${cell}_ring $cell] {
+        mirror_draw $o $rows $nets $geometry
     }
-    if {[catch {mirror_draw $o $rows $nets $geometry} result options]} {
-        foreach part [lreverse $parts] {catch {cellname delete $part}}
-        return -options $options $result
-    }
-    return $result
 }
 
 # Row geometry about the row's own origin, as the kit draws it
