@@ -43,6 +43,33 @@ proc test::figure {text name} {
     return ""
 }
 
+# Run a bench deck on a netlist at tt, 1.2 V, as signoff would feed it
+proc test::bench {deck netlist {simulator ngspice}} {
+    set folder [file join [pwd] build tests bench_[file rootname [file tail $deck]]_[file rootname [file tail $netlist]]]
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open $deck]
+    set body [lrange [split [read $handle] \n] 1 end]
+    close $handle
+    set text [list "* [file tail $deck] on [file tail $netlist]" \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".param vdd=1.2" ".include [file normalize $netlist]" {*}$body]
+    set handle [open $folder/deck.sp w]
+    puts $handle [join $text \n]
+    close $handle
+    puts "running [file tail $deck] on [file tail $netlist]"
+    flush stdout
+    set ::env(OMP_NUM_THREADS) 1
+    lassign [run $simulator -b $folder/deck.sp] code output
+    if {$code} {error "ngspice exited with $code"}
+    return $output
+}
+
+# Every value printed under a name
+proc test::values {text name} {
+    regexp -all -inline -line "^$name = (\\S+)" $text
+}
+
 proc test::near {a b tol} {
     expr {[string is double -strict $a] && abs($a - $b) <= $tol}
 }

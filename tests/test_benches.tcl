@@ -2,33 +2,6 @@
 
 source [file join [file dirname [info script]] lib.tcl]
 cd $test::root
-set env(OMP_NUM_THREADS) 1
-
-# Run a bench deck on a netlist at tt, 1.2 V, as signoff would feed it
-proc bench {deck netlist} {
-    set folder [file join [pwd] build tests bench_[file rootname [file tail $deck]]_[file rootname [file tail $netlist]]]
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open $deck]
-    set body [lrange [split [read $handle] \n] 1 end]
-    close $handle
-    set text [list "* [file tail $deck] on [file tail $netlist]" \
-        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
-        ".param vdd=1.2" ".include [file normalize $netlist]" {*}$body]
-    set handle [open $folder/deck.sp w]
-    puts $handle [join $text \n]
-    close $handle
-    puts "running [file tail $deck] on [file tail $netlist]"
-    flush stdout
-    lassign [test::run ngspice -b $folder/deck.sp] code output
-    if {$code} {error "ngspice exited with $code"}
-    return $output
-}
-
-# Every value printed under a name
-proc values {text name} {
-    regexp -all -inline -line "^$name = (\\S+)" $text
-}
 
 # Mirror bench: known ratios, and outputs swapped
 foreach {variant low high} {
@@ -39,9 +12,9 @@ foreach {variant low high} {
     ratio4p05 4.04 4.07
     ratio4p03 4.01 4.04
 } {
-    set output [bench benches/mirror.sp tests/cases/mirror_$variant.spice]
+    set output [test::bench benches/mirror.sp tests/cases/mirror_$variant.spice]
     set ratios {}
-    foreach {- value} [values $output ratio] {lappend ratios $value}
+    foreach {- value} [test::values $output ratio] {lappend ratios $value}
     test::case mirror_bench_$variant {
         set ok [expr {[llength $ratios] == 3}]
         foreach value $ratios {
@@ -53,10 +26,10 @@ foreach {variant low high} {
 
 # Overrange bench: no error with an ideal gate buffer, hundreds of ns on the
 # schematic of the mirror, whose large gate recovers slowly
-set output [bench benches/overrange.sp tests/cases/mirror_buffered.spice]
+set output [test::bench benches/overrange.sp tests/cases/mirror_buffered.spice]
 set error [test::figure $output tst_error_ns]
 test::case overrange_bench_buffered {expr {[string is double -strict $error] && $error < 20 ? 1 : $error}}
-set output [bench benches/overrange.sp build/xschem/hm_mirror.spice]
+set output [test::bench benches/overrange.sp build/xschem/hm_mirror.spice]
 set error [test::figure $output tst_error_ns]
 test::case overrange_bench_plain {expr {[string is double -strict $error] && $error > 250 ? 1 : $error}}
 
