@@ -34,6 +34,7 @@ sizing:
 figures: layouts netlists
 	@echo "== nominal figures on the extracted netlists"
 	signoff sim $(CONFIG) mirror --corner tt
+	signoff sim $(CONFIG) pair --corner tt
 	@# The overrange row is open (signoff/pending), so its miss does not stop the build
 	signoff sim $(CONFIG) overrange --corner tt || echo "overrange: row open, see signoff/pending"
 

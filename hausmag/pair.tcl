@@ -99,14 +99,15 @@ proc hausmag::pair_draw {o rows width_a width_b} {
         set previous $width
     }
 
-    # Bars: S on the left, drains and gates on the right
+    # Bars: S on the left, drains and gates on the right, with the drains
+    # between the gates to keep GA and GB apart
     set half_x [expr {($l + 0.58) / 2.0}]
     set contact_x [expr {$half_x - 0.23}]
     set bar_width 0.4
     set run 0.5
     set bar_pitch 0.8
     set source_x [expr {-$half_x - 0.6 - $bar_width}]
-    set right [list DA DB GA GB]
+    set right [list GA DA DB GB]
     set bar_x0 [expr {$half_x + 0.6}]
     set stub_end [expr {$bar_x0 + ([llength $right] - 1) * $bar_pitch + $bar_width}]
     set first [lindex $rows 0 1]
