@@ -12,7 +12,7 @@ proc hausmag::pair_rows {pattern dummies width_a width_b} {
         {*}[lrepeat $dummies [list DUMMY $last]]]
 }
 
-# Centroid of one device's fingers, in finger positions from 0
+# Find one device's centroid, in finger positions from 0
 proc hausmag::pair_centroid {pattern letter} {
     set sum 0
     set count 0
@@ -59,7 +59,7 @@ proc hausmag::pair {args} {
         }
     }
 
-    # Draw B's fingers on the kit's 0.01 um grid, which keeps the ratio within 0.5%
+    # Round B's width to 0.01 um, since the kit centres each finger on the 5 nm grid
     set width_a [format %.2f $w]
     set width_b [format %.2f [expr {round($w * $ratio * 100) / 100.0}]]
     if {$width_b < 0.42} {
@@ -78,7 +78,7 @@ proc hausmag::pair {args} {
 proc hausmag::pair_draw {o rows width_a width_b} {
     dict with o {}
 
-    # Row cells, one for each finger width, drawn by the kit at the origin
+    # Draw one row cell per finger width, since the kit draws at the origin
     foreach {part width} [list ${cell}_a $width_a ${cell}_b $width_b] {
         in_cell $part {
             set parameters [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] [dict create \
@@ -88,7 +88,7 @@ proc hausmag::pair_draw {o rows width_a width_b} {
         }
     }
 
-    # Row centres: one um of diffusion spacing between neighbours
+    # Space the rows by one um of diffusion
     set centres {}
     set y 0.0
     set previous ""
@@ -99,8 +99,8 @@ proc hausmag::pair_draw {o rows width_a width_b} {
         set previous $width
     }
 
-    # Bars: S on the left, drains and gates on the right, with the drains
-    # between the gates to keep GA and GB apart
+    # Place S on the left and the drains between the gates on the right,
+    # which keeps GA and GB apart
     set half_x [expr {($l + 0.58) / 2.0}]
     set contact_x [expr {$half_x - 0.23}]
     set bar_width 0.4
@@ -165,7 +165,7 @@ proc hausmag::pair_draw {o rows width_a width_b} {
             }
         }
 
-        # Bars on metal 1, each labelled as its port
+        # Label each bar on metal 1 as its port
         dict for {net bar} $bars {
             paint_box m1 {*}$bar
             port_box $net m1 {*}$bar

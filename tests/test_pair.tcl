@@ -32,19 +32,20 @@ proc pair {variant {simulator ngspice}} {
     offsets [test::bench benches/pair.sp [file join $cases pair_$variant.spice] $simulator]
 }
 
-# Known pairs: matched, inputs swapped, just past and just inside 18 mV
+# Read a matched pair, swapped inputs, and offsets just past and just inside 18 mV
 test::case pair_bench_matched {within [pair matched] -0.2 0.2}
 test::case pair_bench_swapped {within [pair swapped] -17 -13}
 test::case pair_bench_past {within [pair past] 18.0 19.0}
 test::case pair_bench_inside {within [pair inside] 17.0 18.0}
 
-# Deep weak inversion, three fingers against two: n kT/q ln(1.5) with n = 1.3
-# at 27 C is 13.63 mV; 15% tolerance catches a factor of 2 and a swapped sign
+# Compare three fingers against two in deep weak inversion with n kT/q ln(1.5)
+# The hand value with n = 1.3 at 27 C is 13.63 mV. A 15% tolerance still
+# catches a factor of 2 and a swapped sign.
 set hand [expr {1.3 * 1.380649e-23 * 300.15 / 1.602177e-19 * log(1.5) * 1000}]
 puts "weak inversion by hand: [format %.2f $hand] mV"
 test::case pair_bench_weak_inversion {within [pair weak] [expr {0.85 * $hand}] [expr {1.15 * $hand}]}
 
-# No crossing, a garbled netlist and a failing simulator must all fail
+# Fail on no crossing, a garbled netlist and a failing or garbled simulator
 foreach {name variant simulator} [list \
     uncrossed uncrossed ngspice \
     garbled garbled ngspice \
@@ -57,7 +58,8 @@ foreach {name variant simulator} [list \
     }
 }
 
-# Gate capacitance of the drawn schematic at tt; B carries 1.31 times A's gate
+# Print the gate capacitance of the drawn schematic at tt
+# B carries 1.31 times A's gate area.
 set output [test::bench tests/cases/pair_cgg.sp build/xschem/hm_pair.spice]
 set cgg_a [test::figure $output cgg_a_ff]
 set cgg_b [test::figure $output cgg_b_ff]

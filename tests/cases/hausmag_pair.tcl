@@ -5,7 +5,7 @@ generators guard_ring pair
 
 load scratch -silent
 
-# Default pattern: finger order, centroids, widths and ports
+# Check the default pattern's order, centroids, widths and ports
 set pair [hausmag::pair -cell pair_default -ratio 1.3065]
 set order [dict get $pair order]
 report pair_default_order [expr {$order eq {DUMMY A B B A DUMMY}}] $order
@@ -16,7 +16,7 @@ report pair_drawn_widths [expr {$widths eq {A 3.10 B 4.05}}] $widths
 set ports [lsort [dict keys [dict get $pair ports]]]
 report pair_ports [expr {$ports eq {DA DB GA GB S VSS}}] $ports
 
-# Another pattern, not common-centroid, with two dummies at each end
+# Check a pattern that is not common-centroid, with two dummies at each end
 set pair [hausmag::pair -cell pair_split -w 1 -l 0.5 -pattern AABB -ratio 1.5 -dummies 2]
 set order [dict get $pair order]
 report pair_split_order [expr {$order eq {DUMMY DUMMY A A B B DUMMY DUMMY}}] $order
@@ -25,12 +25,12 @@ report pair_split_centroids [expr {[dict get $centroids A] == 0.5 && [dict get $
 set widths [dict get $pair widths]
 report pair_split_widths [expr {$widths eq {A 1.00 B 1.50}}] $widths
 
-# A ratio whose width falls between grid points is drawn to the nearest
+# Round a width that falls between grid points
 set pair [hausmag::pair -cell pair_rounded -w 3.1 -ratio 1.3016]
 set widths [dict get $pair widths]
 report pair_rounded_widths [expr {$widths eq {A 3.10 B 4.03}}] $widths
 
-# Refusals, none of which may leave a cell
+# Refuse bad options, leaving no cell
 foreach {name phrase options} {
     pair_letter "only the letters A and B" {-pattern ABCA}
     pair_empty "is empty" {-pattern ""}
@@ -52,7 +52,7 @@ refused pair_cell_missing pair_n "-cell is required" {
     hausmag::pair -w 3.1
 }
 
-# The ring refuses after the rows are drawn, which must remove them again
+# Remove the drawn rows again when the ring refuses
 refused pair_ring_spacing pair_o "below the kit's diffusion to tap rule" {
     hausmag::pair -cell pair_o -spacing 0.2
 }

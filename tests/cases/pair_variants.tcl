@@ -18,17 +18,17 @@ proc variant {name devices {extra {}}} {
     close $handle
 }
 
-# The drawn pair's neighbours
+# Write the matched, swapped, past and inside pairs
 variant matched {DA GA 3.1 3.5 DB GB 3.1 3.5 DB GB 3.1 3.5 DA GA 3.1 3.5}
 variant swapped {DA GA 4.05 3.5 DB GB 3.1 3.5 DB GB 3.1 3.5 DA GA 4.05 3.5}
 variant past {DA GA 3.1 3.5 DB GB 4.3 3.5 DB GB 4.3 3.5 DA GA 3.1 3.5}
 variant inside {DA GA 3.1 3.5 DB GB 4.25 3.5 DB GB 4.25 3.5 DA GA 3.1 3.5}
 
-# Deep weak inversion: equal fingers, two for A and three for B
+# Write a pair in deep weak inversion, two equal fingers for A and three for B
 variant weak {DA GA 10 1 DB GB 10 1 DB GB 10 1 DA GA 10 1 DB GB 10 1}
 
-# B's drain left open, so the drain currents never cross
+# Leave B's drain open, so that the drain currents never cross
 variant uncrossed {DA GA 3.1 3.5 DA GB 4.05 3.5} {"Rdb DB VSS 1G"}
 
-# A device line cut short
+# Cut a device line short
 variant garbled {DA GA 3.1 3.5 DB GB 4.05}
