@@ -39,10 +39,10 @@ test::case pair_bench_past {within [pair past] 18.0 19.0}
 test::case pair_bench_inside {within [pair inside] 17.0 18.0}
 
 # Compare three fingers against two in deep weak inversion with n kT/q ln(1.5)
-# The hand value with n = 1.3 at 27 C is 13.63 mV. A 15% tolerance still
+# The formula with n = 1.3 at 27 C gives 13.63 mV. A 15% tolerance still
 # catches a factor of 2 and a swapped sign.
 set hand [expr {1.3 * 1.380649e-23 * 300.15 / 1.602177e-19 * log(1.5) * 1000}]
-puts "weak inversion by hand: [format %.2f $hand] mV"
+puts "weak inversion formula: [format %.2f $hand] mV"
 test::case pair_bench_weak_inversion {within [pair weak] [expr {0.85 * $hand}] [expr {1.15 * $hand}]}
 
 # Fail on no crossing, a garbled netlist and a failing or garbled simulator
