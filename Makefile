@@ -5,13 +5,14 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/stretcher.toml
-CELLS := hm_mirror hm_switch hm_cap_array
+CELLS := hm_mirror hm_pair hm_switch hm_cap_array
 HAUSMAG := $(wildcard hausmag/*.tcl)
 PYTHON_EXE ?= python3
 RING_REPORTS := build/ring
 
 # Cells of each layout that must sit inside a closed guard ring
 RINGED_hm_mirror := hm_mirror
+RINGED_hm_pair := hm_pair
 RINGED_hm_switch := hm_switch
 RINGED_hm_cap_array := hm_cap_array
 
@@ -55,6 +56,7 @@ sizing:
 figures: layouts netlists
 	@echo "== nominal figures on the extracted netlists"
 	signoff sim $(CONFIG) mirror --corner tt
+	signoff sim $(CONFIG) pair --corner tt
 	signoff sim $(CONFIG) switch switch_leakage switch_clamp --corner tt
 	signoff sim $(CONFIG) cap_array --corner tt
 	@# The overrange row is open (signoff/pending), so its miss does not stop the build
