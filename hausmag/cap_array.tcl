@@ -109,17 +109,9 @@ proc hausmag::cap_array {args} {
     set plan [cap_array_route $places $nets $w $l $rows $columns]
 
     # Draw the parts, and remove every one of them if any step fails
-    set parts [list ${cell}_unit ${cell}_ring $cell]
-    foreach part $parts {
-        if {[lsearch -exact [cellname list allcells] $part] >= 0} {
-            error "$me: cell '$part' exists already"
-        }
+    draw_parts $me [list ${cell}_unit ${cell}_ring $cell] {
+        cap_array_draw $o $places $plan
     }
-    if {[catch {cap_array_draw $o $places $plan} result options]} {
-        foreach part [lreverse $parts] {catch {cellname delete $part}}
-        return -options $options $result
-    }
-    return $result
 }
 
 # Plan the metal of every net: straps, risers, buses, leads and bridges

@@ -28,17 +28,9 @@ proc hausmag::switched_cell {args} {
     }
 
     # Draw the parts, and remove every one of them if any step fails
-    set parts [list ${cell}_main ${cell}_dummy ${cell}_dump ${cell}_clamp ${cell}_ring $cell]
-    foreach part $parts {
-        if {[lsearch -exact [cellname list allcells] $part] >= 0} {
-            error "$me: cell '$part' exists already"
-        }
+    draw_parts $me [list ${cell}_main ${cell}_dummy ${cell}_dump ${cell}_clamp ${cell}_ring $cell] {
+        switched_draw $o
     }
-    if {[catch {switched_draw $o} result options]} {
-        foreach part [lreverse $parts] {catch {cellname delete $part}}
-        return -options $options $result
-    }
-    return $result
 }
 
 # Device geometry as the kit draws it with a top gate contact only: the
