@@ -31,7 +31,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - Node loading that is not 1:4 moved the factor by -0.6% to -3.7% in a schematic stand-in at tt, with no budget line for it. Equations (3) and (4) fed MIM values alone were about 2% off.
      - serious
      - A budget line of 0.5% for node loading and coupling. vst carries four times the switch diffusion and comparator gate area of vf, the tail must not couple into vf through the off device, and the model takes the total extracted node capacitance. The half-size dummy needs a switch of at least 0.84 um.
-     - Comes with the switched current cell, the input pair and the stretcher's model (tf_sweep and model at tt and ff_1v26_85c on the extracted netlist).
+     - The switched cell sets the diffusion on its capacitor node with ``-cap_slices``: the I_f cell has one main finger and its dummy on V_f, the I_st cell four on V_st. hm_switch, the I_f cell, carries 2.07 fF on CAP with the cell off (``signoff sim signoff/stretcher.toml switch_leakage --corner tt``). The input pair's gates are 79.8 fF (A, on V_f) and 100.9 fF (B, on V_st) at tt, so V_st needs about 218 fF more gate to keep 1:4, which comes with the comparator. tf_sweep and the model at tt and ff_1v26_85c come with the stretcher.
    * - 5
      - The Monte Carlo budget summed to a true sigma/mean of 1.28 to 1.32% against 1.333%, and a fixed set of 40 seeds read above the limit in 33 to 42% of resampled trials.
      - serious
@@ -82,4 +82,38 @@ The three cases below were found by reading the plan. S3 was simulated here on t
    * - S3
      - At T_f = 150 us V_f collapses and the I_f sink leaves saturation. When TF falls the sink saturates again and disturbs the shared mirror gate, which recovers slowly. I_f is then several percent high in the next valid conversion (over 250 ns at the input at T_f = 8 us).
      - The drain of the I_f sink is clamped so that the sink stays saturated when V_f collapses. A bench with T_f = 150 us followed by T_f = 8 us holds the second T_st to the INL limit.
-     - Still open. The bench ``benches/overrange.sp`` drives the extracted mirror with its I_f output held near 0 V from 30 us to 156 us, then measures the next frame. The gate rises by 30 mV and I_f is 13% high in the next T_f, so T_st is 654 to 802 ns long at the input over the corners, against the 250 ns limit. The error comes from the 280 um² units that the Monte Carlo margin needs, whose gates recover slowly. Row switch_overrange is on the pending list; the clamp comes with the switched current cell, and the bench with T_f = 150 us followed by 8 us with the stretcher.
+     - Still open. The bench ``benches/overrange.sp`` drives the extracted mirror with its I_f output held near 0 V from 30 us to 156 us, then measures the next frame. The gate rises by 30 mV and I_f is 13% high in the next T_f, so T_st is 654 to 802 ns long at the input over the corners, against the 250 ns limit. The error comes from the 280 um² units that the Monte Carlo margin needs, whose gates recover slowly. The switched cell now carries the clamp: with VCLAMP = 0.85 V the sink's drain rests at 0.418 V when CAP is at 0 V (``signoff sim signoff/stretcher.toml switch_clamp --corner tt``). Row switch_overrange stays on the pending list until the clamp's tracking bias and the bench with T_f = 150 us followed by 8 us come with the stretcher.
+
+Tests of the primitives
+-----------------------
+
+Each primitive has a test cell that passes signoff's drc, lvs and pex, and rows of its own that guard the part of the plan it carries. The figures come from ``signoff run signoff/stretcher.toml`` unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Row or check
+     - What it guards
+     - Result
+   * - pair_offset
+     - The comparator's built-in offset, drawn into hm_pair as a width ratio, stays within 12 to 18 mV at every corner and at common modes VDD - 0.45, VDD - 0.2 and VDD - 0.025 V, so equal inputs read "not crossed" (finding 1).
+     - 12.816 mV at ff_1v14_m40c to 17.187 mV at ss_1v14_85c.
+   * - pair_offset_spread
+     - The pair's random offset, sigma at most 2.5 mV with 40 samples. At four sigma the comparator's random offset must stay below the least drawn offset of 12 mV, so the comparator may have 3 mV, of which the pair takes 2.5 mV and the folding loads 1.66 mV.
+     - 1.858 mV with 40 samples, 1.701 mV with 300 (``signoff sim signoff/stretcher.toml pair --corner tt --samples 300``).
+   * - cap_ratio
+     - C_st / C_f of hm_cap_array after extraction, routing and the F-ST coupling included, 4 within 0.3%.
+     - 3.99916 at every corner. The coupling between F and ST is 0.425 fF (``signoff sim signoff/stretcher.toml cap_array --corner tt``).
+   * - cap_spread
+     - The capacitor ratio's Monte Carlo share, sigma/mean at most 0.03%.
+     - 0.0236% with 40 samples and 0.0227% with 300, against 0.0235% from the kit's mismatch coefficient.
+   * - switch_injection
+     - The part of the opening step of a 1 pF node that depends on its voltage, over VDD - 0.4 V to VDD. The factor budget gives injection 0.5%, which is 2 mV over the 0.4 V swing.
+     - 0.0593 mV at sf_1v14_85c.
+   * - switch_leakage
+     - The off-state current into the capacitor node at ff_1v26_85c, at most 5 pA. It moves the factor by 16 I_leak / I_f, 0.16% at the limit.
+     - 2.04 pA.
+   * - ring check
+     - Every mirror, pair and capacitor array sits inside a closed ring of tap, li1 and metal 1, with its diffusion at least 0.27 um from the tap (``make ringcheck``).
+     - Passes on hm_mirror, hm_pair, hm_cap_array and hm_switch. The planted fault ``tests/faults/ring_spacing.patch`` fails it.

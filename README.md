@@ -1,6 +1,6 @@
 # hausmag
 
-hausmag is a library of matched layout primitives for SkyWater SKY130, written as Magic Tcl generators: a guard ring, a ratioed current mirror, and in coming steps an interdigitated input pair, a common-centroid MIM array and a switched current cell. The first block built from it is the time stretcher of a differential capacitance readout for a pair of thin-membrane biosensors. It follows section III of "Differential Capacitance-to-Digital Converter Utilizing Time-Domain Manipulation of Intermediate Signals", scaled to a 1.2 V supply.
+hausmag is a library of matched layout primitives for SkyWater SKY130, written as Magic Tcl generators: a guard ring, a ratioed current mirror, an interdigitated input pair, a common-centroid MIM array and a switched current cell. The first block built from it is the time stretcher of a differential capacitance readout for a pair of thin-membrane biosensors. It follows section III of "Differential Capacitance-to-Digital Converter Utilizing Time-Domain Manipulation of Intermediate Signals", scaled to a 1.2 V supply.
 
 The stretcher discharges C_f = 1 pF with I_f = 50 nA for the fine interval T_f, then discharges C_st = 4 pF with I_st = 12.5 nA until a comparator sees V_st pass the held V_f. TST is high for 16 T_f plus a constant pedestal, so a slow counter at 62.5 kHz reads T_f with a fine LSB of 1 us. The sinks are units of one nfet_01v8_lvt mirror, so the factor depends on the mirror ratio and the capacitor ratio alone.
 
@@ -30,40 +30,69 @@ The specification names CACE for the datasheet runs. It is served by PyPI (cace 
 | `xschem/` | schematics and symbols, netlisted by `xschem/netlist.sh` |
 | `layout/` | Magic scripts that build each cell |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists |
+| `checks/` | the closed guard ring check |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table |
 | `tests/` | the test runner, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
 
 ## Generators
 
-Each generator runs inside Magic with the sky130A tech loaded, takes `-key value` options, checks every option before it draws, and leaves no cell behind when it refuses. It returns a dict with the cell name, its bounding box and a dict of ports with their metal 1 boxes, in um.
+Each generator runs inside Magic with the sky130A tech loaded, takes `-key value` options, checks every option before it draws, and leaves no cell behind when it refuses. It returns a dict with the cell name, its bounding box and a dict of ports with their metal boxes, in um.
 
 | Generator | Draws | Main options |
 |---|---|---|
 | `hausmag::guard_ring` | a closed ring of tap, local interconnect and metal 1 around a box | `-cell`, `-box`, `-kind ptap` or `ntap`, `-width` (at least 0.41 um), `-spacing` (at least 0.27 um, the kit's diffusion to tap rule), `-net` |
 | `hausmag::mirror` | a ratioed nfet_01v8_lvt mirror of series stacks, one row per unit, dummies at both ends, inside a ptap ring | `-cell`, `-w`, `-l`, `-series`, `-units {IBIAS 1 ST 1 F 4}`, `-diode`, `-dummies`, `-spacing` |
+| `hausmag::pair` | an nfet_01v8_lvt input pair, one finger per row in the given order, dummies at both ends, inside a ptap ring | `-cell`, `-w` (finger width of A, on the 0.01 um grid), `-l`, `-pattern` (ABBA), `-ratio` (W_B / W_A, the drawn offset), `-dummies`, `-spacing`, `-ring_width` |
+| `hausmag::cap_array` | a common-centroid array of cap_mim_m3_1 units with dummy units, inside a ptap ring | `-cell`, `-w` and `-l` (2 to 30 um, default 22.21), `-map` (rows of net names, first row on top, D for a dummy), `-source`, `-spacing`, `-ring_width` |
+| `hausmag::switched_cell` | the steering switches of one sink (main switch to CAP with half-size dummies, dump switch to VDD) and its drain clamp, inside a ptap ring | `-cell`, `-w` (at least 0.84 um), `-l`, `-cap_slices`, `-units`, `-spacing`, `-ring_width` |
 
-The mirror places the rows common-centroid for the outputs (for the stretcher, D R F F S F F D from bottom to top), routes sources to the ring on local interconnect, and brings drains and gates to vertical metal 1 bars on the right, which carry the port labels.
+The mirror places the rows common-centroid for the outputs (for the stretcher, D R F F S F F D from bottom to top), routes sources to the ring on local interconnect, and brings drains and gates to vertical metal 1 bars on the right, which carry the port labels. The pair is drawn the same way, with its source bar on the left and the bars GA, DA, DB, GB on the right.
+
+B is the pair's in- device and the wider one, so the pair reads V(GA) - V(GB) = +15 mV at equal drain currents. The offset is drawn as a width ratio with both widths inside one model bin of the kit (3 to 5 um). The kit's models change at W = 1, 3, 5 and 7 um, and in a sizing study on the schematic, which is not kept in the project, pairs whose fingers straddled a bin edge spread over the corners by more than the 12 to 18 mV window allows.
+
+The MIM array gives every unit the same top-plate strap on met4 and routes C_f's lead out through the gaps between units, with grounded met4 shields in the gaps below each unit. The bottom plates and both plates of the dummies go to VSS. The array uses met2 for the bottom-plate straps and one short met5 bridge where the ST bus crosses F.
+
+In the switched cell, `-cap_slices` sets how many main fingers (each with its dummy) sit on CAP, and the dump switch has the same total width, so the sink's drain stays put when the current is steered. `-units` sets the clamp's fingers (W = 1 um, L = 1 um each), so the clamp level is the same for every cell. The I_f cell is `-units 4 -cap_slices 1` and the I_st cell `-units 1 -cap_slices 4`, which gives V_st four times V_f's switch diffusion.
 
 ## Test cells
 
 | Cell | Contents | Area |
 |---|---|---|
 | `hm_mirror` | the stretcher's mirror: diode, one I_st unit, four I_f units, two dummies; each unit seven devices of W = 2 um, L = 20 um in series | 3731 um² |
+| `hm_pair` | the comparator's input pair: A two fingers of W = 3.1 um, B two of 4.05 um (ratio 1.3065), L = 3.5 um, ABBA with a dummy at each end | 288 um² |
+| `hm_cap_array` | the stretcher's capacitors: 3 by 3 units of 22.21 um, C_f in the centre, C_st on the edges, dummies in the corners | 6346 um² |
+| `hm_switch` | the I_f switched cell: main switch W = 0.84 um, L = 0.35 um with a 0.42 um dummy, dump switch, four clamp fingers | 58 um² |
 
-The area is the figure of `signoff run signoff/stretcher.toml`. The mirror exceeds the architecture's area estimate of 2,500 um² because each unit carries 280 um² of gate to meet the Monte Carlo margin.
+The areas are figures of `signoff run signoff/stretcher.toml`. Each unit of the mirror carries 280 um² of gate to meet the Monte Carlo margin.
+
+## Guard ring check
+
+`make ringcheck` runs `checks/ring_check.py` (KLayout Python) on every built GDS with the cells that the Makefile names for it in `RINGED_<cell>`, and `make test` runs it too. For every placement of a named cell it prints one line. A placement passes when a tap loop holds all of the cell's diffusion, poly and MIM, when li1 and metal 1 cover that whole loop, and when the diffusion keeps at least 0.27 um from it. A GDS with no `RINGED_` entry fails, so a new cell cannot go unchecked.
 
 ## Figures
 
-These come from `signoff run signoff/stretcher.toml` on the extracted layout, and from `signoff sim signoff/stretcher.toml mirror --samples 300` for the larger sample.
+These come from `signoff run signoff/stretcher.toml` on the extracted layout, and from `signoff sim signoff/stretcher.toml BENCH --corner tt --samples 300` for the larger samples.
 
 | Row | Limit | Result |
 |---|---|---|
 | mirror_ratio | 3.96 to 4.04 at every corner, outputs at VDD - 0.4 V to VDD | 4.0000 at every corner (worst 3.9999999962 at tt_1v14_85c) |
 | mirror_spread | sigma/mean at most 0.8% with 40 samples | 0.704% with 40 samples, 0.596% with 300 |
-| switch_overrange | at most 250 ns | 654 to 802 ns, open until the switched cell clamps the sink |
+| pair_offset | 12 to 18 mV (15 mV within 20%) at every corner and at common modes VDD - 0.45, VDD - 0.2 and VDD - 0.025 V | 12.816 mV at ff_1v14_m40c (VDD - 0.45 V) to 17.187 mV at ss_1v14_85c (VDD - 0.025 V) |
+| pair_offset_spread | sigma at most 2.5 mV with 40 samples | 1.858 mV with 40 samples, 1.701 mV with 300 |
+| cap_ratio | C_st / C_f from 3.988 to 4.012 at every corner | 3.99916 at every corner |
+| cap_spread | sigma/mean at most 0.03% with 40 samples | 0.0236% with 40 samples, 0.0227% with 300 |
+| switch_injection | spread of the opening step at most 2 mV over VDD - 0.4 V to VDD | 0.0593 mV at sf_1v14_85c |
+| switch_leakage | at most 5 pA at ff_1v26_85c | 2.04 pA |
+| switch_overrange | at most 250 ns | 654 to 802 ns on the mirror alone, open until the stretcher's bench with the clamp exists |
 
-The sizing script predicts 0.593% for the ratio's sigma/mean from gm/Id = 16.3 /V and the kit's mismatch coefficient, which the 300-sample run matches.
+The sizing script predicts 0.593% for the ratio's sigma/mean from gm/Id = 16.3 /V and the kit's mismatch coefficient, which the 300-sample run matches. The kit's MIM mismatch gives 0.0235% for the capacitor ratio by formula, and the pair's threshold mismatch 1.56 mV. The 300-sample run of the pair reads above that formula, which counts threshold mismatch alone.
+
+The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.9 fF for B (the case pair_cgg_ratio of `tclsh tests/run.tcl tests/test_pair.tcl` prints them). V_st must therefore carry about 218 fF of dummy gate beside B to keep the node loading at 1:4, which comes with the comparator. hm_switch carries 2.07 fF on CAP with the cell off (`signoff sim signoff/stretcher.toml switch_leakage --corner tt`). With VCLAMP = 0.85 V the sink's drain rests at 0.418 V when CAP collapses (`signoff sim signoff/stretcher.toml switch_clamp --corner tt`). The clamp's tracking bias comes with the stretcher.
+
+## Planted faults
+
+`tests/faults/ring_spacing.patch` draws every guard ring 0.15 um closer to its devices than its checked spacing. The ring check catches it (`[[fault]]` ring_spacing_ring_check). The patched copy also fails signoff's drc, but signoff cannot count that entry as caught, as the pending list says.
 
 ## Tests
 
