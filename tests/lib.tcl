@@ -66,6 +66,13 @@ proc test::bench {deck netlist {models 1} {ngspice ngspice}} {
     test::run $ngspice -b $folder/deck.sp
 }
 
+# Run a bench deck that must not fail, and return its output
+proc test::simulate {deck netlist {simulator ngspice}} {
+    lassign [test::bench $deck $netlist 1 $simulator] code output
+    if {$code} {error "ngspice exited with $code"}
+    return $output
+}
+
 # Every value printed under a name
 proc test::values {text name} {
     set found {}

@@ -4,13 +4,6 @@ source [file join [file dirname [info script]] lib.tcl]
 cd $test::root
 set env(OMP_NUM_THREADS) 1
 
-# Run a bench deck, which must not fail
-proc bench {deck netlist} {
-    lassign [test::bench $deck $netlist] code output
-    if {$code} {error "ngspice exited with $code"}
-    return $output
-}
-
 # Mirror bench: known ratios, and outputs swapped
 foreach {variant low high} {
     ratio4 3.999 4.001
@@ -20,7 +13,7 @@ foreach {variant low high} {
     ratio4p05 4.04 4.07
     ratio4p03 4.01 4.04
 } {
-    set output [bench benches/mirror.sp tests/cases/mirror_$variant.spice]
+    set output [test::simulate benches/mirror.sp tests/cases/mirror_$variant.spice]
     set ratios [test::values $output ratio]
     test::case mirror_bench_$variant {
         set ok [expr {[llength $ratios] == 3}]

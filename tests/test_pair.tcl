@@ -27,16 +27,9 @@ proc within {values low high} {
     return 1
 }
 
-# Run a deck, which must not fail
-proc bench {deck netlist {simulator ngspice}} {
-    lassign [test::bench $deck $netlist 1 $simulator] code output
-    if {$code} {error "ngspice exited with $code"}
-    return $output
-}
-
 proc pair {variant {simulator ngspice}} {
     global cases
-    offsets [bench benches/pair.sp [file join $cases pair_$variant.spice] $simulator]
+    offsets [test::simulate benches/pair.sp [file join $cases pair_$variant.spice] $simulator]
 }
 
 # Read a matched pair, swapped inputs, and offsets just past and just inside 18 mV
@@ -67,7 +60,7 @@ foreach {name variant simulator} [list \
 
 # Print the gate capacitance of the drawn schematic at tt
 # B carries 1.31 times A's gate area.
-set output [bench tests/cases/pair_cgg.sp build/xschem/hm_pair.spice]
+set output [test::simulate tests/cases/pair_cgg.sp build/xschem/hm_pair.spice]
 set cgg_a [test::figure $output cgg_a_ff]
 set cgg_b [test::figure $output cgg_b_ff]
 puts "cgg_a_ff = $cgg_a"
