@@ -1,15 +1,15 @@
 # Interdigitated input pair generator
 
-# Expand the finger pattern with dummies, each row as {kind width}
-proc hausmag::pair_rows {pattern dummies width_a width_b} {
+# Expand the finger pattern with dummies, each row as {kind width part}, where
+# part is the letter whose row cell is placed
+proc hausmag::pair_rows {pattern dummies widths} {
     set fingers {}
     foreach letter [split $pattern ""] {
-        lappend fingers [list $letter [expr {$letter eq "A" ? $width_a : $width_b}]]
+        lappend fingers [list $letter [dict get $widths $letter] $letter]
     }
-    set first [lindex $fingers 0 1]
-    set last [lindex $fingers end 1]
-    return [list {*}[lrepeat $dummies [list DUMMY $first]] {*}$fingers \
-        {*}[lrepeat $dummies [list DUMMY $last]]]
+    set first [list DUMMY {*}[lrange [lindex $fingers 0] 1 end]]
+    set last [list DUMMY {*}[lrange [lindex $fingers end] 1 end]]
+    return [list {*}[lrepeat $dummies $first] {*}$fingers {*}[lrepeat $dummies $last]]
 }
 
 # Find one device's centroid, in finger positions from 0
@@ -30,7 +30,7 @@ proc hausmag::pair_centroid {pattern letter} {
 proc hausmag::pair {args} {
     set o [options hausmag::pair {
         cell "" w 3.1 l 3.5 pattern ABBA ratio 1 dummies 1
-        spacing 0.3 ring_width 0.5
+        spacing 0.3 ring_width 0.5 load_w 0
     } $args]
     dict with o {}
 
@@ -50,37 +50,62 @@ proc hausmag::pair {args} {
         error "$me: -dummies must be a whole number, got '$dummies'"
     }
     if {$pattern eq ""} {error "$me: -pattern is empty"}
-    if {![regexp {^[AB]+$} $pattern]} {
-        error "$me: -pattern may hold only the letters A and B, got '$pattern'"
+    if {![regexp {^[ABL]+$} $pattern]} {
+        error "$me: -pattern may hold only the letters A, B and L, got '$pattern'"
     }
     foreach letter {A B} {
         if {[string first $letter $pattern] < 0} {
             error "$me: -pattern '$pattern' has no finger of $letter"
         }
     }
+    if {![string is double -strict $load_w] || $load_w < 0} {
+        error "$me: load_w must be a number of um, zero or more, got '$load_w'"
+    }
+    set loaded [expr {[string first L $pattern] >= 0}]
+    if {$loaded && $load_w == 0} {
+        error "$me: -pattern '$pattern' has L fingers but no -load_w"
+    }
+    if {!$loaded && $load_w != 0} {
+        error "$me: -load_w $load_w is given but -pattern '$pattern' has no L finger"
+    }
+    if {$loaded && $load_w < 0.42} {
+        error "$me: load_w $load_w um is below the model's least width of 0.42 um"
+    }
+    if {abs($load_w * 100 - round($load_w * 100)) > 1e-6} {
+        error "$me: load_w $load_w um is off the kit's 0.01 um width grid"
+    }
 
     # Round B's width to 0.01 um, since the kit centres each finger on the 5 nm grid
-    set width_a [format %.2f $w]
     set width_b [format %.2f [expr {round($w * $ratio * 100) / 100.0}]]
     if {$width_b < 0.42} {
         error "$me: B's width $width_b um is below the model's least width of 0.42 um"
     }
-    set rows [pair_rows $pattern $dummies $width_a $width_b]
+    set widths [dict create A [format %.2f $w] B $width_b]
+    set parts [list ${cell}_a ${cell}_b]
+    if {$loaded} {
+        dict set widths L [format %.2f $load_w]
+        lappend parts ${cell}_l
+    }
+    set rows [pair_rows $pattern $dummies $widths]
 
-    set result [draw_parts $me [list ${cell}_a ${cell}_b ${cell}_ring $cell] {
-        pair_draw $o $rows $width_a $width_b
+    set result [draw_parts $me [list {*}$parts ${cell}_ring $cell] {
+        pair_draw $o $rows $widths
     }]
-    dict set result widths [dict create A $width_a B $width_b]
-    dict set result centroids [dict create A [pair_centroid $pattern A] B [pair_centroid $pattern B]]
+    dict set result widths $widths
+    set centroids {}
+    foreach letter [dict keys $widths] {
+        dict set centroids $letter [pair_centroid $pattern $letter]
+    }
+    dict set result centroids $centroids
     return $result
 }
 
-proc hausmag::pair_draw {o rows width_a width_b} {
+proc hausmag::pair_draw {o rows widths} {
     dict with o {}
 
-    # Draw one row cell per finger width, since the kit draws at the origin
-    foreach {part width} [list ${cell}_a $width_a ${cell}_b $width_b] {
-        in_cell $part {
+    # Draw one row cell per device, since the kit draws at the origin
+    dict for {letter width} $widths {
+        in_cell ${cell}_[string tolower $letter] {
             set parameters [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] [dict create \
                 w $width l $l nf 1 guard 0 full_metal 0 topc 1 botc 0 \
                 viasrc 0 viadrn 0 viagate 0]]
@@ -134,10 +159,9 @@ proc hausmag::pair_draw {o rows width_a width_b} {
         place ${cell}_ring
 
         foreach row $rows y $centres {
-            lassign $row kind width
-            set part [expr {$width == $width_b && $kind ne "A" ? "${cell}_b" : "${cell}_a"}]
+            lassign $row kind width letter
             box 0 0 0 0
-            getcell $part child 0 0 parent 0 [expr {round($y / 0.005)}]
+            getcell ${cell}_[string tolower $letter] child 0 0 parent 0 [expr {round($y / 0.005)}]
             set stub_bottom [expr {$y - 0.155 - $run / 2.0}]
             set stub_top [expr {$y - 0.155 + $run / 2.0}]
             set gate_bottom [expr {$y + $width / 2.0 + 0.035}]
@@ -151,17 +175,31 @@ proc hausmag::pair_draw {o rows width_a width_b} {
                 continue
             }
 
-            # Run every stub of A and B to the same ends, so that only the contacts differ
+            # Run every stub to the same ends, so that only the contacts differ
             paint_box li $source_x $stub_bottom [expr {-$contact_x}] $stub_top
             paint_box li $contact_x $stub_bottom $stub_end $stub_top
             paint_box li [expr {-$half_x + 0.29}] $gate_bottom $stub_end $gate_top
-            foreach {net bottom top} [list S $stub_bottom $stub_top D$kind $stub_bottom $stub_top \
-                G$kind $gate_bottom $gate_top] {
+            set contacts [list S $stub_bottom $stub_top]
+            if {$kind ne "L"} {lappend contacts D$kind $stub_bottom $stub_top}
+            lappend contacts [expr {$kind eq "L" ? "GB" : "G$kind"}] $gate_bottom $gate_top
+            foreach {net bottom top} $contacts {
                 lassign [dict get $bars $net] x1 - x2 -
                 set cx [expr {($x1 + $x2) / 2.0}]
                 set cy [expr {($bottom + $top) / 2.0}]
                 paint_box mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] \
                     [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+            }
+
+            # Strap a load finger's drain to its source over the channel,
+            # since no S bar runs on the right
+            if {$kind eq "L"} {
+                set cy [expr {$y - 0.155}]
+                foreach cx [list [expr {-$contact_x - 0.085}] [expr {$contact_x + 0.085}]] {
+                    paint_box mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] \
+                        [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+                }
+                paint_box m1 [expr {-$contact_x - 0.23}] [expr {$cy - 0.145}] \
+                    [expr {$contact_x + 0.23}] [expr {$cy + 0.145}]
             }
         }
 
