@@ -162,10 +162,12 @@ proc hausmag::pair_draw {o rows widths} {
             lassign $row kind width letter
             box 0 0 0 0
             getcell ${cell}_[string tolower $letter] child 0 0 parent 0 [expr {round($y / 0.005)}]
-            set stub_bottom [expr {$y - 0.155 - $run / 2.0}]
-            set stub_top [expr {$y - 0.155 + $run / 2.0}]
             set gate_bottom [expr {$y + $width / 2.0 + 0.035}]
             set gate_top [expr {$y + $width / 2.0 + 0.285}]
+
+            # Keep the stubs of a finger under 0.46 um li.3's 0.17 um below its gate strap
+            set stub_bottom [expr {$y - 0.155 - $run / 2.0}]
+            set stub_top [expr {min($y - 0.155 + $run / 2.0, $gate_bottom - 0.17)}]
 
             # Tie a dummy to the ring on every terminal
             if {$kind eq "DUMMY"} {
@@ -193,7 +195,7 @@ proc hausmag::pair_draw {o rows widths} {
             # Strap a load finger's drain to its source over the channel,
             # since no S bar runs on the right
             if {$kind eq "L"} {
-                set cy [expr {$y - 0.155}]
+                set cy [expr {($stub_bottom + $stub_top) / 2.0}]
                 foreach cx [list [expr {-$contact_x - 0.085}] [expr {$contact_x + 0.085}]] {
                     paint_box mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] \
                         [expr {$cx + 0.085}] [expr {$cy + 0.085}]

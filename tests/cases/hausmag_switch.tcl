@@ -8,35 +8,6 @@ file delete -force $scratch
 file mkdir $scratch
 load scratch -silent
 
-# Extract a drawn cell flat and count its devices by terminals, gate net and size
-proc devices {cell} {
-    global scratch
-    set here [pwd]
-    cd $scratch
-    load $cell
-    extract all
-    ext2spice lvs
-    ext2spice hierarchy off
-    ext2spice -o $cell.spice
-    load scratch -silent
-    cd $here
-    set handle [open [file join $scratch $cell.spice]]
-    set text [read $handle]
-    close $handle
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__nfet_01v8_lvt .* w=(\S+) l=(\S+)} \
-                $line -> drain gate source body w l]} continue
-        set ends [lsort [list $drain $source]]
-        dict incr found [list $gate {*}$ends $w $l]
-    }
-    return $found
-}
-
-proc count {found key} {
-    expr {[dict exists $found $key] ? [dict get $found $key] : 0}
-}
-
 # The I_f cell has four clamp fingers and one slice. The I_st cell, drawn
 # with a wider and longer switch, has one clamp finger and four slices, and
 # its dump switch is as wide as the four main fingers together.
@@ -45,7 +16,7 @@ foreach {name options w l clamp slices} {
     ist {-units 1 -cap_slices 4 -w 1.2 -l 0.5} 1.2 0.5 1 4
 } {
     set cell [hausmag::switched_cell -cell sw_$name {*}$options]
-    set found [devices sw_$name]
+    set found [devices sw_$name $scratch]
     set half [expr {$w / 2.0}]
     foreach {part key expected} [list \
         clamp_fingers {VCLAMP SINK VDD 1 1} $clamp \

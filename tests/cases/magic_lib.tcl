@@ -28,6 +28,34 @@ proc refused {name cell phrase body} {
         "failed=$failed left=$left message='$message'"
 }
 
+# Extract a drawn cell flat and count its devices by terminals, gate net and size
+proc devices {cell scratch} {
+    set here [pwd]
+    cd $scratch
+    load $cell
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice -o $cell.spice
+    load scratch -silent
+    cd $here
+    set handle [open [file join $scratch $cell.spice]]
+    set text [read $handle]
+    close $handle
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__nfet_01v8_lvt .* w=(\S+) l=(\S+)} \
+                $line -> drain gate source body w l]} continue
+        set ends [lsort [list $drain $source]]
+        dict incr found [list $gate {*}$ends $w $l]
+    }
+    return $found
+}
+
+proc count {found key} {
+    expr {[dict exists $found $key] ? [dict get $found $key] : 0}
+}
+
 # Announce the count, so that the runner sees an early stop
 proc finish {} {
     global cases
