@@ -20,7 +20,7 @@ proc hausmag::mirror_order {units diode dummies} {
 proc hausmag::mirror {args} {
     set o [options hausmag::mirror {
         cell "" device nfet_01v8_lvt w 2 l 20 series 7
-        units {IBIAS 1 ST 1 F 4} diode IBIAS dummies 1 source VSS
+        units {IBIAS 1 ST 1 F 4} diode IBIAS gates {} dummies 1 source ""
         spacing 0.3 ring_width 0.5
     } $args]
     dict with o {}
@@ -28,9 +28,16 @@ proc hausmag::mirror {args} {
     # Check every parameter before anything is drawn
     set me hausmag::mirror
     if {$cell eq ""} {error "$me: -cell is required"}
-    if {$device ne "nfet_01v8_lvt"} {
-        error "$me: device '$device' is not supported, only nfet_01v8_lvt"
+    switch -- $device {
+        nfet_01v8_lvt {set kind ptap; set well_net VSS}
+        pfet_01v8_lvt {set kind ntap; set well_net VDD}
+        default {
+            error "$me: device '$device' is not supported, only nfet_01v8_lvt and pfet_01v8_lvt"
+        }
     }
+    if {$source eq ""} {set source $well_net}
+    dict set o source $source
+    dict set o kind $kind
     positive $me w $w
     positive $me l $l
     if {$w < 0.42} {error "$me: w $w um is below the model's least width of 0.42 um"}
@@ -51,8 +58,26 @@ proc hausmag::mirror {args} {
         if {$net eq $source || $net eq "DUMMY"} {error "$me: unit name '$net' is reserved"}
     }
     if {![dict exists $units $diode]} {error "$me: diode '$diode' is not one of the units"}
+    if {[catch {dict size $gates}]} {
+        error "$me: -gates must map unit names to gate nets, got '$gates'"
+    }
+    dict for {net gate} $gates {
+        if {![dict exists $units $net]} {error "$me: -gates names '$net', which is not one of the units"}
+        if {![dict exists $units $gate]} {
+            error "$me: gate net '$gate' of $net is not one of the units"
+        }
+        if {$net eq $diode && $gate ne $diode} {
+            error "$me: the diode's gate cannot be moved off $diode"
+        }
+    }
 
+    # Put every gate on the diode's bar unless -gates moves it
     set nets [dict keys $units]
+    set gate_nets {}
+    foreach net $nets {
+        dict set gate_nets $net [expr {[dict exists $gates $net] ? [dict get $gates $net] : $diode}]
+    }
+    dict set o gates $gate_nets
     set rows [mirror_order $units $diode $dummies]
     set geometry [mirror_geometry $w $l $series [llength $nets] [llength $rows]]
 
@@ -61,14 +86,16 @@ proc hausmag::mirror {args} {
     }
 }
 
-# Row geometry about the row's own origin, as the kit draws it
+# Row geometry about the row's own origin, as the kit draws it. The source
+# and drain stubs of a narrow row stay a whole contact tall (0.3 um at
+# w = 0.42 um), since the inset that suits wide rows leaves no li.
 proc hausmag::mirror_geometry {w l series bars count} {
     set g [dict create pitch [expr {$w + 1.0}] \
         half_x [expr {($series * ($l + 0.29) + 0.29) / 2.0}] \
         gate_bottom [expr {$w / 2.0 + 0.035}] \
         row_top [expr {$w / 2.0 + 0.285}] \
-        stub_bottom [expr {-$w / 2.0 + 0.045}] \
-        stub_top [expr {$w / 2.0 - 0.355}] \
+        stub_bottom [expr {min(-$w / 2.0 + 0.045, -0.305)}] \
+        stub_top [expr {max($w / 2.0 - 0.355, -0.005)}] \
         bar_width 0.4 bar_pitch 0.8]
     dict with g {
         set bar_x0 [expr {$half_x + 0.6}]
@@ -97,8 +124,9 @@ proc hausmag::mirror_draw {o rows nets geometry} {
         sky130::sky130_fd_pr__${device}_draw $parameters
     }
 
+    # An ntap ring paints its well as one solid box, which covers every row
     set ring [guard_ring -cell ${cell}_ring -box $content -width $ring_width \
-        -spacing $spacing -kind ptap -net $source]
+        -spacing $spacing -kind $kind -net $source]
     lassign [dict get $ring inner] ring_x1 - ring_x2 -
     set ring_left [expr {$ring_x1 - $ring_width / 2.0}]
     set ring_right [expr {$ring_x2 + $ring_width / 2.0}]
@@ -120,7 +148,7 @@ proc hausmag::mirror_draw {o rows nets geometry} {
                 set gate_end $ring_right
             } else {
                 set bar [expr {$bar_x0 + [lsearch -exact $nets $net] * $bar_pitch}]
-                set gate_bar [expr {$bar_x0 + [lsearch -exact $nets $diode] * $bar_pitch}]
+                set gate_bar [expr {$bar_x0 + [lsearch -exact $nets [dict get $gates $net]] * $bar_pitch}]
                 set drain_end [expr {$bar + $bar_width}]
                 set gate_end [expr {$gate_bar + $bar_width}]
                 set cx [expr {$bar + $bar_width / 2.0}]
@@ -152,5 +180,5 @@ proc hausmag::mirror_draw {o rows nets geometry} {
         set ports
     }]
 
-    return [dict create cell $cell bbox [dict get $ring bbox] ports $result order $rows]
+    return [dict create cell $cell bbox [dict get $ring bbox] ports $result order $rows gates $gates]
 }

@@ -42,12 +42,14 @@ Each generator runs inside Magic with the sky130A tech loaded, takes `-key value
 | Generator | Draws | Main options |
 |---|---|---|
 | `hausmag::guard_ring` | a closed ring of tap, local interconnect and metal 1 around a box | `-cell`, `-box`, `-kind ptap` or `ntap`, `-width` (at least 0.41 um), `-spacing` (at least 0.27 um, the kit's diffusion to tap rule), `-net` |
-| `hausmag::mirror` | a ratioed nfet_01v8_lvt mirror of series stacks, one row per unit, dummies at both ends, inside a ptap ring | `-cell`, `-w`, `-l`, `-series`, `-units {IBIAS 1 ST 1 F 4}`, `-diode`, `-dummies`, `-spacing` |
+| `hausmag::mirror` | a ratioed mirror of series stacks, one row per unit, dummies at both ends: nfet_01v8_lvt inside a ptap ring, or pfet_01v8_lvt inside an ntap ring | `-cell`, `-device`, `-w`, `-l`, `-series`, `-units {IBIAS 1 ST 1 F 4}`, `-diode`, `-gates`, `-source` (VSS for the nfet, VDD for the pfet), `-dummies`, `-spacing` |
 | `hausmag::pair` | an nfet_01v8_lvt input pair, one finger per row in the given order, dummies at both ends, inside a ptap ring | `-cell`, `-w` (finger width of A, on the 0.01 um grid), `-l`, `-pattern` (ABBA), `-ratio` (W_B / W_A, the drawn offset), `-dummies`, `-spacing`, `-ring_width` |
 | `hausmag::cap_array` | a common-centroid array of cap_mim_m3_1 units with dummy units, inside a ptap ring | `-cell`, `-w` and `-l` (2 to 30 um, default 22.21), `-map` (rows of net names, first row on top, D for a dummy), `-source`, `-spacing`, `-ring_width` |
 | `hausmag::switched_cell` | the steering switches of one sink (main switch to CAP with half-size dummies, dump switch to VDD) and its drain clamp, inside a ptap ring | `-cell`, `-w` (at least 0.84 um), `-l`, `-cap_slices`, `-units`, `-spacing`, `-ring_width` |
 
 The mirror places the rows common-centroid for the outputs (for the stretcher, D R F F S F F D from bottom to top), routes sources to the ring on local interconnect, and brings drains and gates to vertical metal 1 bars on the right, which carry the port labels. The pair is drawn the same way, with its source bar on the left and the bars GA, DA, DB, GB on the right.
+
+Every gate of a mirror joins the diode's bar unless `-gates` names another unit's bar for it. In the comparator's load, `-units {LD 1 OUT1 1 OUT2 1} -gates {OUT2 OUT1}` puts the gain device OUT2 in the same row stack as the load it must match, with its gate on OUT1. The diode's own gate cannot be moved. A PMOS mirror's rows lie in the well of its ntap ring, which is one solid box under the ring and every row.
 
 B is the pair's in- device and the wider one, so the pair reads V(GA) - V(GB) = +15 mV at equal drain currents. The offset is drawn as a width ratio with both widths inside one model bin of the kit (3 to 5 um). The kit's models change at W = 1, 3, 5 and 7 um, and in a sizing study on the schematic, which is not kept in the project, pairs whose fingers straddled a bin edge spread over the corners by more than the 12 to 18 mV window allows.
 
