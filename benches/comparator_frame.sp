@@ -4,7 +4,8 @@ Comparator in a frame of ideal capacitors and sinks
 * comparator's own share: its input loading and its trip point and delay
 * over the common-mode range. Frames of 192 us run T_f = 8, 0.5, 2 and 8 us;
 * the first is a completed conversion, so that the 0.5 us frame starts with
-* CMP high and shows the comparator's recovery.
+* CMP high and shows the comparator's recovery. A frame in which CMP does not
+* rise ends the run with exit code 1 and no figure.
 
 Xdut VF VST CMP IBIAS VDD VSS hm_comparator
 Ibias 0 IBIAS 12.5n
@@ -37,10 +38,18 @@ set numdgt = 8
 tran 100n 768u 0 100n
 let half = v(VDD)[0] / 2
 
-* T_st of the frames at T_f = 0.5, 2 and 8 us
-meas tran rise1 when v(CMP)=half rise=1 from=198.5u
-meas tran rise2 when v(CMP)=half rise=1 from=392u
-meas tran rise3 when v(CMP)=half rise=1 from=590u
+* T_st of the frames at T_f = 0.5, 2 and 8 us, each inside its own frame.
+* A measure that finds no edge leaves its vector untouched, so each starts at 0.
+let rise1 = 0
+let rise2 = 0
+let rise3 = 0
+meas tran rise1 when v(CMP)=half rise=1 from=198.5u to=384u
+meas tran rise2 when v(CMP)=half rise=1 from=392u to=576u
+meas tran rise3 when v(CMP)=half rise=1 from=590u to=768u
+if rise1 * rise2 * rise3 = 0
+    echo comparator_frame.sp: CMP does not rise in every frame
+    quit 1
+end
 let tf = vector(3)
 let tf[0] = 0.5
 let tf[1] = 2
@@ -49,7 +58,7 @@ let tst = vector(3)
 let tst[0] = 1e6 * (rise1 - 198.5u)
 let tst[1] = 1e6 * (rise2 - 392u)
 let tst[2] = 1e6 * (rise3 - 590u)
-print tst
+print tst[0] tst[1] tst[2]
 
 * least-squares line through the three frames
 let xbar = mean(tf)

@@ -3,7 +3,8 @@ Comparator input-referred noise at the trip point
 * load mirror's diode LD) with V_f at VDD - 0.2 V. The noise is referred to
 * INN and integrated from 100 Hz, the span of 50 frames, up to the first
 * stage's unity-gain frequency, beyond which the band-limited stage no
-* longer amplifies.
+* longer amplifies. A stage that cannot be balanced, has no gain, or keeps
+* a gain above 1 up to 100 MHz ends the run with exit code 1.
 
 Xdut INP INN CMP IBIAS VDD VSS hm_comparator
 Ibias 0 IBIAS 12.5n
@@ -58,18 +59,22 @@ if gain[0] <= 1
     echo comparator_noise.sp: the first stage has no gain at 10 Hz
     quit 1
 end
+let bandwidth = 0
 meas ac bandwidth when vdb(xdut.out1)=0 fall=1
+if bandwidth = 0
+    echo comparator_noise.sp: the gain of the first stage does not fall to 1 by 100 MHz
+    quit 1
+end
 let gain_db = db(gain[0])
 print gain_db
 let bandwidth_khz = bandwidth / 1000
 print bandwidth_khz
 set bandwidth = $&bandwidth
 
-* noise from 100 Hz to the bandwidth, 20 points a decade
-noise v(xdut.out1) Vn dec 20 100 $bandwidth
-let vn_mv = 1000 * inoise_total
-print vn_mv
-set vn = $&inoise_total
+* noise density from 100 Hz, 20 points a decade, past the bandwidth and 100 kHz
+let stop = 1.2 * max(bandwidth, 100k)
+set stop = $&stop
+noise v(xdut.out1) Vn dec 20 100 $stop
 setplot previous
 let density = inoise_spectrum
 let vn_100hz_nv = 1e9 * density[0]
@@ -78,9 +83,27 @@ let vn_10khz_nv = 1e9 * density[40]
 let vn_100khz_nv = 1e9 * density[60]
 print vn_100hz_nv vn_1khz_nv vn_10khz_nv vn_100khz_nv
 
+* integrate the density up to the bandwidth, cutting the last step there.
+* ngspice's inoise_total is not used: it refers each step to the gain at
+* its upper end, so it overstates the noise wherever the gain falls.
+let power = density^2
+let total = 0
+let k = 1
+while k < length(frequency)
+    let low = frequency[k - 1]
+    if low < $bandwidth
+        let high = min(frequency[k], $bandwidth)
+        let top = power[k - 1] + (power[k] - power[k - 1]) * (high - low) / (frequency[k] - low)
+        let total = total + (high - low) * (power[k - 1] + top) / 2
+    end
+    let k = k + 1
+end
+let vn_mv = 1000 * sqrt(total)
+print vn_mv
+
 * white part from the 100 kHz floor, flicker part the rest
 let white_mv = 1000 * density[60] * sqrt($bandwidth - 100)
-let flicker_mv = sqrt(max(0, ($vn * 1000)^2 - white_mv^2))
+let flicker_mv = sqrt(max(0, vn_mv^2 - white_mv^2))
 print white_mv flicker_mv
 .endc
 .end
