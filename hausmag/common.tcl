@@ -92,3 +92,126 @@ proc hausmag::place {cell} {
     box 0 0 0 0
     getcell $cell child 0 0 parent 0 0
 }
+
+# Orientations as Magic's getcell names them, each as the matrix {a b c d}
+# that takes a child's (x, y) to (a x + b y, c x + d y)
+namespace eval hausmag {
+    variable orientations
+    array set orientations {
+        0   {1 0 0 1}   90  {0 1 -1 0}  180 {-1 0 0 -1}  270 {0 -1 1 0}
+        h   {-1 0 0 1}  v   {1 0 0 -1}  90h {0 -1 -1 0}  90v {0 1 1 0}
+    }
+}
+
+# Turn a box by one of Magic's orientations about the origin
+proc hausmag::orient_box {orient box} {
+    variable orientations
+    if {![info exists orientations($orient)]} {
+        set known [lsort [array names orientations]]
+        error "hausmag::orient_box: orientation '$orient' is not one of $known"
+    }
+    if {[llength $box] != 4} {error "hausmag::orient_box: box needs x1 y1 x2 y2, got '$box'"}
+    foreach value $box {
+        if {![string is double -strict $value]} {
+            error "hausmag::orient_box: box holds a non-number '$value'"
+        }
+    }
+    lassign $orientations($orient) a b c d
+    lassign $box x1 y1 x2 y2
+    set xs {}
+    set ys {}
+    foreach {x y} [list $x1 $y1 $x2 $y2] {
+        lappend xs [expr {$a * $x + $b * $y}]
+        lappend ys [expr {$c * $x + $d * $y}]
+    }
+    return [list [snap [tcl::mathfunc::min {*}$xs]] [snap [tcl::mathfunc::min {*}$ys]] \
+        [snap [tcl::mathfunc::max {*}$xs]] [snap [tcl::mathfunc::max {*}$ys]]]
+}
+
+# Place a generator's cell turned by an orientation, with the lower left
+# corner of its bounding box at (x, y), and return its bounding box and
+# ports in the parent's coordinates
+proc hausmag::place_at {part orient x y} {
+    set me hausmag::place_at
+    foreach key {cell bbox ports} {
+        if {[catch {dict exists $part $key} found] || !$found} {
+            error "$me: the part has no '$key', so it is not a generator's result"
+        }
+    }
+    foreach {name value} [list x $x y $y] {
+        if {![string is double -strict $value]} {
+            error "$me: $name must be a number of um, got '$value'"
+        }
+        if {abs([snap $value] - $value) > 1e-9} {error "$me: $name $value um is off the 5 nm grid"}
+    }
+    set turned [orient_box $orient [dict get $part bbox]]
+    set dx [expr {$x - [lindex $turned 0]}]
+    set dy [expr {$y - [lindex $turned 1]}]
+
+    box 0 0 0 0
+    # Give the offset in um, since bare numbers follow Magic's snap setting
+    getcell [dict get $part cell] $orient child 0 0 parent [snap $dx]um [snap $dy]um
+
+    set shift [list $dx $dy $dx $dy]
+    set ports {}
+    dict for {net port} [dict get $part ports] {
+        dict set ports $net [lmap value [orient_box $orient $port] offset $shift {
+            snap [expr {$value + $offset}]
+        }]
+    }
+    return [dict create cell [dict get $part cell] orient $orient ports $ports \
+        bbox [lmap value $turned offset $shift {snap [expr {$value + $offset}]}]]
+}
+
+# Via stacks: the cut of each via, and the least half side of a metal pad
+# that holds the cuts on either side of it and meets the layer's least area
+namespace eval hausmag {
+    variable stack_layers {li m1 m2 m3 m4}
+    variable stack_cut
+    array set stack_cut {li mcon m1 via1 m2 via2 m3 via3}
+    variable stack_half
+    array set stack_half {mcon 0.085 via1 0.13 via2 0.14 via3 0.16}
+    variable stack_pad
+    array set stack_pad {
+        li,up 0.165
+        m1,down 0.16  m1,up 0.16
+        m2,down 0.16  m2,up 0.185
+        m3,down 0.25  m3,up 0.25
+        m4,down 0.25
+    }
+}
+
+# Paint the vias and pads from one routing layer to another at a point
+proc hausmag::via_stack {x y from to} {
+    variable stack_layers
+    variable stack_cut
+    variable stack_half
+    variable stack_pad
+    set me hausmag::via_stack
+    foreach {name value} [list x $x y $y] {
+        if {![string is double -strict $value]} {
+            error "$me: $name must be a number of um, got '$value'"
+        }
+    }
+    set low [lsearch -exact $stack_layers $from]
+    set high [lsearch -exact $stack_layers $to]
+    foreach {layer index} [list $from $low $to $high] {
+        if {$index < 0} {error "$me: layer '$layer' is not one of $stack_layers"}
+    }
+    if {$low == $high} {error "$me: a stack from $from to $to holds no via"}
+    if {$low > $high} {lassign [list $low $high] high low}
+
+    for {set i $low} {$i <= $high} {incr i} {
+        set layer [lindex $stack_layers $i]
+        set half 0
+        if {$i > $low} {set half [expr {max($half, $stack_pad($layer,down))}]}
+        if {$i < $high} {set half [expr {max($half, $stack_pad($layer,up))}]}
+        paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    for {set i $low} {$i < $high} {incr i} {
+        set cut $stack_cut([lindex $stack_layers $i])
+        set half $stack_half($cut)
+        paint_box $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+    return [list $x $y]
+}

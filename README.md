@@ -4,7 +4,7 @@ hausmag is a library of matched layout primitives for SkyWater SKY130, written a
 
 The stretcher discharges C_f = 1 pF with I_f = 50 nA for the fine interval T_f, then discharges C_st = 4 pF with I_st = 12.5 nA until a comparator sees V_st pass the held V_f. TST is high for 16 T_f plus a constant pedestal, so a slow counter at 62.5 kHz reads T_f with a fine LSB of 1 us. The sinks are units of one nfet_01v8_lvt mirror, so the factor depends on the mirror ratio and the capacitor ratio alone.
 
-The stretcher itself is not laid out yet. It has no schematic and no layout, and neither have its comparator, its precharge switches or its digital row. The configuration lists each of them at the files that its build will write, so signoff's drc, lvs and pex report them as missing, and `signoff/pending` carries a row for each. Only the primitive test cells in the table below have passed drc, lvs and pex.
+The stretcher itself is not laid out yet. It has no schematic and no layout, and neither have its precharge switches or its digital row. The configuration lists each of them at the files that its build will write, so signoff's drc, lvs and pex report them as missing, and `signoff/pending` carries a row for each. Only the primitive test cells in the table below and the comparator `hm_comparator` have passed drc, lvs and pex.
 
 ## Getting started
 
@@ -57,6 +57,8 @@ The MIM array gives every unit the same top-plate strap on met4 and routes C_f's
 
 In the switched cell, `-cap_slices` sets how many main fingers (each with its dummy) sit on CAP, and the dump switch has the same total width, so the sink's drain stays put when the current is steered. `-units` sets the clamp's fingers (W = 1 um, L = 1 um each), so the clamp level is the same for every cell. The I_f cell is `-units 4 -cap_slices 1` and the I_st cell `-units 1 -cap_slices 4`, which gives V_st four times V_f's switch diffusion.
 
+`hausmag/common.tcl` also holds the helpers that assemble a block from the generators' results. `hausmag::place_at` places a generator's cell turned by one of Magic's orientations (0, 90, 180, 270, h, v, 90h, 90v) with the lower left corner of its bounding box at a point on the 5 nm grid, and returns the bounding box and ports in the parent's coordinates. `hausmag::via_stack` draws the vias and metal pads from one routing layer to another (li, m1, m2, m3 or m4) at a point.
+
 ## Test cells
 
 | Cell | Contents | Area |
@@ -67,6 +69,24 @@ In the switched cell, `-cap_slices` sets how many main fingers (each with its du
 | `hm_switch` | the I_f switched cell: main switch W = 0.84 um, L = 0.35 um with a 0.42 um dummy, dump switch, four clamp fingers | 58 um² |
 
 The areas are figures of `signoff run signoff/stretcher.toml`. Each unit of the mirror carries 280 um² of gate to meet the Monte Carlo margin.
+
+## Comparator
+
+`layout/hm_comparator.tcl` builds the comparator of `xschem/hm_comparator.sch` from the generators and from kit devices. Each part is a sub-cell named `hm_comparator_<part>`: the bias mirror `bias`, the PMOS mirror `pmirror`, the cascode bias diode `pcdiode`, the input pair `pair`, the load mirror `load`, the cascodes MCA and MCB in one ntap ring `cascode`, the inverter's devices `invp` and `invn`, each in a ring of its own, and the band-limit capacitor `cap`.
+
+The PMOS mirror fills the top of a left column. Below it lie MIP, the PC diode and the cascodes in one well, then the load mirror with MIN and CB, and at the bottom the bias mirror, turned to lie flat. The input pair stands upright on the right, with its gate bars on the block's edge and its source bar facing the bias mirror's tail bar. XA and XB leave the pair's drain bars above its ring, so no route crosses the pair's gates. The PMOS mirror's bars stand over the load's bars, so XA, XB, LD, OUT1 and OUT2 drop on metal 3 to the cascodes and the load, with short metal 2 jogs onto the cascodes' columns, and OUT2 keeps 1 um from OUT1. PB and PC rise on metal 3 in a channel left of the PC diode, and OUT2 reaches the inverter along the channel between the two wells. Metal 3 keeps the kit's 1.34 um from CB. Every ptap ring is tied to the bias mirror's ring and every ntap ring to the PMOS mirror's ring on metal 1.
+
+| Port | Edge | Layer |
+|---|---|---|
+| INP, INN | right, 0.5 um above and below the pair's middle | metal 2 |
+| CMP | left, between MIP and MIN | metal 2 |
+| IBIAS | left, at the bias mirror's IBIAS bar | metal 2 |
+| VDD | top, along the PMOS mirror's ring | metal 1 |
+| VSS | bottom, along the bias mirror's ring | metal 1 |
+
+The block is 56.9 by 54.5 um, 3101 um² by `signoff run signoff/stretcher.toml`, with 445 fF of extracted wiring. Most of the wiring lies inside the generators' cells: the PMOS mirror's gate straps give PB 96 fF to VDD, and the pair's finger straps give INP 11.9 fF and INN 22.2 fF, of which 2.1 fF lies between them. OUT1 carries 14.7 fF besides CB, about half of it inside the load mirror, and OUT1 and OUT2 share 1.8 fF.
+
+On the netlist of `signoff extract signoff/stretcher.toml hm_comparator`, at tt, 1.2 V, with 12.5 nA into IBIAS and INN at 1.0 V, the comparator draws 190.0 nA from VDD and CMP crosses VDD/2 at INP - INN = +15.35 mV, as the schematic does. With INN ramping down through INP at 3.125 mV/us, CMP rises 9.9 us after the inputs cross, against 9.1 us on the schematic, and most of the difference is the wiring on OUT1.
 
 ## Guard ring check
 
