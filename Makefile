@@ -61,6 +61,8 @@ figures: layouts netlists
 	signoff sim $(CONFIG) pair --corner tt
 	signoff sim $(CONFIG) switch switch_leakage switch_clamp --corner tt
 	signoff sim $(CONFIG) cap_array --corner tt
+	signoff sim $(CONFIG) comparator comparator_frame comparator_noise comparator_headroom --corner tt
+	signoff sim $(CONFIG) mirror_noise --corner tt
 	@# The overrange row is open (signoff/pending), so its miss does not stop the build
 	signoff sim $(CONFIG) overrange --corner tt || echo "overrange: row open, see signoff/pending"
 

@@ -16,7 +16,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - With V_f on in- and V_st on in+, CMP rose 0.3 us after TF rose and held RESET_B low at the TF fall, and TST never rose (T_f = 4 us, every corner).
      - serious
      - V_f drives in+ and V_st drives in-. CMP rises when V_f - V_st exceeds the built-in offset of about 15 mV, and the schematic, the model and the fault patch share this definition.
-     - Comes with the comparator. tf_sweep at tt must then show TST rising within 100 ns of the TF fall at T_f = 4 us.
+     - Row comparator_sense on the extracted comparator: CMP rises with V_st ramping down through V_f and stays low with the inputs swapped, at every corner. Row comparator_trip holds the trip point positive (12.76 mV at ff_1v14_m40c to 17.32 mV). The check that TST rises within 100 ns of the TF fall at T_f = 4 us comes with the stretcher's tf_sweep.
    * - 2
      - A schematic-only patch for the doubled I_st multiplicity or the swapped pair left the extracted factor at 16 and failed only LVS, so the fault counted as not caught.
      - serious
@@ -31,7 +31,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - Node loading that is not 1:4 moved the factor by -0.6% to -3.7% in a schematic stand-in at tt, with no budget line for it. Equations (3) and (4) fed MIM values alone were about 2% off.
      - serious
      - A budget line of 0.5% for node loading and coupling. vst carries four times the switch diffusion and comparator gate area of vf, the tail must not couple into vf through the off device, and the model takes the total extracted node capacitance. The half-size dummy needs a switch of at least 0.84 um.
-     - The switched cell sets the diffusion on its capacitor node with ``-cap_slices``: the I_f cell has one main finger and its dummy on V_f, the I_st cell four on V_st. hm_switch, the I_f cell, carries 2.07 fF on CAP with the cell off (``signoff sim signoff/stretcher.toml switch_leakage --corner tt``). The input pair's gates are 79.8 fF (A, on V_f) and 100.9 fF (B, on V_st) at tt, so V_st needs about 218 fF more gate to keep 1:4, which comes with the comparator. tf_sweep and the model at tt and ff_1v26_85c come with the stretcher.
+     - The switched cell sets the diffusion on its capacitor node with ``-cap_slices``: the I_f cell has one main finger and its dummy on V_f, the I_st cell four on V_st. hm_switch, the I_f cell, carries 2.07 fF on CAP with the cell off (``signoff sim signoff/stretcher.toml switch_leakage --corner tt``). The input pair's gates are 79.8 fF (A, on V_f) and 100.9 fF (B, on V_st) at tt, so V_st needs about 218 fF more gate to keep 1:4. The comparator carries it as four load fingers on INN, so its extracted inputs are 76.3 fF (INP) and 299.2 fF (INN) at tt. Row comparator_factor_share places the extracted comparator between ideal 1 pF and 4 pF capacitors and holds the factor's shift to 0.5% (-0.357% at fs_1v14_m40c). tf_sweep and the model at tt and ff_1v26_85c come with the stretcher.
    * - 5
      - The Monte Carlo budget summed to a true sigma/mean of 1.28 to 1.32% against 1.333%, and a fixed set of 40 seeds read above the limit in 33 to 42% of resampled trials.
      - serious
@@ -41,7 +41,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - The jitter budget left out the sink and diode noise, which brought the total to 19.5 ns. The bench injected noise at the comparator alone, trnoise does not repeat, and an rms over 50 frames spreads by about 10%, so the row would flake.
      - serious
      - Comparator noise is held to 0.72 mV and the total to 16.5 ns. The jitter bench adds noise currents across each sink and at the diode, uses seeded trrandom so that the figure repeats, and runs at least 50 frames (see also S2).
-     - Comes with the jitter and noise benches.
+     - Row comparator_noise integrates the extracted comparator's input-referred noise over its bandwidth, flicker included, at the 85 C corners: 0.322 mV at fs_1v26_85c. ``benches/mirror_noise.sp`` prints the sink and diode noise densities that the jitter bench's current sources will carry. The jitter bench comes with the stretcher.
    * - 7
      - CI on two cores needed 110 to 125 core-minutes, or 55 to 62 minutes of wall time before the build. With ngspice's default largest step, tf_sweep alone took about 190 core-minutes.
      - serious
@@ -51,7 +51,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - At T_f = 8 us TST fell at 155 to 165 us, and the next PRE at 160 us cut it. The clip lowered the fitted factor, raised INL by 38 ns per us and made the jitter bench measure the PRE edge.
      - serious
      - The frame is 192 us (twelve clock periods), PRE lasts 4 us and TF rises at 6 us. The comparator's delay on the ramp stays below 10 us. The benches print the latest TST fall and the CMP-to-TST delay, which are held below 180 us and 10 us.
-     - The delay comes with the comparator. The latest TST fall comes with the stretcher's tf_sweep and the jitter bench at ff_1v26_85c and ss_1v14_85c.
+     - Row comparator_delay holds the delay from the trip crossing to CMP to 10 us at every corner: 5.53 us at fs_1v26_85c on the extracted comparator, plus 4.1 to 5.5 us for the ramp to cross the drawn offset. The latest TST fall comes with the stretcher's tf_sweep and the jitter bench at ff_1v26_85c and ss_1v14_85c.
    * - 9
      - A 100 mV supply drop just after PRE (ff_1v14_85c) left V_st above VDD. The precharge PMOS then conducted in reverse on vst only and moved the factor by -4.6% in a stand-in. No edge of the ripple bench fell in that phase.
      - minor (stretch row)
@@ -61,7 +61,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
 Second review of the plan
 -------------------------
 
-The three cases below were found by reading the plan. S3 was simulated here on the extracted mirror and holds. S1 and S2 need the comparator and the jitter bench, which are not built yet, so their rules are written into the configuration and the pending list.
+The three cases below were found by reading the plan. S3 was simulated here on the extracted mirror and holds. S1 and S2 need the whole stretcher and the jitter bench, which are not built yet, so their rules are written into the configuration and the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -74,11 +74,11 @@ The three cases below were found by reading the plan. S3 was simulated here on t
    * - S1
      - After a completed conversion CMP is high, and while PRE equalises the inputs only the built-in offset of about 15 mV drives it low again. A band-limited stage that needs up to about 127 mV·us to slew back has at most about 104 mV·us by the TF fall at T_f = 0.5 us. The flip-flop can then still be in reset, and TST never rises. tf_sweep hides this because its 0.5 us frame comes first, from a clean operating point.
      - CMP must be low, with margin, before TF falls at T_f = 0.5 us after a completed conversion. tf_sweep runs a completed conversion before the measured 0.5 us frame at every corner.
-     - Not built yet. Row comparator_recovery (at least 1 us of margin) is in the configuration and on the pending list until the comparator exists, and the completed conversion before the 0.5 us frame comes with the stretcher's tf_sweep.
+     - Row comparator_recovery (at least 1 us of margin) stays on the pending list until the stretcher's tf_sweep runs a completed conversion before its 0.5 us frame. The comparator's frame bench already runs that order with ideal capacitors, switches and sinks, and CMP falls at least 1.66 us (ff_1v26_85c) before the TF fall.
    * - S2
      - trrandom gives white samples, so sources sized to the white floor drop the comparator's flicker noise. For example, 0.5 mV white, 0.9 mV flicker and 0.38 mV from the rest add to 1.10 mV (22 ns), while a white-only bench reads 0.63 mV (12.6 ns).
      - Each source is sized to the rms integrated from about 100 Hz (50 frames) to the comparator's bandwidth, flicker included, at each jitter corner. Seeded trnoise with its 1/f term is the alternative.
-     - Not built yet. The rule is written into the pending row of jitter, and comes with the noise and jitter benches.
+     - The noise bench prints the white and flicker parts and the densities from 100 Hz up: at tt 0.260 mV white and 0.113 mV flicker, 368 nV/√Hz at 100 Hz and 220 nV/√Hz at 100 kHz (``signoff sim signoff/stretcher.toml comparator_noise --corner tt``). The rule stays in the pending row of jitter until the jitter bench exists.
    * - S3
      - At T_f = 150 us V_f collapses and the I_f sink leaves saturation. When TF falls the sink saturates again and disturbs the shared mirror gate, which recovers slowly. I_f is then several percent high in the next valid conversion (over 250 ns at the input at T_f = 8 us).
      - The drain of the I_f sink is clamped so that the sink stays saturated when V_f collapses. A bench with T_f = 150 us followed by T_f = 8 us holds the second T_st to the INL limit.
@@ -116,4 +116,43 @@ Each primitive has a test cell that passes signoff's drc, lvs and pex, and rows 
      - 2.04 pA.
    * - ring check
      - Every mirror, pair and capacitor array sits inside a closed ring of tap, li1 and metal 1, with its diffusion at least 0.27 um from the tap (``make ringcheck``).
-     - Passes on hm_mirror, hm_pair, hm_cap_array and hm_switch. The planted fault ``tests/faults/ring_spacing.patch`` fails it.
+     - Passes on hm_mirror, hm_pair, hm_cap_array, hm_switch and the five ringed parts of hm_comparator. The planted fault ``tests/faults/ring_spacing.patch`` fails it.
+
+Comparator
+----------
+
+The comparator ``hm_comparator`` passes signoff's drc, lvs and pex, and its rows below are measured on the extracted netlist by ``signoff run signoff/stretcher.toml`` at all 21 corners, except where a row names fewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Row
+     - What it guards
+     - Result
+   * - comparator_trip
+     - V(INP) - V(INN) at which CMP rises stays positive at common modes VDD - 0.45, VDD - 0.2 and VDD - 0.025 V, so equal inputs read "not crossed" (finding 1).
+     - 12.76 mV at ff_1v14_m40c to 17.32 mV. Over the common-mode range it moves by at most 0.87 mV (ss_1v14_m40c).
+   * - comparator_sense
+     - CMP rises with V_st ramping down through V_f and stays low with the inputs swapped (finding 1).
+     - Met at every corner.
+   * - comparator_delay
+     - The delay from the trip crossing to CMP on a 3.125 mV/us ramp, at most 10 us, so that TST ends inside the frame (finding 8).
+     - 5.53 us at fs_1v26_85c. Over the common-mode range it moves by at most 0.12 us (ff_1v26_m40c).
+   * - comparator_noise
+     - The input-referred noise at the trip point, flicker included, from 100 Hz to the first stage's unity-gain frequency, at most 0.72 mV at the 85 C corners (finding 6, case S2).
+     - 0.322 mV at fs_1v26_85c.
+   * - comparator_current
+     - The current from VDD at tt, at most 600 nA.
+     - 190.0 nA.
+   * - comparator_trip_spread
+     - The trip point's Monte Carlo sigma at VDD - 0.2 V, at most 3 mV with 40 samples, so that four sigma stays below the least drawn offset.
+     - 1.82 mV.
+   * - comparator_factor_share
+     - The factor's shift from 16 with the extracted comparator between ideal 1 pF and 4 pF capacitors, switches and sinks, within 0.5% (finding 4).
+     - -0.357% at fs_1v14_m40c to -0.243%. The frame bench also shows CMP falling at least 1.66 us (ff_1v26_85c) before the TF fall of a 0.5 us frame after a completed conversion (case S1).
+   * - comparator_recovery
+     - CMP low at least 1 us before TF falls at T_f = 0.5 us after a completed conversion, on the whole stretcher (case S1).
+     - Open until the stretcher's tf_sweep exists.
+
+At ss_1v14_m40c and the lowest common mode, VDD - 0.45 V, the tail sits at 0.223 V, every input device keeps at least 0.360 V across drain and source, and the folding PMOS sources keep 0.192 V (``signoff sim signoff/stretcher.toml comparator_headroom --corner ss_1v14_m40c``). The last figure leaves the PMOS current sources' stack near the edge of saturation.

@@ -176,7 +176,7 @@ set pmirror [hausmag::mirror -cell hm_comparator_pmirror -device pfet_01v8_lvt -
 set pcdiode [hausmag::mirror -cell hm_comparator_pcdiode -device pfet_01v8_lvt -w 0.42 -l 20 \
     -series 1 -units {PC 1} -diode PC -dummies 1]
 set pair [hausmag::pair -cell hm_comparator_pair -pattern LLABBALL -w 3.1 -ratio 1.3065 -l 3.5 \
-    -load_w 4.6 -dummies 1]
+    -load_w 5.44 -dummies 1]
 set load [hausmag::mirror -cell hm_comparator_load -device nfet_01v8_lvt -w 0.42 -l 20 -series 1 \
     -units {LD 1 OUT1 1 OUT2 1} -diode LD -gates {OUT2 OUT1} -dummies 1]
 foreach name {bias pmirror pcdiode pair load} {

@@ -206,7 +206,7 @@ C {devices/lab_pin.sym} 220 -290 0 1 {name=l54 lab=XB}
 C {devices/lab_pin.sym} 220 -230 0 1 {name=l55 lab=S}
 C {devices/lab_pin.sym} 220 -260 0 1 {name=l56 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -260 0 0 {name=ML[3:0]
-W=4.6
+W=5.44
 L=3.5
 nf=1
 mult=1
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 380 -290 0 1 {name=l58 lab=S}
 C {devices/lab_pin.sym} 380 -230 0 1 {name=l59 lab=S}
 C {devices/lab_pin.sym} 380 -260 0 1 {name=l60 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 -260 0 0 {name=MPDM[1:0]
-W=4.6
+W=5.44
 L=3.5
 nf=1
 mult=1

@@ -5,18 +5,6 @@ generators guard_ring
 
 load scratch -silent
 
-# Count Magic's full-rule DRC errors in a drawn cell
-proc drc_errors {cell} {
-    load $cell
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    load scratch -silent
-    return $errors
-}
-
 # Read a placed instance's bounding box from Magic, in um
 proc instance_box {instance} {
     select cell $instance

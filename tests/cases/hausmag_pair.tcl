@@ -8,18 +8,6 @@ file delete -force $scratch
 file mkdir $scratch
 load scratch -silent
 
-# Count Magic's full-rule DRC errors in a drawn cell
-proc drc_errors {cell} {
-    load $cell
-    select top cell
-    drc style drc(full)
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    load scratch -silent
-    return $errors
-}
-
 # Check the default pattern's order, centroids, widths and ports
 set pair [hausmag::pair -cell pair_default -ratio 1.3065]
 set order [dict get $pair order]

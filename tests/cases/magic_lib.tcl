@@ -18,6 +18,18 @@ proc report {name passed {detail ""}} {
     flush stdout
 }
 
+# Count Magic's full-rule DRC errors in a drawn cell
+proc drc_errors {cell} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    load scratch -silent
+    return $errors
+}
+
 # Expect an error whose text holds a phrase, and neither the cell nor a part
 # of it (CELL_*) left behind
 proc refused {name cell phrase body} {

@@ -84,9 +84,48 @@ The PMOS mirror fills the top of a left column. Below it lie MIP, the PC diode a
 | VDD | top, along the PMOS mirror's ring | metal 1 |
 | VSS | bottom, along the bias mirror's ring | metal 1 |
 
-The block is 56.9 by 54.5 um, 3101 um² by `signoff run signoff/stretcher.toml`, with 445 fF of extracted wiring. Most of the wiring lies inside the generators' cells: the PMOS mirror's gate straps give PB 96 fF to VDD, and the pair's finger straps give INP 11.9 fF and INN 22.2 fF, of which 2.1 fF lies between them. OUT1 carries 14.7 fF besides CB, about half of it inside the load mirror, and OUT1 and OUT2 share 1.8 fF.
+The input pair is `-pattern LLABBALL`: A is two fingers of W = 3.1 um, B two of 4.05 um, and the four load fingers on INN are 5.44 um wide, all with L = 3.5 um. The load fingers bring INN to four times the capacitance of INP, so the comparator loads V_f and V_st in the ratio of their capacitors (the architecture's node loading). On the extracted netlist at tt and VDD - 0.2 V, INP carries 76.3 fF and INN 299.2 fF. The load fingers were widened from 4.6 um to 5.44 um after extraction, because the wiring inside the pair adds 12.5 fF to INP and only 23.7 fF to INN, which moved the factor by -0.68% at fs_1v14_m40c.
 
-On the netlist of `signoff extract signoff/stretcher.toml hm_comparator`, at tt, 1.2 V, with 12.5 nA into IBIAS and INN at 1.0 V, the comparator draws 190.0 nA from VDD and CMP crosses VDD/2 at INP - INN = +15.35 mV, as the schematic does. With INN ramping down through INP at 3.125 mV/us, CMP rises 9.9 us after the inputs cross, against 9.1 us on the schematic, and most of the difference is the wiring on OUT1.
+The block is 56.9 by 59.5 um, 3387 um² by `signoff run signoff/stretcher.toml`, with 452 fF of extracted wiring. The pair sets the block's height. Most of the wiring lies inside the generators' cells: the PMOS mirror's gate straps give PB 95 fF to VDD, INP and INN share 2.1 fF, OUT1 carries 15.3 fF besides CB, and OUT1 and OUT2 share 1.5 fF.
+
+## Comparator figures
+
+The rows below are measured by `signoff run signoff/stretcher.toml` on the extracted comparator at all 21 corners, except where the row names fewer. The trip point is V(INP) - V(INN) at which CMP rises, found at common modes VDD - 0.45, VDD - 0.2 and VDD - 0.025 V. The delay runs from the trip crossing to CMP on a 3.125 mV/us ramp, so it leaves out the 4.1 to 5.5 us that the ramp takes to cross the drawn offset.
+
+| Row | Limit | Result |
+|---|---|---|
+| comparator_trip | positive at every corner and common mode | 12.76 mV at ff_1v14_m40c to 17.32 mV |
+| comparator_sense | CMP rises with V_st ramping down through V_f, and not with the inputs swapped | met at every corner |
+| comparator_delay | at most 10 us | 5.53 us at fs_1v26_85c |
+| comparator_noise | at most 0.72 mV rms at the 85 C corners | 0.322 mV at fs_1v26_85c |
+| comparator_current | at most 600 nA at tt | 190.0 nA |
+| comparator_trip_spread | sigma at most 3 mV with 40 samples at tt | 1.82 mV |
+| comparator_factor_share | factor within 0.5% of 16 with ideal capacitors, switches and sinks | -0.357% at fs_1v14_m40c to -0.243% |
+| comparator_recovery | CMP low at least 1 us before TF falls at T_f = 0.5 us | open until the stretcher exists (`signoff/pending`) |
+
+Over the common-mode range the trip point moves by at most 0.87 mV (ss_1v14_m40c) and the delay by at most 0.12 us (ff_1v26_m40c). These enter the INL through the trip's drift along the ramp of V_f, which is 0.28 us at the output, or 17 ns at the input. The frame bench (`benches/comparator_frame.sp`) places the comparator between ideal 1 pF and 4 pF capacitors, switches and sinks and runs frames of T_f = 8, 0.5, 2 and 8 us. In it CMP falls at least 1.66 us (ff_1v26_85c) before TF falls in the 0.5 us frame that follows a completed conversion. That is the comparator's own share of row comparator_recovery, which the stretcher's tf_sweep will measure.
+
+The noise bench (`benches/comparator_noise.sp`) balances the first stage at its trip point at VDD - 0.2 V and integrates the input-referred density from 100 Hz to the first stage's unity-gain frequency, 1.40 MHz at tt. `signoff sim signoff/stretcher.toml comparator_noise --corner tt` prints:
+
+| Frequency | Input-referred density |
+|---|---|
+| 100 Hz | 368 nV/√Hz |
+| 1 kHz | 231 nV/√Hz |
+| 10 kHz | 220 nV/√Hz |
+| 100 kHz | 220 nV/√Hz |
+
+The total is 0.284 mV rms at tt, of which 0.260 mV is white and 0.113 mV is flicker noise. The jitter bench's sources will be sized from these parts (second review, case S2). A hand estimate of the white floor takes the shot noise 2qI of the input devices (50 nA each), the PMOS current sources (75 nA each) and the NMOS loads (25 nA each), refers it to the input through the input devices' gm = I / (n U_T) with n = 1.3, and gives 209 nV/√Hz at 27 C, against 220 nV/√Hz simulated at tt.
+
+`signoff sim signoff/stretcher.toml mirror_noise --corner tt` prints the short-circuit noise of the stretcher's sinks, the diode's noise included, with each output at VDD - 0.2 V:
+
+| Sink | 100 Hz | 1 kHz | 10 kHz | 100 kHz | rms, 100 Hz to 1 MHz |
+|---|---|---|---|---|---|
+| I_st, one unit | 71.6 fA/√Hz | 67.3 fA/√Hz | 50.9 fA/√Hz | 61.5 fA/√Hz | 85.1 pA |
+| I_f, four units | 226.6 fA/√Hz | 211.0 fA/√Hz | 115.3 fA/√Hz | 114.6 fA/√Hz | 169.8 pA |
+
+For scale, full shot noise of 12.5 nA is 63 fA/√Hz.
+
+`benches/comparator_headroom.sp` prints the voltages that bound the common-mode range. At ss_1v14_m40c on the extracted netlist (`signoff sim signoff/stretcher.toml comparator_headroom --corner ss_1v14_m40c`), the tail sits at 0.223 V at the lowest common mode, VDD - 0.45 V, every input device keeps at least 0.360 V across drain and source, and the folding PMOS sources keep 0.192 V. That last figure is close to the edge of saturation for the PMOS mirror's stack, and it is the first place to look if the comparator is moved to a lower supply.
 
 ## Guard ring check
 
@@ -110,7 +149,7 @@ These come from `signoff run signoff/stretcher.toml` on the extracted layout, an
 
 The sizing script predicts 0.593% for the ratio's sigma/mean from gm/Id = 16.3 /V and the kit's mismatch coefficient, which the 300-sample run matches. The kit's MIM mismatch gives 0.0235% for the capacitor ratio by formula, and the pair's threshold mismatch 1.56 mV. The 300-sample run of the pair reads above that formula, which counts threshold mismatch alone.
 
-The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.9 fF for B (the case pair_cgg_ratio of `tclsh tests/run.tcl tests/test_pair.tcl` prints them). V_st must therefore carry about 218 fF of dummy gate beside B to keep the node loading at 1:4, which comes with the comparator. hm_switch carries 2.07 fF on CAP with the cell off (`signoff sim signoff/stretcher.toml switch_leakage --corner tt`). With VCLAMP = 0.85 V the sink's drain rests at 0.418 V when CAP collapses (`signoff sim signoff/stretcher.toml switch_clamp --corner tt`). The clamp's tracking bias comes with the stretcher.
+The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.9 fF for B (the case pair_cgg_ratio of `tclsh tests/run.tcl tests/test_pair.tcl` prints them). V_st must therefore carry about 218 fF of dummy gate beside B to keep the node loading at 1:4, and the comparator's pair carries it as load fingers (see Comparator). hm_switch carries 2.07 fF on CAP with the cell off (`signoff sim signoff/stretcher.toml switch_leakage --corner tt`). With VCLAMP = 0.85 V the sink's drain rests at 0.418 V when CAP collapses (`signoff sim signoff/stretcher.toml switch_clamp --corner tt`). The clamp's tracking bias comes with the stretcher.
 
 ## Planted faults
 
