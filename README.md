@@ -84,7 +84,7 @@ The PMOS mirror fills the top of a left column. Below it lie MIP, the PC diode a
 | VDD | top, along the PMOS mirror's ring | metal 1 |
 | VSS | bottom, along the bias mirror's ring | metal 1 |
 
-The input pair is `-pattern LLABBALL`: A is two fingers of W = 3.1 um, B two of 4.05 um, and the four load fingers on INN are 5.44 um wide, all with L = 3.5 um. The load fingers bring INN to four times the capacitance of INP, so the comparator loads V_f and V_st in the ratio of their capacitors (the architecture's node loading). On the extracted netlist at tt and VDD - 0.2 V, INP carries 76.3 fF and INN 299.2 fF. The load fingers were widened from 4.6 um to 5.44 um after extraction, because the wiring inside the pair adds 12.5 fF to INP and only 23.7 fF to INN, which moved the factor by -0.68% at fs_1v14_m40c.
+The input pair is `-pattern LLABBALL`: A is two fingers of W = 3.1 um, B two of 4.05 um, and the four load fingers on INN are 5.44 um wide, all with L = 3.5 um. The load fingers bring INN to four times the capacitance of INP, so the comparator loads V_f and V_st in the ratio of their capacitors (the architecture's node loading). On the extracted netlist at tt, with both inputs at VDD - 0.025 V, INP carries 76.3 fF and INN 299.2 fF at 1 kHz. The load fingers were widened from 4.6 um to 5.44 um after extraction, because the wiring inside the pair adds 12.5 fF to INP and only 23.7 fF to INN, which moved the factor by -0.68% at fs_1v14_m40c.
 
 The block is 56.9 by 59.5 um, 3387 um² by `signoff run signoff/stretcher.toml`, with 452 fF of extracted wiring. The pair sets the block's height. Most of the wiring lies inside the generators' cells: the PMOS mirror's gate straps give PB 95 fF to VDD, INP and INN share 2.1 fF, OUT1 carries 15.3 fF besides CB, and OUT1 and OUT2 share 1.5 fF.
 
