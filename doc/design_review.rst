@@ -155,4 +155,4 @@ The comparator ``hm_comparator`` passes signoff's drc, lvs and pex, and its rows
      - CMP low at least 1 us before TF falls at T_f = 0.5 us after a completed conversion, on the whole stretcher (case S1).
      - Open until the stretcher's tf_sweep exists.
 
-At ss_1v14_m40c and the lowest common mode, VDD - 0.45 V, the tail sits at 0.223 V, every input device keeps at least 0.360 V across drain and source, and the folding PMOS sources keep 0.192 V (``signoff sim signoff/stretcher.toml comparator_headroom --corner ss_1v14_m40c``). The last figure leaves the PMOS current sources' stack near the edge of saturation.
+At ss_1v14_m40c and the lowest common mode, VDD - 0.45 V, the tail sits at 0.223 V, the input device on the V_f side keeps at least 0.360 V from drain to source, and the PMOS current source on that side keeps 0.192 V from VDD to XA (``signoff sim signoff/stretcher.toml comparator_headroom --corner ss_1v14_m40c``). The bench reads the V_f side only, and the last figure leaves that PMOS current source's stack near the edge of saturation.

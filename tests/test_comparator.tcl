@@ -211,6 +211,22 @@ foreach {name factor pedestal} [list \
     }
 }
 
+# Input loads just past and just inside the 0.5% limit on either side
+foreach {name capacitance side} {
+    cinp_past 5.1 -1 cinp_inside 4.9 -1 cinn_past 20.4 1 cinn_inside 19.6 1
+} {
+    set hand [expr {$side < 0 ? 100 * (1 / (1 + $capacitance / 1000.0) - 1)
+        : 100 * $capacitance / 4000.0}]
+    lassign [stand_in comparator_frame comparator_$name] code output
+    test::case frame_$name {
+        set read [numbers $output factor_shift_pct 1]
+        show factor_shift_pct $read $hand
+        set past [expr {abs($read) > 0.5}]
+        expr {$code == 0 && [test::near $read $hand 0.005]
+            && $past == [string match *past $name] ? 1 : $read}
+    }
+}
+
 # A comparator that never rises, one stuck high, and one that misses the frame
 # whose V_f stays within 50 mV of VDD must stop the frame bench
 foreach name {never stuck headroom} {
@@ -261,6 +277,19 @@ test::case noise_wide_flicker {
     set flicker [numbers $noise(wide) flicker_mv 1]
     show "white_mv, flicker_mv" [list $read $flicker] [list $hand_vn(wide) 0]
     expr {abs($read / $hand_vn(wide) - 1) < 0.01 && $flicker < 0.05 * $read ? 1 : $flicker}
+}
+
+# Input noise just past and just inside 0.72 mV, from the resistor at INN
+foreach {name resistance} {past 160.8e6 inside 152.1e6} {
+    set unity [expr {200.0 * sqrt(1000.0 ** 2 - 1)}]
+    set hand [expr {1e3 * sqrt(4 * $kT * $resistance * ($unity - 100))}]
+    lassign [stand_in comparator_noise comparator_noise_$name] code output
+    test::case noise_$name {
+        set read [numbers $output vn_mv 1]
+        show vn_mv $read $hand
+        expr {$code == 0 && abs($read / $hand - 1) < 0.005
+            && ($read > 0.72) == ($name eq "past") ? 1 : $read}
+    }
 }
 
 # No gain, a gain that does not fall to 1 by 100 MHz, and a garbled netlist

@@ -81,6 +81,12 @@ comparator headroom -difference "v(INP) - v(INN) - (v(INP) > v(VDD) - 50m ? 1 : 
 comparator cinp10 -extra {"Cinp INP VSS 10f"}
 comparator cinn40 -extra {"Cinn INN VSS 40f"}
 
+# Input loads that move the factor just past and just inside 0.5% either way
+comparator cinp_past -extra {"Cinp INP VSS 5.1f"}
+comparator cinp_inside -extra {"Cinp INP VSS 4.9f"}
+comparator cinn_past -extra {"Cinn INN VSS 20.4f"}
+comparator cinn_inside -extra {"Cinn INN VSS 19.6f"}
+
 # Broken comparators: never rising, stuck high, and 100 Mohm x 1 pF slow, which
 # rises in the trip search but not within the ramp
 write comparator never "Comparator stand-in" hm_comparator "INP INN CMP IBIAS VDD VSS" {
@@ -109,14 +115,14 @@ close $handle
 # G elements carry no noise, and a VCCS across its own terminals is a
 # noiseless conductance. An optional resistor in series with out1 adds noise
 # that the falling gain lifts at the input.
-proc first_stage {name gm bandwidth {series {}}} {
+proc first_stage {name gm bandwidth {series {}} {input 1Meg}} {
     global pi
     set lines [list \
         "Rbias IBIAS VSS 100k" \
         "Rcmp CMP VSS 1Meg" \
         "Vld ld VSS 0.6" \
         "Voffset INP plus 15m" \
-        "Rin INN gate 1Meg" \
+        "Rin INN gate $input" \
         "Gstage ld pole plus gate $gm" \
         "Gload pole ld pole ld 1n" \
         "Cpole pole ld [format %.6g [expr {$gm / (2 * $pi * $bandwidth)}]]"]
@@ -135,6 +141,11 @@ first_stage wide 1e-6 200e3
 first_stage narrow 1e-6 50e3 1Meg
 first_stage nogain 0.5e-9 200e3
 first_stage unbounded 1e-6 1e9
+
+# The wide stage with the input resistor that gives 0.73 mV and 0.71 mV over
+# its 200 kHz, either side of the 0.72 mV limit
+first_stage past 1e-6 200e3 {} 160.8Meg
+first_stage inside 1e-6 200e3 {} 152.1Meg
 
 # Mirror outputs of 1 Gohm and 250 Mohm to VSS
 write mirror_noise resistors "Mirror noise stand-in" hm_mirror "IBIAS ST F VSS" {

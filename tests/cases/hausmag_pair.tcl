@@ -3,9 +3,7 @@
 source [file join [file dirname [info script]] magic_lib.tcl]
 generators guard_ring pair
 
-set scratch [file join $root build tests hausmag_pair]
-file delete -force $scratch
-file mkdir $scratch
+set scratch [scratch_folder hausmag_pair]
 load scratch -silent
 
 # Check the default pattern's order, centroids, widths and ports

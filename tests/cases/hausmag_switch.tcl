@@ -3,9 +3,7 @@
 source [file join [file dirname [info script]] magic_lib.tcl]
 generators guard_ring switched_cell
 
-set scratch [file join $root build tests hausmag_switch]
-file delete -force $scratch
-file mkdir $scratch
+set scratch [scratch_folder hausmag_switch]
 load scratch -silent
 
 # The I_f cell has four clamp fingers and one slice. The I_st cell, drawn

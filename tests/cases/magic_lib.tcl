@@ -18,6 +18,15 @@ proc report {name passed {detail ""}} {
     flush stdout
 }
 
+# Make an empty folder under build/tests for a case file's extracted cells
+proc scratch_folder {name} {
+    global root
+    set folder [file join $root build tests $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
 # Count Magic's full-rule DRC errors in a drawn cell
 proc drc_errors {cell} {
     load $cell

@@ -1,0 +1,9 @@
+* Comparator stand-in cinn_inside, written by comparator_variants.tcl
+.subckt hm_comparator INP INN CMP IBIAS VDD VSS
+Rbias IBIAS VSS 100k
+Bdecide DECIDE VSS V = v(VDD) * (0.5 + 0.5 * tanh((v(INP) - v(INN) - (15m)) / 300u))
+Rout DECIDE CMP 1Meg
+Cout CMP VSS 1p
+Isupply VDD VSS 500n
+Cinn INN VSS 19.6f
+.ends

@@ -125,7 +125,7 @@ The total is 0.284 mV rms at tt, of which 0.260 mV is white and 0.113 mV is flic
 
 For scale, full shot noise of 12.5 nA is 63 fA/√Hz.
 
-`benches/comparator_headroom.sp` prints the voltages that bound the common-mode range. At ss_1v14_m40c on the extracted netlist (`signoff sim signoff/stretcher.toml comparator_headroom --corner ss_1v14_m40c`), the tail sits at 0.223 V at the lowest common mode, VDD - 0.45 V, every input device keeps at least 0.360 V across drain and source, and the folding PMOS sources keep 0.192 V. That last figure is close to the edge of saturation for the PMOS mirror's stack, and it is the first place to look if the comparator is moved to a lower supply.
+`benches/comparator_headroom.sp` prints the voltages that bound the common-mode range. At ss_1v14_m40c on the extracted netlist (`signoff sim signoff/stretcher.toml comparator_headroom --corner ss_1v14_m40c`), the tail sits at 0.223 V at the lowest common mode, VDD - 0.45 V, the input device on the V_f side keeps at least 0.360 V from drain to source, and the PMOS current source on that side keeps 0.192 V from VDD to XA. The bench reads the V_f side only. That last figure is close to the edge of saturation for the PMOS mirror's stack, and it is the first place to look if the comparator is moved to a lower supply.
 
 ## Guard ring check
 
