@@ -29,7 +29,7 @@ The specification names CACE for the datasheet runs. It is served by PyPI (cace 
 | `sizing/` | the sizing script of equation (4) |
 | `xschem/` | schematics and symbols, netlisted by `xschem/netlist.sh` |
 | `layout/` | Magic scripts that build each cell |
-| `benches/` | ngspice decks that signoff runs on the extracted netlists |
+| `benches/` | ngspice decks that signoff runs on the extracted netlists, and their post-processing |
 | `checks/` | the closed guard ring check |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table |
@@ -154,6 +154,38 @@ The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.
 ## Planted faults
 
 `tests/faults/ring_spacing.patch` draws every guard ring 0.15 um closer to its devices than its checked spacing. The ring check catches it (`[[fault]]` ring_spacing_ring_check). The patched copy also fails signoff's drc, but signoff cannot count that entry as caught, as the pending list says.
+
+## Frame post-processing
+
+`benches/frames.tcl` reads the log that a frame bench writes with ngspice's `wrdata` under `wr_singlescale` and `wr_vecnames`: a header of five names starting with `time`, then one row per time point with the time in s and v(vdd), v(tf), v(tst) and v(xdut.cmp) in V. You give it the mode, the log and the scheduled T_f of each frame in us:
+
+```
+tclsh benches/frames.tcl sweep frames.dat 8 0.5 1 2 3 4 5 6 7 8
+tclsh benches/frames.tcl overrange frames.dat 8 8 150 8
+```
+
+Frame k runs from k times 192 us to (k + 1) times 192 us. The script integrates v(tf) / v(vdd) over the whole frame as T_f and v(tst) / v(vdd) from 4 us to the frame end as T_st, by the trapezoid rule on the log's own points, and takes every crossing at half of the supply read at that time. A measured T_f more than 50 ns from the schedule means that the log belongs to another schedule, and the run fails. It prints one line per frame, such as `frame 3: tf_us 2.0000 tst_us 37.0000 pulses 1 fall_us 45.0000`, with the number of TST pulses in the window and the last TST fall from the frame's start, and then its figures as `name = number`:
+
+| Figure | Mode | Meaning |
+|---|---|---|
+| factor, pedestal_us | sweep | slope and intercept of the least-squares line of T_st against T_f over frames 1 onwards |
+| inl_ns | sweep | largest residual from that line divided by the slope, or 1e6 with a note when the slope is not positive |
+| tst_fall_us | sweep | latest TST fall from its frame's start |
+| missing_pulses | both | frames without exactly one TST pulse, all of them in a sweep and those with T_f up to 8 us in overrange |
+| recovery_margin_us | sweep | time from CMP's last fall to frame 1's TF fall, negative by the time CMP still needs to fall |
+| cmp_to_tst_us | sweep | largest delay from a CMP rise to the next TST fall, or 1e6 with a note when no frame has both |
+| tst_error_ns | overrange | the last frame's T_st less frame 1's, in magnitude, over the factor of 16 |
+
+Frame 0 of a sweep is a completed conversion that prepares frame 1, so it counts in missing_pulses but not in the fit. A TST that is still high at its frame's end is followed into the next frame's PRE, and fall_us reads its fall there, or the end of the log, so a clipped pulse reads late rather than as no fall. A frame without a TST pulse reads T_st = 0, a valid figure, and the run still prints its figures with exit code 0. A missing or garbled log fails instead, with exit code 1, a message on stderr and no figure. These are refused:
+
+- a missing, unreadable or empty file
+- a header that is not five names starting with `time`, or a row that is not five plain numbers
+- time that does not increase, or a supply that is not positive
+- a log that starts more than 1 ns after 0 or ends more than 1 ns before the last scheduled frame ends
+- a T_f that is not a positive number, or that the log does not match, TF pulses after the last scheduled frame included
+- fewer than 3 frames for sweep or 2 for overrange, a sweep whose fitted frames share one T_f, and an overrange whose last T_f differs from frame 1's
+
+`tclsh tests/run.tcl tests/test_frames.tcl` checks it on the logs that `tests/cases/frames_make.tcl` writes, and on one that ngspice writes itself.
 
 ## Tests
 
