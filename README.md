@@ -4,7 +4,7 @@ hausmag is a library of matched layout primitives for SkyWater SKY130, written a
 
 The stretcher discharges C_f = 1 pF with I_f = 50 nA for the fine interval T_f, then discharges C_st = 4 pF with I_st = 12.5 nA until a comparator sees V_st pass the held V_f. TST is high for 16 T_f plus a constant pedestal, so a slow counter at 62.5 kHz reads T_f with a fine LSB of 1 us. The sinks are units of one nfet_01v8_lvt mirror, so the factor depends on the mirror ratio and the capacitor ratio alone.
 
-The stretcher itself is not laid out yet. It has no schematic and no layout, and neither have its precharge switches or its digital row. The configuration lists each of them at the files that its build will write, so signoff's drc, lvs and pex report them as missing, and `signoff/pending` carries a row for each. Only the primitive test cells in the table below and the comparator `hm_comparator` have passed drc, lvs and pex.
+The stretcher itself is not laid out yet. It has no schematic and no layout, and neither have its precharge switches. The configuration lists each of them at the files that its build will write, so signoff's drc, lvs and pex report them as missing, and `signoff/pending` carries a row for each. Only the primitive test cells in the table below, the comparator `hm_comparator` and the digital row `hm_digital_row` have passed drc, lvs and pex.
 
 ## Getting started
 
