@@ -180,19 +180,25 @@ foreach {net - side} $pads {
 }
 
 # Label the ports in their order
-foreach net {VDD VSS PRE TF CMP TST PRE_B TF_B TST_B} {
+set ports {VDD VSS PRE TF CMP TST PRE_B TF_B TST_B}
+foreach net $ports {
     set layer [expr {$net in {VDD VSS} ? "m1" : "m2"}]
     hausmag::port_box $net $layer {*}[dict get $port_boxes $net]
-    lassign [dict get $port_boxes $net] px1 py1 px2 py2
-    puts [format "$cell port %-5s %s centre (%.3f, %.3f)" $net $layer \
-        [expr {($px1 + $px2) / 2.0}] [expr {($py1 + $py2) / 2.0}]]
 }
 
-# Save the cells and the GDS
+# Report the bounding box and each port's centre from its lower left corner
 select top cell
 set bbox [lmap value [box values] {hausmag::snap [expr {$value * 0.005}]}]
 select clear
-puts "$cell bbox: $bbox"
+lassign $bbox bx1 by1 bx2 by2
+puts [format "$cell bbox: $bbox, %.2f by %.2f um" [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
+foreach net $ports {
+    lassign [dict get $port_boxes $net] px1 py1 px2 py2
+    puts [format "$cell port %-5s centre (%.3f, %.3f) from the lower left corner" $net \
+        [expr {($px1 + $px2) / 2.0 - $bx1}] [expr {($py1 + $py2) / 2.0 - $by1}]]
+}
+
+# Save the cells and the GDS
 cd $out/mag
 foreach name [list ${cell}_ring $cell] {
     load $name
