@@ -64,6 +64,7 @@ figures: layouts netlists
 	signoff sim $(CONFIG) cap_array --corner tt
 	signoff sim $(CONFIG) comparator comparator_frame comparator_noise comparator_headroom --corner tt
 	signoff sim $(CONFIG) mirror_noise --corner tt
+	signoff sim $(CONFIG) digital_row --corner tt
 	@# The overrange row is open (signoff/pending), so its miss does not stop the build
 	signoff sim $(CONFIG) overrange --corner tt || echo "overrange: row open, see signoff/pending"
 
