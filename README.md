@@ -127,6 +127,36 @@ For scale, full shot noise of 12.5 nA is 63 fA/√Hz.
 
 `benches/comparator_headroom.sp` prints the voltages that bound the common-mode range. At ss_1v14_m40c on the extracted netlist (`signoff sim signoff/stretcher.toml comparator_headroom --corner ss_1v14_m40c`), the tail sits at 0.223 V at the lowest common mode, VDD - 0.45 V, the input device on the V_f side keeps at least 0.360 V from drain to source, and the PMOS current source on that side keeps 0.192 V from VDD to XA. The bench reads the V_f side only. That last figure is close to the edge of saturation for the PMOS mirror's stack, and it is the first place to look if the comparator is moved to a lower supply.
 
+## Digital row
+
+`layout/hm_digital_row.tcl` lays out the logic of `xschem/hm_digital_row.sch` as one row of sky130_fd_sc_hd cells, loaded from the kit under `$PDK_ROOT` and abutted on the hd site. From left to right the row holds the PRE inverter, the NOR gate of CMP and PRE that drives RESET_B, a tap, the flip-flop dfrtn_1 and the inverters of TST and TF. The tap sits between the NOR gate and the flip-flop, so its n-well contact reaches every cell well within the kit's 15 um. D is tied to the power rail on local interconnect. The wiring runs on local interconnect and metal 1, and RESET_B passes over the flip-flop between its inner straps and its power rail. TF crosses the flip-flop on metal 2.
+
+A ptap ring encloses the row, and its bottom side is joined to the ground rail on metal 1. The ring's p+ implant keeps the kit's 0.38 um from the cells' p+ implant above the row. Each signal leaves the row on metal 2 and ends in a pad of 0.6 by 0.6 um over the ring's top or bottom side. Every pad keeps at least 1.35 um from other metal 2, and the cell has no metal 3, so the level above can drop a via2 on each pad. The cell is 17.02 by 4.95 um in Magic. In GDS the ring's implant adds 0.125 um on the left and right, and `signoff run` reports 85.5 um².
+
+The pad centres below are given from the cell's lower left corner, which is (-0.92, -0.93) in the cell's own coordinates, where the row starts at the origin.
+
+| Port | Edge | Layer | Centre |
+|---|---|---|---|
+| PRE | bottom | metal 2 | (1.365, 0.300) |
+| CMP | bottom | metal 2 | (3.450, 0.300) |
+| TST | bottom | metal 2 | (13.105, 0.300) |
+| PRE_B | top | metal 2 | (1.825, 4.650) |
+| TF | top | metal 2 | (8.140, 4.650) |
+| TST_B | top | metal 2 | (13.945, 4.650) |
+| TF_B | top | metal 2 | (16.025, 4.650) |
+| VDD | inside the ring | metal 1 | the cells' power rail, 0.48 um high, at y = 3.650 |
+| VSS | bottom | metal 1 | the ring's bottom side, 0.41 um high, at y = 0.395 |
+
+`benches/digital_row.sp` drives the extracted row through one frame (PRE high from 0 to 4 us, TF high from 6 to 14 us, a CMP pulse at 100 us) with 5 fF on each output. Row digital_row_logic requires TST to stay low from the end of PRE to the TF fall, high from the TF fall to CMP, and low after CMP. `signoff sim signoff/stretcher.toml digital_row --corner tt` prints the delays as well:
+
+| Corner | TF fall to TST rise | CMP rise to TST fall |
+|---|---|---|
+| tt | 2.02 ns | 1.1 ns |
+| ss_1v14_m40c | 11.63 ns | 4.7 ns |
+| ff_1v26_85c | 1.09 ns | 0.7 ns |
+
+Over all 21 corners the slowest are 13.11 ns and 6.3 ns, both at sf_1v14_m40c.
+
 ## Guard ring check
 
 `make ringcheck` runs `checks/ring_check.py` (KLayout Python) on every built GDS with the cells that the Makefile names for it in `RINGED_<cell>`, and `make test` runs it too. For every placement of a named cell it prints one line. A placement passes when a tap loop holds all of the cell's diffusion, poly and MIM, when li1 and metal 1 cover that whole loop, and when the diffusion keeps at least 0.27 um from it. A GDS with no `RINGED_` entry fails, so a new cell cannot go unchecked.
