@@ -32,6 +32,14 @@ proc hausmag::port_box {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Paint and label one side of a ring in the cell being drawn, and return its box
+proc hausmag::label_ring {ring net} {
+    set side [dict get $ring ports $net]
+    paint_box m1 {*}$side
+    port_box $net m1 {*}$side
+    return $side
+}
+
 # Parse -key value options against a dict of defaults
 proc hausmag::options {caller defaults arguments} {
     if {[llength $arguments] % 2} {

@@ -49,6 +49,14 @@ proc refused {name cell phrase body} {
         "failed=$failed left=$left message='$message'"
 }
 
+# Expect a generator to refuse each set of options with its phrase, drawing
+# the cell PREFIX_NAME for the case NAME
+proc refusals {prefix generator cases} {
+    foreach {name phrase options} $cases {
+        refused ${prefix}_$name ${prefix}_$name $phrase [list $generator -cell ${prefix}_$name {*}$options]
+    }
+}
+
 # Extract a drawn cell flat and count its devices by terminals, gate net and size
 proc devices {cell scratch} {
     set here [pwd]
@@ -65,7 +73,7 @@ proc devices {cell scratch} {
     close $handle
     set found [dict create]
     foreach line [split $text \n] {
-        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__nfet_01v8_lvt .* w=(\S+) l=(\S+)} \
+        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__[np]fet_01v8_lvt .* w=(\S+) l=(\S+)} \
                 $line -> drain gate source body w l]} continue
         set ends [lsort [list $drain $source]]
         dict incr found [list $gate {*}$ends $w $l]
