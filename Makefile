@@ -5,7 +5,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/stretcher.toml
-CELLS := hm_mirror hm_pair hm_switch hm_cap_array hm_comparator
+CELLS := hm_mirror hm_pair hm_switch hm_cap_array hm_comparator hm_precharge
 HAUSMAG := $(wildcard hausmag/*.tcl)
 PYTHON_EXE ?= python3
 RING_REPORTS := build/ring
@@ -14,6 +14,7 @@ RING_REPORTS := build/ring
 RINGED_hm_mirror := hm_mirror
 RINGED_hm_pair := hm_pair
 RINGED_hm_switch := hm_switch
+RINGED_hm_precharge := hm_precharge
 RINGED_hm_cap_array := hm_cap_array
 RINGED_hm_comparator := hm_comparator_bias hm_comparator_pmirror hm_comparator_pcdiode \
 	hm_comparator_pair hm_comparator_load

@@ -57,6 +57,22 @@ test::case netlist_cap_array_units {
     expr {$units eq {F ST ST ST ST VSS VSS VSS VSS} ? 1 : $units}
 }
 
+# The precharge switches netlist with their ports in order, one F unit, four
+# ST units and two dummies on VDD, all of one size
+set text [netlist hm_precharge]
+test::case netlist_precharge_ports {
+    regexp -line {^\.subckt hm_precharge F ST PRE_B VDD$} $text
+}
+test::case netlist_precharge_devices {
+    set nets {}
+    foreach {- drain gate} [regexp -all -inline -line \
+            {^XM\S+ (\S+) (\S+) VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=0.75 } $text] {
+        lappend nets $drain/$gate
+    }
+    set nets [lsort $nets]
+    expr {$nets eq {F/PRE_B ST/PRE_B ST/PRE_B ST/PRE_B ST/PRE_B VDD/VDD VDD/VDD} ? 1 : $nets}
+}
+
 # A missing schematic and a missing argument must fail
 lassign [test::run bash xschem/netlist.sh nokit_cell $folder] code output
 test::case netlist_missing_schematic {expr {$code != 0 && [string match "*no schematic*" $output]}}
