@@ -4,7 +4,7 @@ hausmag is a library of matched layout primitives for SkyWater SKY130, written a
 
 The stretcher discharges C_f = 1 pF with I_f = 50 nA for the fine interval T_f, then discharges C_st = 4 pF with I_st = 12.5 nA until a comparator sees V_st pass the held V_f. TST is high for 16 T_f plus a constant pedestal, so a slow counter at 62.5 kHz reads T_f with a fine LSB of 1 us. The sinks are units of one nfet_01v8_lvt mirror, so the factor depends on the mirror ratio and the capacitor ratio alone.
 
-The stretcher itself is not laid out yet. It has no schematic and no layout, and neither have its precharge switches or its digital row. The configuration lists each of them at the files that its build will write, so signoff's drc, lvs and pex report them as missing, and `signoff/pending` carries a row for each. Only the primitive test cells in the table below and the comparator `hm_comparator` have passed drc, lvs and pex.
+The stretcher itself is not laid out yet. It has no schematic and no layout, and neither has its digital row. The configuration lists both at the files that their build will write, so signoff's drc, lvs and pex report them as missing, and `signoff/pending` carries a row for each. Only the primitive test cells in the table below, the comparator `hm_comparator` and the precharge switches `hm_precharge` have passed drc, lvs and pex.
 
 ## Getting started
 
@@ -46,6 +46,7 @@ Each generator runs inside Magic with the sky130A tech loaded, takes `-key value
 | `hausmag::pair` | an nfet_01v8_lvt input pair, one finger per row in the given order, with optional load fingers on B's gate, dummies at both ends, inside a ptap ring | `-cell`, `-w` (finger width of A, on the 0.01 um grid), `-l`, `-pattern` (A, B and L, such as ABBA or LLABBALL), `-ratio` (W_B / W_A, the drawn offset), `-load_w` (width of an L finger, at least 0.42 um on the 0.01 um grid), `-dummies`, `-spacing`, `-ring_width` |
 | `hausmag::cap_array` | a common-centroid array of cap_mim_m3_1 units with dummy units, inside a ptap ring | `-cell`, `-w` and `-l` (2 to 30 um, default 22.21), `-map` (rows of net names, first row on top, D for a dummy), `-source`, `-spacing`, `-ring_width` |
 | `hausmag::switched_cell` | the steering switches of one sink (main switch to CAP with half-size dummies, dump switch to VDD) and its drain clamp, inside a ptap ring | `-cell`, `-w` (at least 0.84 um), `-l`, `-cap_slices`, `-units`, `-spacing`, `-ring_width` |
+| `hausmag::precharge` | the precharge switches of C_f and C_st: one pfet_01v8_lvt per capacitor unit in the order D ST ST F ST ST D, inside an ntap ring | `-cell`, `-w` (at least 0.42 um, on the 0.01 um grid), `-l` (8 to 20 um), `-spacing`, `-ring_width` |
 
 The mirror places the rows common-centroid for the outputs (for the stretcher, D R F F S F F D from bottom to top), routes sources to the ring on local interconnect, and brings drains and gates to vertical metal 1 bars on the right, which carry the port labels. The pair is drawn the same way, with its source bar on the left and the bars GA, DA, DB, GB on the right. A load finger (L in the pattern) has its gate on GB and both its source and drain on S, so it adds gate area to B's input without carrying current. Its stubs run to the same bar ends as those of A and B, and a metal 1 strap over its channel ties the drain to the source. A dummy takes the width of the finger beside it.
 
@@ -67,8 +68,29 @@ In the switched cell, `-cap_slices` sets how many main fingers (each with its du
 | `hm_pair` | the comparator's input pair: A two fingers of W = 3.1 um, B two of 4.05 um (ratio 1.3065), L = 3.5 um, ABBA with a dummy at each end | 288 um² |
 | `hm_cap_array` | the stretcher's capacitors: 3 by 3 units of 22.21 um, C_f in the centre, C_st on the edges, dummies in the corners | 6346 um² |
 | `hm_switch` | the I_f switched cell: main switch W = 0.84 um, L = 0.35 um with a 0.42 um dummy, dump switch, four clamp fingers | 58 um² |
+| `hm_precharge` | the precharge switches: one F unit and four ST units of W = 0.75 um, L = 8 um, a dummy at each end | 168 um² |
 
 The areas are figures of `signoff run signoff/stretcher.toml`. Each unit of the mirror carries 280 um² of gate to meet the Monte Carlo margin.
+
+## Precharge switches
+
+`hausmag::precharge` stacks seven identical pfet_01v8_lvt devices as the mirror stacks its rows, D ST ST F ST ST D from bottom to top, so F sits at the centroid of the four ST units. Every source runs to the VDD ring on local interconnect, and the five switches' gates run to a PRE_B bar on metal 1 on the left. The dummies have source, drain and gate on the ring. Each unit's drain strap is the same li stub to the ST join, a metal 2 bar on the right. F's stub runs on under the join to its own via, since li couples less to metal 2 than metal 1 would there.
+
+| Port | Edge | Layer | Pad centre from the lower left corner |
+|---|---|---|---|
+| F | right, level with the F unit's drain | metal 2, 1.125 by 0.6 um | (11.7825, 6.255) um |
+| ST | right, level with the top ST unit's drain | metal 2, 1.125 by 0.6 um | (11.7825, 9.555) um |
+| PRE_B | left, level with the F unit's gate | metal 2, 1.16 by 0.6 um | (0.580, 6.970) um |
+| VDD | the ring | metal 1 | |
+
+The cell is 12.345 by 12.865 um. A 1 pF node must settle from VDD - 0.45 V to within 10 uV of VDD in the 4 us of PRE at every corner. The hot corners are the slowest, and on the schematic the least width that meets the limit is 0.69 um (9.4 uV at sf_1v14_85c, 2.2 uV at ss_1v14_m40c). W = 0.75 um leaves a factor of 2.6 for the extracted loading and the edge of PRE_B, and costs 3% more leakage. On the extracted cell, F carries 0.572 fF of wiring and ST 1.645 fF, which leaves 0.16 fF on F unmatched by ST (0.016% of the factor). The two pads on the right are the same size, so the ratio cannot reach 1:4 without extra load on ST.
+
+| Row | Limit | Result |
+|---|---|---|
+| precharge_settle | at most 10 uV at every corner | 3.42 uV at sf_1v14_85c, 0.68 uV at ss_1v14_m40c |
+| precharge_leakage | leak_f - leak_st / 4 within 3.1 pA at ff_1v26_85c | 5e-5 pA, with 120.7 pA into F and 482.75 pA into ST |
+
+The bench holds both nodes at VDD - 0.4 V, where the leakage per pF is equal by construction. During a conversion the nodes sit at different voltages, and the leakage falls steeply in the last 0.1 V below VDD (120.7 pA at 0.4 V, 103 pA at 0.05 V at ff_1v26_85c), so the cancellation is not complete. In a schematic study with ideal sinks and the factor read from T_f = 2 and 8 us, this moved the factor by -0.33% at ff_1v26_85c and by -1.15% at fs_1v26_85c. The kit's fs corner makes this device leak most (407 pA per switch at 0.4 V). Longer switches of equal settling help little: W = 1.9 um, L = 20 um gave -0.77% at fs_1v26_85c. The stretcher's tf_sweep will measure it.
 
 ## Comparator
 
