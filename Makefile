@@ -5,7 +5,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/stretcher.toml
-CELLS := hm_mirror hm_pair hm_switch hm_cap_array hm_comparator hm_digital_row hm_precharge
+CELLS := hm_mirror hm_pair hm_switch hm_cap_array hm_comparator hm_digital_row hm_precharge stretcher
 HAUSMAG := $(wildcard hausmag/*.tcl)
 PYTHON_EXE ?= python3
 RING_REPORTS := build/ring
@@ -19,6 +19,12 @@ RINGED_hm_cap_array := hm_cap_array
 RINGED_hm_comparator := hm_comparator_bias hm_comparator_pmirror hm_comparator_pcdiode \
 	hm_comparator_pair hm_comparator_load
 RINGED_hm_digital_row := hm_digital_row
+RINGED_stretcher := stretcher_mirror stretcher_pbias stretcher_clamp hm_switch hm_switch_st \
+	hm_cap_array hm_digital_row hm_precharge $(RINGED_hm_comparator)
+
+# The stretcher places the cells that the other scripts build
+STRETCHER_PARTS := hm_cap_array hm_comparator hm_switch hm_digital_row hm_precharge
+build/gds/stretcher.gds: $(STRETCHER_PARTS:%=build/gds/%.gds)
 
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -66,8 +72,8 @@ figures: layouts netlists
 	signoff sim $(CONFIG) comparator comparator_frame comparator_noise comparator_headroom --corner tt
 	signoff sim $(CONFIG) mirror_noise --corner tt
 	signoff sim $(CONFIG) digital_row --corner tt
-	@# The overrange row is open (signoff/pending), so its miss does not stop the build
-	signoff sim $(CONFIG) overrange --corner tt || echo "overrange: row open, see signoff/pending"
+	signoff sim $(CONFIG) precharge overrange_mirror --corner tt
+	signoff sim $(CONFIG) tf_sweep overrange supply --corner tt --samples 0
 
 test: all
 	@status=0; \

@@ -1,32 +1,33 @@
-Mirror recovery after an out-of-range fine interval
-* The I_f output collapses to near 0 V for a T_f of 150 us and returns to VDD
-* when TF falls, as the dump switch takes the current. The next frame's
-* T_f = 8 us starts at 198 us, and its I_st ramp runs until 326 us.
+Stretcher recovery from an out-of-range T_f
+* Frames of 192 us at T_f = 8, 8, 150 and 8 us in one run. The 150 us frame
+* collapses V_f to the clamp level and its TST is ended by the next PRE.
+* benches/frames.tcl compares the last frame's T_st with the second's.
 
-Xdut IBIAS ST F VSS hm_mirror
-Ibias 0 IBIAS 12.5n
+Xdut VDD VSS IBIAS PRE TF TST stretcher
+Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vst ST 0 {vdd - 0.2}
-Vf F 0 pwl(0 {vdd} 6u {vdd} 30u 0.02 156u 0.02 156.1u {vdd})
+Ibias 0 IBIAS 12.5n
 
-.tran 0.1u 330u 0 0.1u
+* PRE from 0 to 4 us of every frame
+Vpre PRE 0 PULSE(0 {vdd} 0 10n 10n 4u 192u)
+
+* TF from 6 us of each frame
+Vtf TF 0 PWL(
++ 6u 0 6.01u {vdd} 14u {vdd} 14.01u 0
++ 198u 0 198.01u {vdd} 206u {vdd} 206.01u 0
++ 390u 0 390.01u {vdd} 540u {vdd} 540.01u 0
++ 582u 0 582.01u {vdd} 590u {vdd} 590.01u 0)
+
+* Tighten the tolerances for the flip-flop's latches, whose nodes hold a
+* few fC. With ngspice's defaults (reltol 1e-3, chgtol 1e-14) the extracted
+* flip-flop missed the TF fall at fs, 1.26 V, or lost its state when the
+* comparator switched and the time step shrank.
+.options reltol=1e-4 chgtol=1e-16
 
 .control
-set numdgt = 8
-run
-
-* currents before the disturbance and in the next frame
-meas tran if_rest find i(Vf) at=5u
-meas tran ist_rest find i(Vst) at=5u
-meas tran if_next avg i(Vf) from=198u to=206u
-meas tran ist_next avg i(Vst) from=206u to=326u
-
-* error of the next T_st, referred to the input at T_f = 8 us
-let if_error = if_next / if_rest - 1
-let ist_error = ist_next / ist_rest - 1
-let tst_error_ns = abs(8000 * ((1 + if_error) / (1 + ist_error) - 1))
-let if_error_pct = 100 * if_error
-print if_error_pct
-print tst_error_ns
+set wr_singlescale
+set wr_vecnames
+tran 100n 768u 0 100n
+wrdata frames.dat v(vdd) v(tf) v(tst) v(xdut.cmp)
 .endc
 .end

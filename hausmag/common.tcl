@@ -223,3 +223,20 @@ proc hausmag::via_stack {x y from to} {
     }
     return [list $x $y]
 }
+
+# Paint a wire along a centre line, in um
+proc hausmag::hwire {layer y x1 x2 {width 0.3}} {
+    paint_box $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] \
+        [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
+}
+proc hausmag::vwire {layer x y1 y2 {width 0.4}} {
+    paint_box $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] \
+        [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
+}
+
+# Find the centre of a box
+proc hausmag::centre_x {box} {expr {([lindex $box 0] + [lindex $box 2]) / 2.0}}
+proc hausmag::centre_y {box} {expr {([lindex $box 1] + [lindex $box 3]) / 2.0}}
+namespace eval hausmag {
+    namespace export hwire vwire centre_x centre_y
+}

@@ -7,19 +7,9 @@ foreach file {common guard_ring mirror pair} {
 set out [file join $root build]
 file mkdir $out/mag $out/gds
 
-# Paint a wire along a centre line, in um
-proc hwire {layer y x1 x2 {width 0.3}} {
-    hausmag::paint_box $layer [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] \
-        [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
-}
-proc vwire {layer x y1 y2 {width 0.4}} {
-    hausmag::paint_box $layer [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] \
-        [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
-}
+namespace import hausmag::hwire hausmag::vwire hausmag::centre_x hausmag::centre_y
 
-# Find the centre of a box, or make a square box about a point
-proc centre_x {box} {expr {([lindex $box 0] + [lindex $box 2]) / 2.0}}
-proc centre_y {box} {expr {([lindex $box 1] + [lindex $box 3]) / 2.0}}
+# Make a square box about a point
 proc square {x y half} {
     list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
