@@ -16,42 +16,42 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - With V_f on in- and V_st on in+, CMP rose 0.3 us after TF rose and held RESET_B low at the TF fall, and TST never rose (T_f = 4 us, every corner).
      - serious
      - V_f drives in+ and V_st drives in-. CMP rises when V_f - V_st exceeds the built-in offset of about 15 mV, and the schematic, the model and the fault patch share this definition.
-     - Row comparator_sense on the extracted comparator: CMP rises with V_st ramping down through V_f and stays low with the inputs swapped, at every corner. Row comparator_trip holds the trip point positive (12.76 mV at ff_1v14_m40c to 17.32 mV). The check that TST rises within 100 ns of the TF fall at T_f = 4 us comes with the stretcher's tf_sweep.
+     - Row comparator_sense on the extracted comparator: CMP rises with V_st ramping down through V_f and stays low with the inputs swapped, at every corner. Row comparator_trip holds the trip point positive (12.76 mV at ff_1v14_m40c to 17.32 mV). On the extracted stretcher, tf_sweep finds exactly one TST pulse in every frame at every corner (row tst_pulses). On the extracted digital row TST rises 2.02 ns after the TF fall at tt and at most 13.11 ns after it over the corners (``benches/digital_row.sp``).
    * - 2
      - A schematic-only patch for the doubled I_st multiplicity or the swapped pair left the extracted factor at 16 and failed only LVS, so the fault counted as not caught.
      - serious
      - Both patches edit the schematic and the layout together, so LVS passes and stretch_factor_tt catches them. The opened C_st unit is a layout patch with separate ``[[fault]]`` entries for lvs and for the factor.
-     - Comes with the stretcher and its tf_sweep bench, with the factor near 8 under the mirror fault.
+     - Comes with the planted faults. The stretcher's tf_sweep, which will judge them through stretch_factor_tt, exists.
    * - 3
      - Under the swapped-pair fault TST never rose, the edge measures failed and the post-processing stopped with an error, which signoff counts as no catch.
      - serious
      - T_st is measured in each frame as the integral of v(TST) / VDD over a fixed window, so a missing pulse reads zero. The post-processing tells a valid zero from a missing or garbled log and prints the number of frames without exactly one TST pulse.
-     - Comes with the stretcher's tf_sweep, its post-processing tests and the swapped-pair ``[[fault]]`` entry.
+     - ``benches/frames.tcl`` integrates v(TST) / VDD in each frame and counts pulses. ``tests/test_frames.tcl`` gives a log with no pulse factor 0 and exit 0, and fails truncated or garbled logs. ``tests/test_stretcher.tcl`` runs tf_sweep on an ideal stand-in with the comparator's inputs swapped: every frame reads zero and the figures still print. The swapped-pair ``[[fault]]`` entry comes with the planted faults.
    * - 4
      - Node loading that is not 1:4 moved the factor by -0.6% to -3.7% in a schematic stand-in at tt, with no budget line for it. Equations (3) and (4) fed MIM values alone were about 2% off.
      - serious
      - A budget line of 0.5% for node loading and coupling. vst carries four times the switch diffusion and comparator gate area of vf, the tail must not couple into vf through the off device, and the model takes the total extracted node capacitance. The half-size dummy needs a switch of at least 0.84 um.
-     - The switched cell sets the diffusion on its capacitor node with ``-cap_slices``: the I_f cell has one main finger and its dummy on V_f, the I_st cell four on V_st. hm_switch, the I_f cell, carries 2.07 fF on CAP with the cell off (``signoff sim signoff/stretcher.toml switch_leakage --corner tt``). The input pair's gates are 79.8 fF (A, on V_f) and 100.9 fF (B, on V_st) at tt, so V_st needs about 218 fF more gate to keep 1:4. The comparator carries it as four load fingers on INN, so its extracted inputs are 76.3 fF (INP) and 299.2 fF (INN) at tt. Row comparator_factor_share places the extracted comparator between ideal 1 pF and 4 pF capacitors and holds the factor's shift to 0.5% (-0.357% at fs_1v14_m40c). tf_sweep and the model at tt and ff_1v26_85c come with the stretcher.
+     - The switched cell sets the diffusion on its capacitor node with ``-cap_slices``: the I_f cell has one main finger and its dummy on V_f, the I_st cell four on V_st. hm_switch, the I_f cell, carries 2.07 fF on CAP with the cell off (``signoff sim signoff/stretcher.toml switch_leakage --corner tt``). The input pair's gates are 79.8 fF (A, on V_f) and 100.9 fF (B, on V_st) at tt, so V_st needs about 218 fF more gate to keep 1:4. The comparator carries it as four load fingers on INN, so its extracted inputs are 76.3 fF (INP) and 299.2 fF (INN) at tt. Row comparator_factor_share places the extracted comparator between ideal 1 pF and 4 pF capacitors and holds the factor's shift to 0.5% (-0.357% at fs_1v14_m40c). On the extracted stretcher tf_sweep reads 15.868 at tt and 15.820 at ff_1v26_85c. The stretcher's own wiring adds 4.4 fF to V_f and 6.9 fF to V_st, short of 1:4 by about 11 fF on V_st (-0.27%), and V_f and V_st share 3.0 fF (see the README's Stretcher figures). The model comes with the planted faults and the Monte Carlo.
    * - 5
      - The Monte Carlo budget summed to a true sigma/mean of 1.28 to 1.32% against 1.333%, and a fixed set of 40 seeds read above the limit in 33 to 42% of resampled trials.
      - serious
      - The design is held to a true 1.1%, with 0.8% for the mirror and 0.7% for the rest. The mirror unit is seven nfet_01v8_lvt devices of W = 2 um and L = 20 um in series (280 um² of gate). Its gm/Id is 16.3 /V at 12.5 nA in the sizing script, which gives a ratio sigma/mean of 0.59% by the sizing formula.
-     - Signoff row mirror_spread (40 samples, sigma/mean at most 0.8%) with the bench ``benches/mirror.sp``, which reads 0.704%, and 0.596% with 300 samples (``signoff sim signoff/stretcher.toml mirror --samples 300``). ``tests/test_sizing.tcl`` covers the 0.7% target of the sizing script. The 500-sample run behind ``make mc`` comes with the stretcher.
+     - Signoff row mirror_spread (40 samples, sigma/mean at most 0.8%) with the bench ``benches/mirror.sp``, which reads 0.704%, and 0.596% with 300 samples (``signoff sim signoff/stretcher.toml mirror --samples 300``). ``tests/test_sizing.tcl`` covers the 0.7% target of the sizing script. Row factor_spread reads 0.603% for the stretcher's factor with 40 samples at tt. The 500-sample run behind ``make mc`` is not run yet.
    * - 6
      - The jitter budget left out the sink and diode noise, which brought the total to 19.5 ns. The bench injected noise at the comparator alone, trnoise does not repeat, and an rms over 50 frames spreads by about 10%, so the row would flake.
      - serious
      - Comparator noise is held to 0.72 mV and the total to 16.5 ns. The jitter bench adds noise currents across each sink and at the diode, uses seeded trrandom so that the figure repeats, and runs at least 50 frames (see also S2).
-     - Row comparator_noise integrates the extracted comparator's input-referred noise over its bandwidth, flicker included, at the 85 C corners: 0.322 mV at fs_1v26_85c. ``benches/mirror_noise.sp`` prints the sink and diode noise densities that the jitter bench's current sources will carry. The jitter bench comes with the stretcher.
+     - Row comparator_noise integrates the extracted comparator's input-referred noise over its bandwidth, flicker included, at the 85 C corners: 0.322 mV at fs_1v26_85c. ``benches/mirror_noise.sp`` prints the sink and diode noise densities that the jitter bench's current sources will carry. The jitter bench is not built yet.
    * - 7
      - CI on two cores needed 110 to 125 core-minutes, or 55 to 62 minutes of wall time before the build. With ngspice's default largest step, tf_sweep alone took about 190 core-minutes.
      - serious
      - Every transient sets its largest step (100 ns, with one comparison run at 10 ns), and all frames of a run share one ngspice process. The jitter row runs at tt and five 85 C corners, with the reason written in the locked limits. Signoff is held to 80 core-minutes.
-     - ``make test``, which ``.ci/run`` calls, prints the wall and CPU time of the signoff run into the CI log. The rule of an explicit largest step applies to every transient bench (the mirror bench is DC only). The rest comes with the stretcher's benches.
+     - ``make test``, which ``.ci/run`` calls, prints the wall and CPU time of the signoff run into the CI log. The rule of an explicit largest step applies to every transient bench (the mirror bench is DC only). tf_sweep (ten frames), overrange (four) and supply (two) each run in one ngspice process with a largest step of 100 ns. The comparison against a 10 ns step is not run yet. A whole ``signoff run`` took 8 min 13 s of wall time and 47 core-minutes on six cores.
    * - 8
      - At T_f = 8 us TST fell at 155 to 165 us, and the next PRE at 160 us cut it. The clip lowered the fitted factor, raised INL by 38 ns per us and made the jitter bench measure the PRE edge.
      - serious
      - The frame is 192 us (twelve clock periods), PRE lasts 4 us and TF rises at 6 us. The comparator's delay on the ramp stays below 10 us. The benches print the latest TST fall and the CMP-to-TST delay, which are held below 180 us and 10 us.
-     - Row comparator_delay holds the delay from the trip crossing to CMP to 10 us at every corner: 5.53 us at fs_1v26_85c on the extracted comparator, plus 4.1 to 5.5 us for the ramp to cross the drawn offset. The latest TST fall comes with the stretcher's tf_sweep and the jitter bench at ff_1v26_85c and ss_1v14_85c.
+     - Row comparator_delay holds the delay from the trip crossing to CMP to 10 us at every corner: 5.53 us at fs_1v26_85c on the extracted comparator, plus 4.1 to 5.5 us for the ramp to cross the drawn offset. tf_sweep prints the latest TST fall, at most 153.4 us (ss_1v26_85c, row tst_fall, limit 180 us), and the CMP-to-TST delay, at most 0.024 us (ss_1v14_m40c, row cmp_to_tst, limit 10 us), at every corner. The jitter bench comes later.
    * - 9
      - A 100 mV supply drop just after PRE (ff_1v14_85c) left V_st above VDD. The precharge PMOS then conducted in reverse on vst only and moved the factor by -4.6% in a stand-in. No edge of the ripple bench fell in that phase.
      - minor (stretch row)
@@ -61,7 +61,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
 Second review of the plan
 -------------------------
 
-The three cases below were found by reading the plan. S3 was simulated here on the extracted mirror and holds. S1 and S2 need the whole stretcher and the jitter bench, which are not built yet, so their rules are written into the configuration and the pending list.
+The three cases below were found by reading the plan. S1 and S3 are measured on the extracted stretcher. S2 needs the jitter bench, which is not built yet, so its rule is written into the configuration and the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,7 @@ The three cases below were found by reading the plan. S3 was simulated here on t
    * - S1
      - After a completed conversion CMP is high, and while PRE equalises the inputs only the built-in offset of about 15 mV drives it low again. A band-limited stage that needs up to about 127 mV·us to slew back has at most about 104 mV·us by the TF fall at T_f = 0.5 us. The flip-flop can then still be in reset, and TST never rises. tf_sweep hides this because its 0.5 us frame comes first, from a clean operating point.
      - CMP must be low, with margin, before TF falls at T_f = 0.5 us after a completed conversion. tf_sweep runs a completed conversion before the measured 0.5 us frame at every corner.
-     - Row comparator_recovery (at least 1 us of margin) stays on the pending list until the stretcher's tf_sweep runs a completed conversion before its 0.5 us frame. The comparator's frame bench already runs that order with ideal capacitors, switches and sinks, and CMP falls at least 1.66 us (ff_1v26_85c) before the TF fall.
+     - Row comparator_recovery on the extracted stretcher: tf_sweep runs a completed conversion at T_f = 8 us before its 0.5 us frame, and CMP falls at least 1.387 us (sf_1v26_85c) before the TF fall. The comparator's frame bench, with ideal capacitors, switches and sinks, reads 1.66 us at ff_1v26_85c.
    * - S2
      - trrandom gives white samples, so sources sized to the white floor drop the comparator's flicker noise. For example, 0.5 mV white, 0.9 mV flicker and 0.38 mV from the rest add to 1.10 mV (22 ns), while a white-only bench reads 0.63 mV (12.6 ns).
      - Each source is sized to the rms integrated from about 100 Hz (50 frames) to the comparator's bandwidth, flicker included, at each jitter corner. Seeded trnoise with its 1/f term is the alternative.
@@ -82,7 +82,7 @@ The three cases below were found by reading the plan. S3 was simulated here on t
    * - S3
      - At T_f = 150 us V_f collapses and the I_f sink leaves saturation. When TF falls the sink saturates again and disturbs the shared mirror gate, which recovers slowly. I_f is then several percent high in the next valid conversion (over 250 ns at the input at T_f = 8 us).
      - The drain of the I_f sink is clamped so that the sink stays saturated when V_f collapses. A bench with T_f = 150 us followed by T_f = 8 us holds the second T_st to the INL limit.
-     - Still open. The bench ``benches/overrange.sp`` drives the extracted mirror with its I_f output held near 0 V from 30 us to 156 us, then measures the next frame. The gate rises by 30 mV and I_f is 13% high in the next T_f, so T_st is 654 to 802 ns long at the input over the corners, against the 250 ns limit. The error comes from the 280 um² units that the Monte Carlo margin needs, whose gates recover slowly. The switched cell now carries the clamp: with VCLAMP = 0.85 V the sink's drain rests at 0.418 V when CAP is at 0 V (``signoff sim signoff/stretcher.toml switch_clamp --corner tt``). Row switch_overrange stays on the pending list until the clamp's tracking bias and the bench with T_f = 150 us followed by 8 us come with the stretcher.
+     - Row switch_overrange on the extracted stretcher: ``benches/overrange.sp`` runs T_f = 8, 8, 150 and 8 us, and the last T_st differs from the second by at most 164.8 ns at the input (fs_1v26_85c), against 250 ns. The clamp's tracking bias, two clamp-sized diodes in series fed 12.5 nA, holds the sinks' drains at the clamp level. Without the clamp, the mirror alone gave 654 to 802 ns (``benches/overrange_mirror.sp``, kept as a study).
 
 Tests of the primitives
 -----------------------

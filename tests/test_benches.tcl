@@ -26,10 +26,10 @@ foreach {variant low high} {
 
 # Overrange bench: no error with an ideal gate buffer, hundreds of ns on the
 # schematic of the mirror, whose large gate recovers slowly
-set output [test::bench benches/overrange.sp tests/cases/mirror_buffered.spice]
+set output [test::bench benches/overrange_mirror.sp tests/cases/mirror_buffered.spice]
 set error [test::figure $output tst_error_ns]
 test::case overrange_bench_buffered {expr {[string is double -strict $error] && $error < 20 ? 1 : $error}}
-set output [test::bench benches/overrange.sp build/xschem/hm_mirror.spice]
+set output [test::bench benches/overrange_mirror.sp build/xschem/hm_mirror.spice]
 set error [test::figure $output tst_error_ns]
 test::case overrange_bench_plain {expr {[string is double -strict $error] && $error > 250 ? 1 : $error}}
 

@@ -1,0 +1,13 @@
+* Ideal stand-in of the stretcher with the comparator's inputs swapped:
+* CMP is high whenever V_f is below V_st, so TST never rises
+.subckt stretcher VDD VSS IBIAS PRE TF TST
+Cf VF VSS 1p
+Cst VST VSS 4p
+Rbias IBIAS VSS 1e6
+Bpre_f VF VSS I = v(PRE) > v(VDD) / 2 ? (v(VF) - v(VDD)) * 1e-3 : 0
+Bpre_st VST VSS I = v(PRE) > v(VDD) / 2 ? (v(VST) - v(VDD)) * 1e-3 : 0
+Bif VF VSS I = v(TF) > v(VDD) / 2 ? 50n : 0
+Bist VST VSS I = v(TST) > v(VDD) / 2 ? 12.5n : 0
+Bcmp CMP VSS V = v(VST) - v(VF) > 15m ? v(VDD) : 0
+Btst TST VSS V = (v(PRE) < v(VDD) / 2 && v(TF) < v(VDD) / 2 && v(CMP) < v(VDD) / 2 && v(VF) < v(VDD) - 1m) ? v(VDD) : 0
+.ends

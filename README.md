@@ -4,7 +4,7 @@ hausmag is a library of matched layout primitives for SkyWater SKY130, written a
 
 The stretcher discharges C_f = 1 pF with I_f = 50 nA for the fine interval T_f, then discharges C_st = 4 pF with I_st = 12.5 nA until a comparator sees V_st pass the held V_f. TST is high for 16 T_f plus a constant pedestal, so a slow counter at 62.5 kHz reads T_f with a fine LSB of 1 us. The sinks are units of one nfet_01v8_lvt mirror, so the factor depends on the mirror ratio and the capacitor ratio alone.
 
-The stretcher is assembled by `layout/stretcher.tcl` from the primitives, the comparator `hm_comparator`, the precharge switches `hm_precharge` and the digital row `hm_digital_row`, each of which passes drc, lvs and pex on its own.
+The stretcher is drawn in `xschem/stretcher.sch` and laid out whole by `layout/stretcher.tcl` from the primitives, the comparator `hm_comparator`, the precharge switches `hm_precharge` and the digital row `hm_digital_row`. Each of these passes drc, lvs and pex on its own, and so does the stretcher. Its factor misses the limit at two cold corners at 1.14 V (see Stretcher figures), and `signoff/pending` carries that row.
 
 ## Getting started
 
@@ -179,6 +179,59 @@ The pad centres below are given from the cell's lower left corner, which is (-0.
 
 Over all 21 corners the slowest are 13.11 ns and 6.3 ns, both at sf_1v14_m40c.
 
+## Stretcher
+
+`xschem/stretcher.sch` holds the whole block, and its ports are:
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.14 to 1.26 V |
+| VSS | ground | ground, substrate and every ptap ring |
+| IBIAS | input | 12.5 nA into the pin, the only reference |
+| PRE | input | precharges both capacitors and resets the flip-flop while high |
+| TF | input | high for T_f |
+| TST | output | high for T_st |
+
+IBIAS enters the diode of a mirror of the hm_mirror unit (seven nfet_01v8_lvt of W = 2 um, L = 20 um in series). Beside the four I_f units and the I_st unit it has two PB units, which feed a PMOS bias of pfet_01v8_lvt units (W = 0.42 um, L = 2 x 20 um) with its diode on PB. One PMOS unit sources 12.5 nA into the comparator's IBIAS, and one feeds the clamp's bias, two W = 1 um, L = 1 um nfet_01v8_lvt diodes in series like the clamp fingers. VCLAMP then sits two gate voltages above ground, and the clamp level, the lower diode's gate voltage, tracks the clamp device. A schematic study of the bias alone, not kept in the project, put the level between 0.28 V (sf, 85 C) and 0.47 V (fs, 1.26 V, -40 C), at least 0.28 V below the lowest V_f at 1.14 V. The I_f cell is hm_switch and the I_st cell `hm_switch_st`, drawn with `-units 1 -cap_slices 4`.
+
+`layout/stretcher.tcl` reads the cells that the other layout scripts build from their GDS and draws the mirror, the PMOS bias, the clamp's bias and the I_st cell itself. The mirror lies along the bottom with its bars at the right end (D R PB F F S F F PB D from bottom to top, so the F units stay centred on S). The MIM array stands above its left end, turned so that the leads of C_f and C_st face right into a hub. The hub holds the I_st cell level with C_st's lead, the precharge switches and the I_f cell level with C_f's lead, and the clamp's bias below them. The comparator stands right of the hub, mirrored so that in+ faces the hub level with C_f's lead, and V_f crosses the hub on one metal 2 line. V_st runs below the comparator and up its edge to in-. The PMOS bias sits between the mirror's bars and the comparator, and the digital row lies above the hub, turned over so that its outputs face down. Routes run on metal 2 across and metal 3 up and down. VDD comes down a trunk on the right edge, and every ptap ring is tied to the mirror's ring, which carries VSS.
+
+| Port | Edge | Layer |
+|---|---|---|
+| PRE, TF, TST, VDD | top | metal 3 |
+| IBIAS | right, 2 um above the bottom | metal 2 |
+| VSS | bottom, along the mirror's ring | metal 1 |
+
+The block is 161.8 by 124.4 um, 20167 um² by `signoff run signoff/stretcher.toml`, half of the 40000 um² limit. The ring check covers the mirror, the PMOS bias, the clamp's bias, both switched cells, the array, the digital row, the precharge switches and the comparator's five ringed parts on the stretcher's GDS.
+
+The frame benches `benches/tf_sweep.sp`, `benches/overrange.sp` and `benches/supply.sp` run several 192 us frames in one ngspice process with a largest step of 100 ns. They tighten ngspice's tolerances to reltol = 1e-4 and chgtol = 1e-16. With the defaults, the extracted flip-flop missed the TF fall at fs_1v26_85c in the 0.5 us and 8 us frames, and at ff_1v26_85c it dropped TST while RESET_B was high, just as the comparator began to switch and the time step shrank. The 0.5, 1 and 8 us frames on the extracted row alone pass at reltol = 1e-4 and chgtol = 1e-16 at all 20 corners of the grid outside tt, in a study deck not kept in the project. tf_sweep and overrange write their waveforms for `benches/frames.tcl`.
+
+## Stretcher figures
+
+These rows come from `signoff run signoff/stretcher.toml` on the extracted stretcher at all 21 corners, except where a row names fewer.
+
+| Row | Limit | Result |
+|---|---|---|
+| stretch_factor | 15.52 to 16.48 at every corner | missed: 14.59 at fs_1v14_m40c and 15.21 at ss_1v14_m40c; the other 19 corners read 15.67 (fs_1v14_85c) to 15.87 |
+| stretch_factor_tt | 15.52 to 16.48 at tt | 15.868 |
+| inl | at most 250 ns | 62.0 ns at fs_1v26_85c |
+| supply_current | at most 1.5 uA at tt | 0.320 uA |
+| area | at most 40000 um² | 20167 um² |
+| switch_overrange | at most 250 ns | 164.8 ns at fs_1v26_85c |
+| comparator_recovery | at least 1 us | 1.387 us at sf_1v26_85c |
+| factor_spread | sigma/mean at most 1.333% with 40 samples at tt | 0.603% |
+| tst_fall | at most 180 us | 153.4 us at ss_1v26_85c |
+| tst_pulses | no frame without exactly one TST pulse | 0 at every corner |
+| cmp_to_tst | at most 10 us | 0.024 us at ss_1v14_m40c |
+
+The factor misses at the cold corners at 1.14 V because the comparator's tail (100 nA) is larger than its folding current (75 nA a side). While TF is high, V_f falls below V_st, B takes the whole tail, and B's folding node collapses onto the tail. A then carries the other 25 nA, so the tail follows V_f down. At fs_1v14_m40c the tail moved from 0.61 V to 0.43 V during an 8 us TF, and V_st, held at VDD, fell 24 mV with it through the gates of B and the four load fingers, whose source and drain sit on the tail. That shortens T_st in proportion to T_f. The comparator's frame bench shows the same fall of V_st with ideal surroundings (28 mV during the 8 us TF at fs_1v14_m40c), yet its factor share there reads -0.36%. Why that bench does not show the shift was not studied.
+
+At tt the factor is 0.8% low. The comparator's own share is -0.27% (comparator_factor_share at tt). The rest is the wiring that the stretcher adds: 4.4 fF on V_f and 6.9 fF on V_st beyond the cells' own, where 1:4 would need 17.6 fF on V_st, and 3.0 fF between V_f and V_st. The fs corners at 85 C read 15.67 (-2.1%). That is where the precharge switches leak most (see Precharge switches), but the split between leakage and other causes was not measured.
+
+The factor at tt was compared once with equation (4) of the reference paper, from the extracted node capacitances and the mirror's operating-point currents. A MIM unit is 1000 fF (2 fF/um² on 22.36 um square, the kit's nominal area and edge). C_f adds 57.7 fF of the stretcher's wiring (70.2 fF on V_f in the extracted netlist, less the comparator's own 12.5 fF), the comparator's input, 76.3 fF at tt (Comparator), and the I_f cell's 2.07 fF. C_st adds 218.6 fF of wiring, 299.2 fF of comparator input and four times 2.07 fF. The precharge switches' drain diffusion is left out. That gives C_st / C_f = 4525.7 / 1136.0 = 3.984, and with I_f / I_st = 4.0000 from row mirror_ratio, a factor of 15.94, against 15.868 from tf_sweep.
+
+`signoff sim signoff/stretcher.toml tf_sweep overrange supply --corner tt --samples 0` prints the nominal figures, and `tclsh tests/run.tcl tests/test_stretcher.tcl` runs the three decks on ideal stand-ins: the sweep gives 16 and a pedestal of 4.8 us as equation (4) and the 15 mV offset predict, the swapped comparator gives no pulse in any frame with the figures still printed, and the supply bench reads 1.0125 uA for 1 uA through a resistor plus IBIAS.
+
 ## Guard ring check
 
 `make ringcheck` runs `checks/ring_check.py` (KLayout Python) on every built GDS with the cells that the Makefile names for it in `RINGED_<cell>`, and `make test` runs it too. For every placement of a named cell it prints one line. A placement passes when a tap loop holds all of the cell's diffusion, poly and MIM, when li1 and metal 1 cover that whole loop, and when the diffusion keeps at least 0.27 um from it. A GDS with no `RINGED_` entry fails, so a new cell cannot go unchecked.
@@ -197,11 +250,10 @@ These come from `signoff run signoff/stretcher.toml` on the extracted layout, an
 | cap_spread | sigma/mean at most 0.03% with 40 samples | 0.0236% with 40 samples, 0.0227% with 300 |
 | switch_injection | spread of the opening step at most 2 mV over VDD - 0.4 V to VDD | 0.0593 mV at sf_1v14_85c |
 | switch_leakage | at most 5 pA at ff_1v26_85c | 2.04 pA |
-| switch_overrange | at most 250 ns | 654 to 802 ns on the mirror alone, open until the stretcher's bench with the clamp exists |
 
 The sizing script predicts 0.593% for the ratio's sigma/mean from gm/Id = 16.3 /V and the kit's mismatch coefficient, which the 300-sample run matches. The kit's MIM mismatch gives 0.0235% for the capacitor ratio by formula, and the pair's threshold mismatch 1.56 mV. The 300-sample run of the pair reads above that formula, which counts threshold mismatch alone.
 
-The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.9 fF for B (the case pair_cgg_ratio of `tclsh tests/run.tcl tests/test_pair.tcl` prints them). V_st must therefore carry about 218 fF of dummy gate beside B to keep the node loading at 1:4, and the comparator's pair carries it as load fingers (see Comparator). hm_switch carries 2.07 fF on CAP with the cell off (`signoff sim signoff/stretcher.toml switch_leakage --corner tt`). With VCLAMP = 0.85 V the sink's drain rests at 0.418 V when CAP collapses (`signoff sim signoff/stretcher.toml switch_clamp --corner tt`). The clamp's tracking bias comes with the stretcher.
+The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.9 fF for B (the case pair_cgg_ratio of `tclsh tests/run.tcl tests/test_pair.tcl` prints them). V_st must therefore carry about 218 fF of dummy gate beside B to keep the node loading at 1:4, and the comparator's pair carries it as load fingers (see Comparator). hm_switch carries 2.07 fF on CAP with the cell off (`signoff sim signoff/stretcher.toml switch_leakage --corner tt`). With VCLAMP = 0.85 V the sink's drain rests at 0.418 V when CAP collapses (`signoff sim signoff/stretcher.toml switch_clamp --corner tt`). The clamp's tracking bias is part of the stretcher (see Stretcher). `benches/overrange_mirror.sp` keeps the earlier study of the mirror alone, without the clamp: 654 to 802 ns of error over the corners.
 
 ## Planted faults
 
