@@ -36,7 +36,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - The Monte Carlo budget summed to a true sigma/mean of 1.28 to 1.32% against 1.333%, and a fixed set of 40 seeds read above the limit in 33 to 42% of resampled trials.
      - serious
      - The design is held to a true 1.1%, with 0.8% for the mirror and 0.7% for the rest. The mirror unit is seven nfet_01v8_lvt devices of W = 2 um and L = 20 um in series (280 um² of gate). Its gm/Id is 16.3 /V at 12.5 nA in the sizing script, which gives a ratio sigma/mean of 0.59% by the sizing formula.
-     - Signoff row mirror_spread (40 samples, sigma/mean at most 0.8%) with the bench ``benches/mirror.sp``, which reads 0.704%, and 0.596% with 300 samples (``signoff sim signoff/stretcher.toml mirror --samples 300``). ``tests/test_sizing.tcl`` covers the 0.7% target of the sizing script. Row factor_spread reads 0.603% for the stretcher's factor with 40 samples at tt. The 500-sample run behind ``make mc`` is not run yet.
+     - Signoff row mirror_spread (40 samples, sigma/mean at most 0.8%) with the bench ``benches/mirror.sp``, which reads 0.704%, and 0.596% with 300 samples (``signoff sim signoff/stretcher.toml mirror --samples 300``). ``tests/test_sizing.tcl`` covers the 0.7% target of the sizing script. Row factor_spread reads 0.604% for the stretcher's factor with 40 samples at tt. The 500-sample run behind ``make mc`` is not run yet.
    * - 6
      - The jitter budget left out the sink and diode noise, which brought the total to 19.5 ns. The bench injected noise at the comparator alone, trnoise does not repeat, and an rms over 50 frames spreads by about 10%, so the row would flake.
      - serious
@@ -46,7 +46,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - CI on two cores needed 110 to 125 core-minutes, or 55 to 62 minutes of wall time before the build. With ngspice's default largest step, tf_sweep alone took about 190 core-minutes.
      - serious
      - Every transient sets its largest step (100 ns, with one comparison run at 10 ns), and all frames of a run share one ngspice process. The jitter row runs at tt and five 85 C corners, with the reason written in the locked limits. Signoff is held to 80 core-minutes.
-     - ``make test``, which ``.ci/run`` calls, prints the wall and CPU time of the signoff run into the CI log. The rule of an explicit largest step applies to every transient bench (the mirror bench is DC only). tf_sweep (ten frames), overrange (four) and supply (two) each run in one ngspice process with a largest step of 100 ns. Once at tt, signoff's tf_sweep deck, rerun by hand with ngspice and a largest step of 10 ns, read a factor of 15.8628 against 15.8679 at 100 ns (0.03% apart), an INL of 0.66 ns against 0.94 ns and a recovery margin of 2.0425 us against 2.0432 us. It took 4 min 41 s against about 30 s. A whole ``signoff run`` took 8 min 13 s of wall time and 47 core-minutes on six cores.
+     - ``make test``, which ``.ci/run`` calls, prints the wall and CPU time of the signoff run into the CI log. The rule of an explicit largest step applies to every transient bench (the mirror bench is DC only). tf_sweep (ten frames), overrange (four) and supply (two) each run in one ngspice process with a largest step of 100 ns. Once at tt, signoff's tf_sweep deck, rerun by hand with ngspice and a largest step of 10 ns, read a factor of 15.8628 against 15.8679 at 100 ns (0.03% apart), an INL of 0.66 ns against 0.94 ns and a recovery margin of 2.0425 us against 2.0432 us. It took 4 min 41 s against about 30 s. A whole ``signoff run`` took 9 min 18 s of wall time and 52 core-minutes on six cores (``taskset -c 2-7``).
    * - 8
      - At T_f = 8 us TST fell at 155 to 165 us, and the next PRE at 160 us cut it. The clip lowered the fitted factor, raised INL by 38 ns per us and made the jitter bench measure the PRE edge.
      - serious
@@ -82,7 +82,7 @@ The three cases below were found by reading the plan. S1 and S3 are measured on 
    * - S3
      - At T_f = 150 us V_f collapses and the I_f sink leaves saturation. When TF falls the sink saturates again and disturbs the shared mirror gate, which recovers slowly. I_f is then several percent high in the next valid conversion (over 250 ns at the input at T_f = 8 us).
      - The drain of the I_f sink is clamped so that the sink stays saturated when V_f collapses. A bench with T_f = 150 us followed by T_f = 8 us holds the second T_st to the INL limit.
-     - Row switch_overrange on the extracted stretcher: ``benches/overrange.sp`` runs T_f = 8, 8, 150 and 8 us, and the last T_st differs from the second by at most 164.8 ns at the input (fs_1v26_85c), against 250 ns. The clamp's tracking bias, two clamp-sized diodes in series fed 12.5 nA, holds the sinks' drains at the clamp level. Without the clamp, the mirror alone gave 654 to 802 ns (``benches/overrange_mirror.sp``, kept as a study).
+     - Row switch_overrange on the extracted stretcher: ``benches/overrange.sp`` runs T_f = 8, 8, 150 and 8 us, and the last T_st differs from the second by at most 184.2 ns at the input (sf_1v26_85c), against 250 ns. The clamp's tracking bias, two diodes of the fingers' length in series fed 12.5 nA, holds the sinks' drains at the clamp level. The diodes are 3 um wide against the fingers' 1 um: at 1 um the level sat 60 mV below the I_f sink's drain at 1.14 V and -40 C, the fingers took about a tenth of I_f, and the factor read 14.59 at fs_1v14_m40c. Without the clamp, the mirror alone gave 654 to 802 ns (``benches/overrange_mirror.sp``, kept as a study).
 
 Tests of the primitives
 -----------------------

@@ -43,17 +43,28 @@ proc built_part {cell} {
     return [dict create cell $cell bbox $bbox ports $ports]
 }
 
-# Draw the clamp's bias: two nfet_01v8_lvt of W = 1 um, L = 1 um as the
-# clamp fingers, stacked as diodes in one ptap ring. The upper device's
-# gate and drain are VCLAMP, and the lower one sets the clamp level at MID.
-proc clamp_bias_draw {cell} {
+# Draw the clamp's bias: two nfet_01v8_lvt of L = 1 um, like the clamp
+# fingers, stacked as diodes in one ptap ring. The upper device's gate and
+# drain are VCLAMP, and the lower one sets the clamp level at MID. Both are
+# w wide against the fingers' 1 um, which puts the level 2 n U_T ln(w)
+# below the lower device's gate voltage at the fingers' current density.
+proc clamp_bias_draw {cell w} {
     set pitch 2.0
     hausmag::in_cell ${cell}_device {
         sky130::sky130_fd_pr__nfet_01v8_lvt_draw [dict merge \
             [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] \
-            {w 1 l 1 nf 1 guard 0 topc 1 botc 0 full_metal 0 viasrc 0 viadrn 0 viagate 0}]
+            [dict create w $w l 1 nf 1 guard 0 topc 1 botc 0 full_metal 0 viasrc 0 viadrn 0 viagate 0]]
     }
-    set content [list -1.0 -1.1 [expr {$pitch + 1.0}] 0.95]
+
+    # Read the kit's geometry: diffusion centred 0.155 um below the origin,
+    # gate contact 0.19 to 0.36 um above the diffusion
+    set top [expr {$w / 2.0 - 0.155}]
+    set bottom [expr {-$w / 2.0 - 0.155}]
+    set pad1 [expr {$top + 0.19}]
+    set pad2 [expr {$top + 0.36}]
+    set strap1 [expr {$bottom - 0.295}]
+    set strap2 [expr {$bottom - 0.125}]
+    set content [list -1.0 [expr {$bottom - 0.445}] [expr {$pitch + 1.0}] [expr {$top + 0.6}]]
     set ring [hausmag::guard_ring -cell ${cell}_ring -box $content -kind ptap -net VSS \
         -width 0.5 -spacing 0.3]
     lassign [dict get $ring inner] - - ring_x2 -
@@ -66,22 +77,23 @@ proc clamp_bias_draw {cell} {
         }
 
         # Tie the upper device's drain column to its gate
-        hausmag::paint_box li -0.73 -0.6 -0.56 0.705
-        hausmag::paint_box li -0.73 0.535 -0.42 0.705
+        hausmag::paint_box li -0.73 [expr {$bottom + 0.055}] -0.56 $pad2
+        hausmag::paint_box li -0.73 $pad1 -0.42 $pad2
 
         # Join MID: the upper source, the lower drain and the lower gate
-        hausmag::paint_box li 0.56 -0.95 0.73 0.28
-        hausmag::paint_box li [expr {$pitch - 0.73}] -0.95 [expr {$pitch - 0.56}] 0.705
-        hausmag::paint_box li 0.56 -0.95 [expr {$pitch - 0.56}] -0.78
-        hausmag::paint_box li [expr {$pitch - 0.73}] 0.535 [expr {$pitch - 0.42}] 0.705
+        hausmag::paint_box li 0.56 $strap1 0.73 [expr {$top - 0.065}]
+        hausmag::paint_box li [expr {$pitch - 0.73}] $strap1 [expr {$pitch - 0.56}] $pad2
+        hausmag::paint_box li 0.56 $strap1 [expr {$pitch - 0.56}] $strap2
+        hausmag::paint_box li [expr {$pitch - 0.73}] $pad1 [expr {$pitch - 0.42}] $pad2
 
         # Run the lower source to the ring
-        hausmag::paint_box li [expr {$pitch + 0.56}] -0.1 [expr {$ring_x2 + 0.25}] 0.07
-        hausmag::paint_box li [expr {$pitch + 0.56}] -0.6 [expr {$pitch + 0.73}] 0.28
+        set y [expr {$bottom + $w / 2.0}]
+        hausmag::paint_box li [expr {$pitch + 0.56}] [expr {$y - 0.085}] [expr {$ring_x2 + 0.25}] [expr {$y + 0.085}]
+        hausmag::paint_box li [expr {$pitch + 0.56}] [expr {$bottom + 0.055}] [expr {$pitch + 0.73}] [expr {$top - 0.065}]
 
         # Bring VCLAMP to metal 1 on the upper drain
-        hausmag::via_stack -0.645 -0.2 li m1
-        set ports [dict create VCLAMP [list -0.805 -0.36 -0.485 -0.04]]
+        hausmag::via_stack -0.645 [expr {$y - 0.045}] li m1
+        set ports [dict create VCLAMP [list -0.805 [expr {$y - 0.205}] -0.485 [expr {$y + 0.115}]]]
         hausmag::port_box VCLAMP m1 {*}[dict get $ports VCLAMP]
         set side [dict get $ring ports VSS]
         hausmag::paint_box m1 {*}$side
@@ -92,6 +104,12 @@ proc clamp_bias_draw {cell} {
     return [dict create cell $cell bbox [dict get $ring bbox] ports $ports]
 }
 
+# Draw the clamp's bias 3 um wide, so that the clamp level sits 2 n U_T ln 3
+# (about 57 mV at -40 C) below a finger's gate voltage at 12.5 nA. At 1 um
+# the fingers took up to 10% of I_f at 1.14 V and -40 C, where the I_f
+# sink's drain sits only 60 mV above the level.
+set clamp_bias_w 3
+
 # Draw the stretcher's own parts: the mirror with two units that feed the
 # PMOS bias, the PMOS bias of the comparator and the clamp, the clamp's
 # bias and the I_st switched cell
@@ -99,7 +117,7 @@ set mirror [hausmag::mirror -cell stretcher_mirror -device nfet_01v8_lvt -w 2 -l
     -units {IBIAS 1 PB 2 F 4 ST 1} -diode IBIAS -dummies 1 -source VSS]
 set pbias [hausmag::mirror -cell stretcher_pbias -device pfet_01v8_lvt -w 0.42 -l 20 -series 2 \
     -units {PB 2 CB 1 VCLAMP 1} -diode PB -dummies 1]
-set clamp [clamp_bias_draw stretcher_clamp]
+set clamp [clamp_bias_draw stretcher_clamp $clamp_bias_w]
 set switch_st [hausmag::switched_cell -cell hm_switch_st -w 0.84 -l 0.35 -cap_slices 4 -units 1]
 foreach name {mirror pbias} {
     puts "stretcher $name rows: [dict get [set $name] order]"

@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 940 -500 0 0 {name=l62 lab=VDD}
 C {devices/lab_pin.sym} 1000 -440 0 0 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1060 -500 0 1 {name=l64 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -500 0 0 {name=MCT
-W=1
+W=3
 L=1
 nf=1
 mult=1
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1380 -500 0 0 {name=l66 lab=VCLAMP}
 C {devices/lab_pin.sym} 1420 -470 0 1 {name=l67 lab=MID}
 C {devices/lab_pin.sym} 1420 -500 0 1 {name=l68 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -500 0 0 {name=MCB
-W=1
+W=3
 L=1
 nf=1
 mult=1

@@ -4,7 +4,7 @@ hausmag is a library of matched layout primitives for SkyWater SKY130, written a
 
 The stretcher discharges C_f = 1 pF with I_f = 50 nA for the fine interval T_f, then discharges C_st = 4 pF with I_st = 12.5 nA until a comparator sees V_st pass the held V_f. TST is high for 16 T_f plus a constant pedestal, so a slow counter at 62.5 kHz reads T_f with a fine LSB of 1 us. The sinks are units of one nfet_01v8_lvt mirror, so the factor depends on the mirror ratio and the capacitor ratio alone.
 
-The stretcher is drawn in `xschem/stretcher.sch` and laid out whole by `layout/stretcher.tcl` from the primitives, the comparator `hm_comparator`, the precharge switches `hm_precharge` and the digital row `hm_digital_row`. Each of these passes drc, lvs and pex on its own, and so does the stretcher. Its factor misses the limit at two cold corners at 1.14 V (see Stretcher figures), and `signoff/pending` carries that row.
+The stretcher is drawn in `xschem/stretcher.sch` and laid out whole by `layout/stretcher.tcl` from the primitives, the comparator `hm_comparator`, the precharge switches `hm_precharge` and the digital row `hm_digital_row`. Each of these passes drc, lvs and pex on its own, and so does the stretcher, whose rows are met at every corner (see Stretcher figures). The jitter bench and the equation model are not written yet, and `signoff/pending` carries their rows.
 
 ## Getting started
 
@@ -192,7 +192,7 @@ Over all 21 corners the slowest are 13.11 ns and 6.3 ns, both at sf_1v14_m40c.
 | TF | input | high for T_f |
 | TST | output | high for T_st |
 
-IBIAS enters the diode of a mirror of the hm_mirror unit (seven nfet_01v8_lvt of W = 2 um, L = 20 um in series). Beside the four I_f units and the I_st unit it has two PB units, which feed a PMOS bias of pfet_01v8_lvt units (W = 0.42 um, L = 2 x 20 um) with its diode on PB. One PMOS unit sources 12.5 nA into the comparator's IBIAS, and one feeds the clamp's bias, two W = 1 um, L = 1 um nfet_01v8_lvt diodes in series like the clamp fingers. VCLAMP then sits two gate voltages above ground, and the clamp level, the lower diode's gate voltage, tracks the clamp device. A schematic study of the bias alone, not kept in the project, put the level between 0.28 V (sf, 85 C) and 0.47 V (fs, 1.26 V, -40 C), at least 0.28 V below the lowest V_f at 1.14 V. The I_f cell is hm_switch and the I_st cell `hm_switch_st`, drawn with `-units 1 -cap_slices 4`.
+IBIAS enters the diode of a mirror of the hm_mirror unit (seven nfet_01v8_lvt of W = 2 um, L = 20 um in series). Beside the four I_f units and the I_st unit it has two PB units, which feed a PMOS bias of pfet_01v8_lvt units (W = 0.42 um, L = 2 x 20 um) with its diode on PB. One PMOS unit sources 12.5 nA into the comparator's IBIAS, and one feeds the clamp's bias, two nfet_01v8_lvt diodes in series with the clamp fingers' L = 1 um but W = 3 um. VCLAMP then sits two gate voltages above ground, and the clamp level, where a finger carries its 12.5 nA, tracks the clamp device 2 n U_T ln 3 below a finger's own gate voltage at that current. A schematic study of the bias alone, not kept in the project, puts the level between 0.19 V (sf_1v14_85c) and 0.39 V (fs_1v26_m40c), 0.28 V at tt. The I_f cell is hm_switch and the I_st cell `hm_switch_st`, drawn with `-units 1 -cap_slices 4`.
 
 `layout/stretcher.tcl` reads the cells that the other layout scripts build from their GDS and draws the mirror, the PMOS bias, the clamp's bias and the I_st cell itself. The mirror lies along the bottom with its bars at the right end (D R PB F F S F F PB D from bottom to top, so the F units stay centred on S). The MIM array stands above its left end, turned so that the leads of C_f and C_st face right into a hub. The hub holds the I_st cell level with C_st's lead, the precharge switches and the I_f cell level with C_f's lead, and the clamp's bias below them. The comparator stands right of the hub, mirrored so that in+ faces the hub level with C_f's lead, and V_f crosses the hub on one metal 2 line. V_st runs below the comparator and up its edge to in-. The PMOS bias sits between the mirror's bars and the comparator, and the digital row lies above the hub, turned over so that its outputs face down. Routes run on metal 2 across and metal 3 up and down. VDD comes down a trunk on the right edge, and every ptap ring is tied to the mirror's ring, which carries VSS.
 
@@ -212,19 +212,30 @@ These rows come from `signoff run signoff/stretcher.toml` on the extracted stret
 
 | Row | Limit | Result |
 |---|---|---|
-| stretch_factor | 15.52 to 16.48 at every corner | missed: 14.59 at fs_1v14_m40c and 15.21 at ss_1v14_m40c; the other 19 corners read 15.67 (fs_1v14_85c) to 15.87 |
+| stretch_factor | 15.52 to 16.48 at every corner | 15.670 at fs_1v26_85c to 15.883 at sf_1v26_m40c |
 | stretch_factor_tt | 15.52 to 16.48 at tt | 15.868 |
-| inl | at most 250 ns | 62.0 ns at fs_1v26_85c |
+| inl | at most 250 ns | 61.6 ns at fs_1v26_85c |
 | supply_current | at most 1.5 uA at tt | 0.320 uA |
 | area | at most 40000 um² | 20167 um² |
-| switch_overrange | at most 250 ns | 164.8 ns at fs_1v26_85c |
+| switch_overrange | at most 250 ns | 184.2 ns at sf_1v26_85c |
 | comparator_recovery | at least 1 us | 1.387 us at sf_1v26_85c |
-| factor_spread | sigma/mean at most 1.333% with 40 samples at tt | 0.603% |
+| factor_spread | sigma/mean at most 1.333% with 40 samples at tt | 0.604% |
 | tst_fall | at most 180 us | 153.4 us at ss_1v26_85c |
 | tst_pulses | no frame without exactly one TST pulse | 0 at every corner |
 | cmp_to_tst | at most 10 us | 0.024 us at ss_1v14_m40c |
 
-The factor misses at the cold corners at 1.14 V because the comparator's tail (100 nA) is larger than its folding current (75 nA a side). While TF is high, V_f falls below V_st, B takes the whole tail, and B's folding node collapses onto the tail. A then carries the other 25 nA, so the tail follows V_f down. At fs_1v14_m40c the tail moved from 0.61 V to 0.43 V during an 8 us TF, and V_st, held at VDD, fell 24 mV with it through the gates of B and the four load fingers, whose source and drain sit on the tail. That shortens T_st in proportion to T_f. The comparator's frame bench shows the same fall of V_st with ideal surroundings (28 mV during the 8 us TF at fs_1v14_m40c), yet its factor share there reads -0.36%. Why that bench does not show the shift was not studied.
+The clamp's bias was first drawn with W = 1 um, the fingers' own size, and the factor then read 14.59 at fs_1v14_m40c and 15.21 at ss_1v14_m40c. While a sink carries its current onto the capacitor, the main switch works as a cascode and holds the sink's drain at VDD less its gate voltage, about 0.52 V for the I_f cell at 1.14 V and -40 C. The clamp level sat only 60 mV below that, and by the exponential law of weak inversion (e to the power of -60 mV / 26 mV) the four clamp fingers supplied roughly a tenth of I_f from VDD. The I_st cell's four main switches carry a sixteenth of the I_f switch's current each, so its drain sat 70 mV higher and it lost far less. Widening the bias devices lowers the level in steps of n U_T ln W. On the extracted stretcher (`signoff sim signoff/stretcher.toml tf_sweep overrange --samples 0` at six corners):
+
+| Bias W | fs_1v14_m40c | ss_1v14_m40c | Worst overrange error |
+|---|---|---|---|
+| 1 um | 14.59 | 15.21 | 164.8 ns at fs_1v26_85c |
+| 2 um | 15.705 | 15.796 | 178.0 ns at fs_1v26_85c |
+| 3 um | 15.811 | 15.838 | 184.2 ns at sf_1v26_85c |
+| 4 um | 15.839 | 15.849 | 203.5 ns at sf_1v26_85c |
+
+A lower level leaves the I_f sink less drain voltage when V_f collapses, so the overrange error grows. The stretcher uses 3 um.
+
+At 1.14 V and -40 C the comparator's tail (100 nA) is also larger than its folding current (75 nA a side). While TF is high, B takes the whole tail, its folding node collapses onto the tail, and the tail follows V_f down, from 0.61 V to 0.43 V at fs_1v14_m40c, so the held V_st falls 24 mV through the gates of B and the load fingers. A trial comparator with nine folding units a side (112.5 nA) held the tail within 22 mV and V_st within 2.5 mV, yet the factor at the two cold corners did not change, so that change was not taken: it costs 93 nA and brings the trip spread from 1.82 to 2.51 mV (limit 3 mV).
 
 At tt the factor is 0.8% low. The comparator's own share is -0.27% (comparator_factor_share at tt). The rest is the wiring that the stretcher adds: 4.4 fF on V_f and 6.9 fF on V_st beyond the cells' own, where 1:4 would need 17.6 fF on V_st, and 3.0 fF between V_f and V_st. The fs corners at 85 C read 15.67 (-2.1%). That is where the precharge switches leak most (see Precharge switches), but the split between leakage and other causes was not measured.
 
