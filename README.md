@@ -90,7 +90,7 @@ The cell is 12.345 by 12.865 um. A 1 pF node must settle from VDD - 0.45 V to wi
 | precharge_settle | at most 10 uV at every corner | 3.42 uV at sf_1v14_85c, 0.68 uV at ss_1v14_m40c |
 | precharge_leakage | leak_f - leak_st / 4 within 3.1 pA at ff_1v26_85c | 5e-5 pA, with 120.7 pA into F and 482.75 pA into ST |
 
-The bench holds both nodes at VDD - 0.4 V, where the leakage per pF is equal by construction. During a conversion the nodes sit at different voltages, and the leakage falls steeply in the last 0.1 V below VDD (120.7 pA at 0.4 V, 103 pA at 0.05 V at ff_1v26_85c), so the cancellation is not complete. In a schematic study with ideal sinks and the factor read from T_f = 2 and 8 us, this moved the factor by -0.33% at ff_1v26_85c and by -1.15% at fs_1v26_85c. The kit's fs corner makes this device leak most (407 pA per switch at 0.4 V). Longer switches of equal settling help little: W = 1.9 um, L = 20 um gave -0.77% at fs_1v26_85c. The stretcher's tf_sweep will measure it.
+The bench holds both nodes at VDD - 0.4 V, where the leakage per pF is equal by construction. During a conversion the nodes sit at different voltages, and the leakage falls steeply in the last 0.1 V below VDD (120.7 pA at 0.4 V, 103 pA at 0.05 V at ff_1v26_85c), so the cancellation is not complete. In a schematic study with ideal sinks and the factor read from T_f = 2 and 8 us, this moved the factor by -0.33% at ff_1v26_85c and by -1.15% at fs_1v26_85c. The kit's fs corner makes this device leak most (407 pA per switch at 0.4 V). Longer switches of equal settling help little: W = 1.9 um, L = 20 um gave -0.77% at fs_1v26_85c. On the extracted stretcher the two fs corners at 85 C give the lowest factors of all 21 corners, 15.670 and 15.672, against 15.820 at ff_1v26_85c (see Stretcher figures).
 
 ## Comparator
 
