@@ -224,7 +224,7 @@ These rows come from `signoff run signoff/stretcher.toml` on the extracted stret
 | tst_pulses | no frame without exactly one TST pulse | 0 at every corner |
 | cmp_to_tst | at most 10 us | 0.024 us at ss_1v14_m40c |
 
-The clamp's bias was first drawn with W = 1 um, the fingers' own size, and the factor then read 14.59 at fs_1v14_m40c and 15.21 at ss_1v14_m40c. While a sink carries its current onto the capacitor, the main switch works as a cascode and holds the sink's drain at VDD less its gate voltage, about 0.52 V for the I_f cell at 1.14 V and -40 C. The clamp level sat only 60 mV below that, and by the exponential law of weak inversion (e to the power of -60 mV / 26 mV) the four clamp fingers supplied roughly a tenth of I_f from VDD. The I_st cell's four main switches carry a sixteenth of the I_f switch's current each, so its drain sat 70 mV higher and it lost far less. Widening the bias devices lowers the level in steps of n U_T ln W. On the extracted stretcher (`signoff sim signoff/stretcher.toml tf_sweep overrange --samples 0` at six corners):
+The clamp's bias was first drawn with W = 1 um, the fingers' own size, and the factor then read 14.59 at fs_1v14_m40c and 15.21 at ss_1v14_m40c. While a sink carries its current onto the capacitor, the main switch works as a cascode and holds the sink's drain at VDD less its gate voltage, about 0.52 V for the I_f cell at 1.14 V and -40 C. The clamp level sat only 60 mV below that, and by the exponential law of weak inversion (e to the power of -60 mV / 26 mV) the four clamp fingers supplied roughly a tenth of I_f from VDD. The I_st cell's four main switches carry a sixteenth of the I_f switch's current each, so its drain sat 70 mV higher and it lost far less. Widening the bias devices lowers the level in steps of n U_T ln W. On the extracted stretcher, from `signoff sim signoff/stretcher.toml tf_sweep overrange --samples 0` at six corners (tt, the two cold corners at 1.14 V and three fs and sf corners at 85 C), and for 1 um from a whole signoff run:
 
 | Bias W | fs_1v14_m40c | ss_1v14_m40c | Worst overrange error |
 |---|---|---|---|
