@@ -13,7 +13,6 @@ cd $out/stretcher
 namespace import hausmag::hwire hausmag::vwire hausmag::centre_x hausmag::centre_y
 
 # Read a box
-proc part_width {part} {lassign [dict get $part bbox] x1 - x2 -; expr {$x2 - $x1}}
 proc part_height {part} {lassign [dict get $part bbox] - y1 - y2; expr {$y2 - $y1}}
 proc port_of {part net} {dict get $part ports $net}
 proc bar_x {part net} {centre_x [port_of $part $net]}
@@ -371,12 +370,10 @@ stack $vdd_x $y m2 m3
 set vdd_pin [list [expr {$vdd_x - 0.4}] [expr {$block_top - 0.5}] [expr {$vdd_x + 0.4}] $block_top]
 set lane_vdd [expr {$lane_pre_b + 1.4}]
 stack $lane_vdd $rail_y m1 m3
-set y [bar_y $comparator VDD]
 set x [expr {[left_of $comparator VDD] + 0.3}]
 stack $x $y m1 m2
 hwire m2 $y $lane_vdd $x
 stack $lane_vdd $y m2 m3
-set ring_top [expr {[lindex [port_of $precharge VDD] 3] - 0.25}]
 vwire m3 $lane_vdd $rail_y [expr {[top_of $precharge] - 0.5}]
 stack $lane_vdd [bar_y $switch_f VDD] m1 m3
 stack $lane_vdd [expr {[top_of $precharge] - 0.5}] m1 m3
