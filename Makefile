@@ -10,6 +10,9 @@ HAUSMAG := $(wildcard hausmag/*.tcl)
 PYTHON_EXE ?= python3
 RING_REPORTS := build/ring
 
+# Keep all the default goal, whichever rule comes first
+.DEFAULT_GOAL := all
+
 # Cells of each layout that must sit inside a closed guard ring
 RINGED_hm_mirror := hm_mirror
 RINGED_hm_pair := hm_pair

@@ -88,8 +88,11 @@ proc frames::read_log {path} {
         }
         lassign $values time vdd tf tst cmp
         set time [expr {$time * 1e6}]
-        if {[llength $times] && $time <= [lindex $times end]} {
-            error "$path line $lineno: time [format %.4f $time] us does not increase"
+
+        # ngspice can write two rows at one time stamp at a breakpoint; the
+        # zero-width step adds nothing to an integral, so only a decrease is refused
+        if {[llength $times] && $time < [lindex $times end]} {
+            error "$path line $lineno: time [format %.6f $time] us decreases from [format %.6f [lindex $times end]] us"
         }
         if {$vdd <= 0.0} {
             error "$path line $lineno: v(vdd) is $vdd, not positive"
@@ -128,14 +131,18 @@ proc frames::locate {t} {
     return $low
 }
 
-# Interpolate a list of values at t, held beyond either end
+# Interpolate a list of values at t, held beyond either end; at a repeated
+# time stamp the later row holds
 proc frames::at {values t} {
     variable times
     set index [locate $t]
     set t0 [lindex $times $index]
     set t1 [lindex $times $index+1]
-    set fraction [expr {($t - $t0) / ($t1 - $t0)}]
-    set fraction [expr {min(1.0, max(0.0, $fraction))}]
+    if {$t1 > $t0} {
+        set fraction [expr {min(1.0, max(0.0, ($t - $t0) / ($t1 - $t0)))}]
+    } else {
+        set fraction 1.0
+    }
     set v0 [lindex $values $index]
     expr {$v0 + ([lindex $values $index+1] - $v0) * $fraction}
 }

@@ -25,6 +25,9 @@ Vtf TF 0 PWL(
 .options reltol=1e-4 chgtol=1e-16
 
 .control
+* Print twelve digits. At wrdata's default of eight, time points less than
+* 10 ps apart at a breakpoint print as one time.
+set numdgt = 12
 set wr_singlescale
 set wr_vecnames
 tran 100n 768u 0 100n

@@ -84,6 +84,40 @@ The three cases below were found by reading the plan. S1 and S3 are measured on 
      - The drain of the I_f sink is clamped so that the sink stays saturated when V_f collapses. A bench with T_f = 150 us followed by T_f = 8 us holds the second T_st to the INL limit.
      - Row switch_overrange on the extracted stretcher: ``benches/overrange.sp`` runs T_f = 8, 8, 150 and 8 us, and the last T_st differs from the second by at most 184.2 ns at the input (sf_1v26_85c), against 250 ns. The clamp's tracking bias, two diodes of the fingers' length in series fed 12.5 nA, holds the sinks' drains at the clamp level. The diodes are 3 um wide against the fingers' 1 um: at 1 um the level sat 60 mV below the I_f sink's drain at 1.14 V and -40 C, the fingers took about a tenth of I_f, and the factor read 14.59 at fs_1v14_m40c. Without the clamp, the mirror alone gave 654 to 802 ns (``benches/overrange_mirror.sp``, kept as a study).
 
+Review of the built stretcher
+-----------------------------
+
+The built stretcher was probed once more with new Monte Carlo seeds and with decks derived from the sign-off's overrange deck. Only H1 is fixed so far. The others need the benches and design changes named below, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 32 26
+
+   * - \#
+     - Failing case
+     - Fix
+     - Covered by
+   * - H1
+     - With seed 31337 (40 samples at tt) factor_spread read "not measured". In sample 313370035 two time points 43 fs apart at 1356.01 us, the end of frame 7's TF fall, printed as one time at wrdata's eight digits, and ``benches/frames.tcl`` refused time that did not increase.
+     - Equal consecutive times are read, and only time that decreases is refused. The frame benches print twelve digits.
+     - ``tests/test_frames.tcl``: a row written twice, the last row written twice and edges turned into steps at one time stamp all read the ideal figures, and time that decreases by 10 ps is refused.
+   * - H2
+     - At fs_1v26_85c with 40 samples the factor's sigma/mean is 1.308%, and 8 of 40 samples fall below 15.52. The precharge switches' leakage mismatch dominates.
+     - precharge_leakage is to be judged as the factor shift at the operating point, and a row is to hold every sample at that corner in the band.
+     - Not built yet.
+   * - R1
+     - Frames of T_f = 8, 8, 185 and 8 us at sf_1v26_85c give 263 ns of error against 250 ns. The clamp holds the I_f sink's drain near 0.19 V when hot.
+     - A clamp level that tracks the sink's operating drain voltage, and an overrange bench with three out-of-range schedules.
+     - Not built yet. switch_overrange runs the 150 us schedule only.
+   * - R2
+     - A 2.5 kHz square wave drifts against the 192 us frame, so a ripple bench would mix edge phase with the order of T_f.
+     - The ripple bench locks its edges to its frames and fits rising-edge and falling-edge frames apart.
+     - Not built yet (``todo:supply_ripple``).
+   * - R3
+     - The comparator decides with a bandwidth near 100 kHz, so white sources sized to the in-band rms of its .noise row would read its share low, and the diode's noise would be counted twice.
+     - Each source carries its density's shape, and the diode enters once.
+     - Not built yet (``stretcher:spec:jitter``).
+
 Tests of the primitives
 -----------------------
 
@@ -116,7 +150,7 @@ Each primitive has a test cell that passes signoff's drc, lvs and pex, and rows 
      - 2.04 pA.
    * - ring check
      - Every mirror, pair and capacitor array sits inside a closed ring of tap, li1 and metal 1, with its diffusion at least 0.27 um from the tap (``make ringcheck``).
-     - Passes on hm_mirror, hm_pair, hm_cap_array, hm_switch and the five ringed parts of hm_comparator. The planted fault ``tests/faults/ring_spacing.patch`` fails it.
+     - Passes on every built GDS: the test cells, the five ringed parts of hm_comparator, hm_digital_row, hm_precharge, and the 13 ringed cells of the stretcher. The planted fault ``tests/faults/ring_spacing.patch`` fails it, and it fails signoff's drc too (rule difftap.3 in hm_comparator), so both ``[[fault]]`` entries are caught.
 
 Comparator
 ----------
@@ -153,6 +187,6 @@ The comparator ``hm_comparator`` passes signoff's drc, lvs and pex, and its rows
      - -0.357% at fs_1v14_m40c to -0.243%. The frame bench also shows CMP falling at least 1.66 us (ff_1v26_85c) before the TF fall of a 0.5 us frame after a completed conversion (case S1).
    * - comparator_recovery
      - CMP low at least 1 us before TF falls at T_f = 0.5 us after a completed conversion, on the whole stretcher (case S1).
-     - Open until the stretcher's tf_sweep exists.
+     - 1.387 us at sf_1v26_85c on the extracted stretcher (tf_sweep).
 
 At ss_1v14_m40c and the lowest common mode, VDD - 0.45 V, the tail sits at 0.223 V, the input device on the V_f side keeps at least 0.360 V from drain to source, and the PMOS current source on that side keeps 0.192 V from VDD to XA (``signoff sim signoff/stretcher.toml comparator_headroom --corner ss_1v14_m40c``). The bench reads the V_f side only, and the last figure leaves that PMOS current source's stack near the edge of saturation.

@@ -264,6 +264,25 @@ foreach name {start_past end_past} {
     test::case $name {refused [sweep $name]}
 }
 
+# Repeated time stamps are read: a row written twice, the last row written
+# twice, and edges turned into steps at frames 7 and 9, where the frame
+# lines must still read the ideal figures
+foreach name {repeated repeated_end steps} {
+    set result [sweep $name]
+    test::case time_$name {agree $result $ideal}
+    test::case time_${name}_frames {
+        expr {[frame_is [lindex $result 1] 7 {6 101 1 113}] eq "1"
+            && [frame_is [lindex $result 1] 9 {8 133 1 147}] eq "1"
+            ? 1 : [lindex $result 1]}
+    }
+}
+
+# Time that decreases by the least printed step is refused, as is a swap
+test::case time_decreasing {refused [sweep decreasing]}
+test::case time_decreasing_says_why {
+    regexp {time 1350\.000490 us decreases from 1350\.000500 us} [lindex [sweep decreasing] 1]
+}
+
 # Broken logs
 test::case missing_file {refused [sweep nosuch]}
 foreach name {empty noheader header columns extra garbled nan novdd backwards truncated cutrow late} {

@@ -282,6 +282,38 @@ foreach {name seconds} {end_inside 1919.9991e-6 end_past 1919.9989e-6} {
     write $name [join [list $header {*}[lrange $rows 0 end-1] [shift_row [lindex $rows end] $seconds]] \n]\n
 }
 
+# Find the index of the first row at or after a time in us
+proc row_at {rows time} {
+    set index 0
+    foreach row $rows {
+        if {[lindex $row 0] * 1e6 >= $time - 1e-6} {return $index}
+        incr index
+    }
+    error "no row at or after $time us"
+}
+
+# Repeated time stamps: a row written twice at frame 7's TF fall (1356 us),
+# the last row written twice, and the 1 ns edges of that TF fall and of
+# frame 9's TST fall (1875 us) turned into steps, two rows at one time each
+set index [row_at $rows 1355.9995]
+write repeated [join [list $header {*}[linsert $rows $index [lindex $rows $index]]] \n]\n
+write repeated_end [join [list $header {*}$rows [lindex $rows end]] \n]\n
+set stepped $rows
+foreach event {1356.0 1875.0} {
+    set index [row_at $stepped [expr {$event - 0.0005}]]
+    foreach offset {0 1} {
+        set row [lindex $stepped $index+$offset]
+        lset stepped $index+$offset [shift_row $row [expr {$event * 1e-6}]]
+    }
+}
+write steps [join [list $header {*}$stepped] \n]\n
+
+# Time that decreases by 10 ps, the least step that the log's digits show
+set index [row_at $rows 1355.9995]
+set before [lindex [lindex $rows $index-1] 0]
+write decreasing [join [list $header {*}[lreplace $rows $index $index \
+    [shift_row [lindex $rows $index] [expr {$before - 1e-11}]]]] \n]\n
+
 # Ideal sweep as an ngspice deck, so that a test reads ngspice's own wrdata
 proc pwl {pulses vdd} {
     set list {}
@@ -305,6 +337,7 @@ set deck [list \
     ".tran 100n 1920u 0 100n" \
     ".control" \
     "run" \
+    "set numdgt = 12" \
     "set wr_singlescale" \
     "set wr_vecnames" \
     "wrdata frames.dat v(vdd) v(tf) v(tst) v(xdut.cmp)" \

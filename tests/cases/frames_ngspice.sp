@@ -11,6 +11,7 @@ Rcmp cmp in 1meg
 .tran 100n 1920u 0 100n
 .control
 run
+set numdgt = 12
 set wr_singlescale
 set wr_vecnames
 wrdata frames.dat v(vdd) v(tf) v(tst) v(xdut.cmp)

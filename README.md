@@ -4,7 +4,7 @@ hausmag is a library of matched layout primitives for SkyWater SKY130, written a
 
 The stretcher discharges C_f = 1 pF with I_f = 50 nA for the fine interval T_f, then discharges C_st = 4 pF with I_st = 12.5 nA until a comparator sees V_st pass the held V_f. TST is high for 16 T_f plus a constant pedestal, so a slow counter at 62.5 kHz reads T_f with a fine LSB of 1 us. The sinks are units of one nfet_01v8_lvt mirror, so the factor depends on the mirror ratio and the capacitor ratio alone.
 
-The stretcher is drawn in `xschem/stretcher.sch` and laid out whole by `layout/stretcher.tcl` from the primitives, the comparator `hm_comparator`, the precharge switches `hm_precharge` and the digital row `hm_digital_row`. Each of these passes drc, lvs and pex on its own, and so does the stretcher, whose rows are met at every corner (see Stretcher figures). The jitter bench and the equation model are not written yet, and `signoff/pending` carries their rows.
+The stretcher is drawn in `xschem/stretcher.sch` and laid out whole by `layout/stretcher.tcl` from the primitives, the comparator `hm_comparator`, the precharge switches `hm_precharge` and the digital row `hm_digital_row`. Each of these passes drc, lvs and pex on its own, and so does the stretcher, whose rows are met at every corner (see Stretcher figures). The jitter and ripple benches, the equation model and the LEF view are not written yet, and `signoff/pending` carries their rows.
 
 ## Getting started
 
@@ -16,6 +16,8 @@ Two commands do all the set-up on a fresh machine:
 make        # builds every layout, netlist and view into build/ and prints the nominal figures
 make test   # runs the project's tests, then signoff run signoff/stretcher.toml
 ```
+
+`tclsh tests/run.tcl tests/test_make.tcl` runs `make -n` in a clean copy and checks that plain `make` would build every layout and netlist and print the nominal figures.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that fails stands on `signoff/pending`, which lists every row, cell and fault of the specification that is not met or not built yet.
 
@@ -123,9 +125,9 @@ The rows below are measured by `signoff run signoff/stretcher.toml` on the extra
 | comparator_current | at most 600 nA at tt | 190.0 nA |
 | comparator_trip_spread | sigma at most 3 mV with 40 samples at tt | 1.82 mV |
 | comparator_factor_share | factor within 0.5% of 16 with ideal capacitors, switches and sinks | -0.357% at fs_1v14_m40c to -0.243% |
-| comparator_recovery | CMP low at least 1 us before TF falls at T_f = 0.5 us | open until the stretcher exists (`signoff/pending`) |
+| comparator_recovery | CMP low at least 1 us before TF falls at T_f = 0.5 us | 1.387 us at sf_1v26_85c, on the extracted stretcher |
 
-Over the common-mode range the trip point moves by at most 0.87 mV (ss_1v14_m40c) and the delay by at most 0.12 us (ff_1v26_m40c). These enter the INL through the trip's drift along the ramp of V_f, which is 0.28 us at the output, or 17 ns at the input. The frame bench (`benches/comparator_frame.sp`) places the comparator between ideal 1 pF and 4 pF capacitors, switches and sinks and runs frames of T_f = 8, 0.5, 2 and 8 us. In it CMP falls at least 1.66 us (ff_1v26_85c) before TF falls in the 0.5 us frame that follows a completed conversion. That is the comparator's own share of row comparator_recovery, which the stretcher's tf_sweep will measure.
+Over the common-mode range the trip point moves by at most 0.87 mV (ss_1v14_m40c) and the delay by at most 0.12 us (ff_1v26_m40c). These enter the INL through the trip's drift along the ramp of V_f, which is 0.28 us at the output, or 17 ns at the input. The frame bench (`benches/comparator_frame.sp`) places the comparator between ideal 1 pF and 4 pF capacitors, switches and sinks and runs frames of T_f = 8, 0.5, 2 and 8 us. In it CMP falls at least 1.66 us (ff_1v26_85c) before TF falls in the 0.5 us frame that follows a completed conversion. That is the comparator's own share of row comparator_recovery, which the stretcher's tf_sweep measures (see Stretcher figures).
 
 The noise bench (`benches/comparator_noise.sp`) balances the first stage at its trip point at VDD - 0.2 V and integrates the input-referred density from 100 Hz to the first stage's unity-gain frequency, 1.40 MHz at tt. `signoff sim signoff/stretcher.toml comparator_noise --corner tt` prints:
 
@@ -224,6 +226,8 @@ These rows come from `signoff run signoff/stretcher.toml` on the extracted stret
 | tst_pulses | no frame without exactly one TST pulse | 0 at every corner |
 | cmp_to_tst | at most 10 us | 0.024 us at ss_1v14_m40c |
 
+A second draw of 40 samples at tt (`signoff sim signoff/stretcher.toml tf_sweep --corner tt --samples 40 --seed 31337`) gives factor_spread 0.609%, with factors from 15.629 to 16.002. In that draw one sample (313370014) reads a recovery margin of 0.923 us, below the 1 us of comparator_recovery, which is judged at the corners without mismatch. The next lowest sample reads 1.437 us.
+
 The clamp's bias was first drawn with W = 1 um, the fingers' own size, and the factor then read 14.59 at fs_1v14_m40c and 15.21 at ss_1v14_m40c. While a sink carries its current onto the capacitor, the main switch works as a cascode and holds the sink's drain at VDD less its gate voltage, about 0.52 V for the I_f cell at 1.14 V and -40 C. The clamp level sat only 60 mV below that, and by the exponential law of weak inversion (e to the power of -60 mV / 26 mV) the four clamp fingers supplied roughly a tenth of I_f from VDD. The I_st cell's four main switches carry a sixteenth of the I_f switch's current each, so its drain sat 70 mV higher and it lost far less. Widening the bias devices lowers the level in steps of n U_T ln W. On the extracted stretcher, from `signoff sim signoff/stretcher.toml tf_sweep overrange --samples 0` at six corners (tt, the two cold corners at 1.14 V and three fs and sf corners at 85 C), and for 1 um from a whole signoff run:
 
 | Bias W | fs_1v14_m40c | ss_1v14_m40c | Worst overrange error |
@@ -268,7 +272,7 @@ The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.
 
 ## Planted faults
 
-`tests/faults/ring_spacing.patch` draws every guard ring 0.15 um closer to its devices than its checked spacing. The ring check catches it (`[[fault]]` ring_spacing_ring_check). The patched copy also fails signoff's drc, but signoff cannot count that entry as caught, as the pending list says.
+`tests/faults/ring_spacing.patch` draws every guard ring 0.15 um closer to its devices than its checked spacing. Both the ring check (`[[fault]]` ring_spacing_ring_check) and signoff's drc (`[[fault]]` ring_spacing_drc) catch it. In the patched copy, drc finds the comparator's diffusion too close to its tap (rule difftap.3).
 
 ## Frame post-processing
 
@@ -295,10 +299,12 @@ Frame 0 of a sweep is a completed conversion that prepares frame 1, so it counts
 
 - a missing, unreadable or empty file
 - a header that is not five names starting with `time`, or a row that is not five plain numbers
-- time that does not increase, or a supply that is not positive
+- time that decreases, or a supply that is not positive
 - a log that starts more than 1 ns after 0 or ends more than 1 ns before the last scheduled frame ends
 - a T_f that is not a positive number, or that the log does not match, TF pulses after the last scheduled frame included
 - fewer than 3 frames for sweep or 2 for overrange, a sweep whose fitted frames share one T_f, and an overrange whose last T_f differs from frame 1's
+
+ngspice can write two rows at one time stamp at a breakpoint, so equal consecutive times are read. A zero-width step adds nothing to an integral, and a value read at that time comes from the later row. The frame benches print twelve digits, because at wrdata's default of eight, time points less than 10 ps apart print as one time.
 
 `tclsh tests/run.tcl tests/test_frames.tcl` checks it on the logs that `tests/cases/frames_make.tcl` writes, and on one that ngspice writes itself.
 
