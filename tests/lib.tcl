@@ -5,6 +5,18 @@ namespace eval test {
     variable failed 0
 }
 
+# Run every ngspice of the tests on one thread. ngspice starts two OpenMP
+# threads unless its start-up file says otherwise, whatever OMP_NUM_THREADS
+# says, and it reads that file from SPICE_USERINIT_DIR.
+namespace eval test {
+    variable spiceinit [file join $root build tests spiceinit]
+    file mkdir $spiceinit
+    set handle [open [file join $spiceinit .spiceinit] w]
+    puts $handle "set num_threads=1"
+    close $handle
+    set ::env(SPICE_USERINIT_DIR) $spiceinit
+}
+
 # Report one case: body returns true for a pass
 proc test::case {name body} {
     variable failed

@@ -272,7 +272,7 @@ The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.
 
 ## Planted faults
 
-`tests/faults/ring_spacing.patch` draws every guard ring 0.15 um closer to its devices than its checked spacing. Both the ring check (`[[fault]]` ring_spacing_ring_check) and signoff's drc (`[[fault]]` ring_spacing_drc) catch it. In the patched copy, drc finds the comparator's diffusion too close to its tap (rule difftap.3).
+`tests/faults/ring_spacing.patch` draws every guard ring 0.15 um closer to its devices than its checked spacing. Both the ring check (`[[fault]]` ring_spacing_ring_check) and signoff's drc (`[[fault]]` ring_spacing_drc) catch it. In the patched copy, `signoff run signoff/stretcher.toml` finds 48 errors of rule difftap.3 (diffusion to tap spacing) in hm_comparator.
 
 ## Frame post-processing
 
