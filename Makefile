@@ -76,6 +76,7 @@ figures: layouts netlists
 	signoff sim $(CONFIG) mirror_noise --corner tt
 	signoff sim $(CONFIG) digital_row --corner tt
 	signoff sim $(CONFIG) precharge overrange_mirror --corner tt
+	signoff sim $(CONFIG) precharge_conversion precharge_charge --corner fs_1v26_85c
 	signoff sim $(CONFIG) tf_sweep overrange supply --corner tt --samples 0
 
 test: all

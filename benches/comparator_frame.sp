@@ -14,23 +14,23 @@ Vss VSS 0 0
 Cf VF 0 1p
 Cst VST 0 4p
 
-* Precharge from 0 to 4 us of each frame
-Vpre PRE 0 PULSE(0 1 0 1n 1n 4u 192u)
+* Precharge from 0 to 12 us of each frame
+Vpre PRE 0 PULSE(0 1 0 1n 1n 12u 192u)
 Sf VDD VF PRE 0 precharge
 Sst VDD VST PRE 0 precharge
 .model precharge sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
-* I_f while TF is high, from 6 us of each frame for T_f
-If VF 0 PWL(0 0 6u 0 6.001u 50n 14u 50n 14.001u 0
-+ 198u 0 198.001u 50n 198.5u 50n 198.501u 0
-+ 390u 0 390.001u 50n 392u 50n 392.001u 0
-+ 582u 0 582.001u 50n 590u 50n 590.001u 0)
+* I_f while TF is high, from 14 us of each frame for T_f
+If VF 0 PWL(0 0 14u 0 14.001u 50n 22u 50n 22.001u 0
++ 206u 0 206.001u 50n 206.5u 50n 206.501u 0
++ 398u 0 398.001u 50n 400u 50n 400.001u 0
++ 590u 0 590.001u 50n 598u 50n 598.001u 0)
 
 * I_st from the TF fall until CMP rises or the frame ends
-Vwin WIN 0 PWL(0 0 14u 0 14.001u 1 191.9u 1 192u 0
-+ 198.5u 0 198.501u 1 383.9u 1 384u 0
-+ 392u 0 392.001u 1 575.9u 1 576u 0
-+ 590u 0 590.001u 1 767.9u 1 768u 0)
+Vwin WIN 0 PWL(0 0 22u 0 22.001u 1 191.9u 1 192u 0
++ 206.5u 0 206.501u 1 383.9u 1 384u 0
++ 400u 0 400.001u 1 575.9u 1 576u 0
++ 598u 0 598.001u 1 767.9u 1 768u 0)
 Bst VST 0 I = 12.5n * v(WIN) * (v(CMP) < {vdd / 2} ? 1 : 0)
 
 .control
@@ -43,9 +43,9 @@ let half = v(VDD)[0] / 2
 let rise1 = 0
 let rise2 = 0
 let rise3 = 0
-meas tran rise1 when v(CMP)=half rise=1 from=198.5u to=384u
-meas tran rise2 when v(CMP)=half rise=1 from=392u to=576u
-meas tran rise3 when v(CMP)=half rise=1 from=590u to=768u
+meas tran rise1 when v(CMP)=half rise=1 from=206.5u to=384u
+meas tran rise2 when v(CMP)=half rise=1 from=400u to=576u
+meas tran rise3 when v(CMP)=half rise=1 from=598u to=768u
 if rise1 * rise2 * rise3 = 0
     echo comparator_frame.sp: CMP does not rise in every frame
     quit 1
@@ -55,9 +55,9 @@ let tf[0] = 0.5
 let tf[1] = 2
 let tf[2] = 8
 let tst = vector(3)
-let tst[0] = 1e6 * (rise1 - 198.5u)
-let tst[1] = 1e6 * (rise2 - 392u)
-let tst[2] = 1e6 * (rise3 - 590u)
+let tst[0] = 1e6 * (rise1 - 206.5u)
+let tst[1] = 1e6 * (rise2 - 400u)
+let tst[2] = 1e6 * (rise3 - 598u)
 print tst[0] tst[1] tst[2]
 
 * least-squares line through the three frames
@@ -71,7 +71,7 @@ print factor pedestal_us factor_shift_pct inl_ns
 
 * recovery: CMP falls after the precharge that follows a completed conversion
 meas tran falls when v(CMP)=half fall=1 from=192u
-let recovery_margin_us = 1e6 * (198.5u - falls)
+let recovery_margin_us = 1e6 * (206.5u - falls)
 print recovery_margin_us
 .endc
 .end

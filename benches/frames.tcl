@@ -3,9 +3,14 @@
 # Frame timing and tolerances, in us
 namespace eval frames {
     variable period 192.0
+    # Pulses count from 4 us into a frame, inside PRE, where TST is held low
     variable window_start 4.0
     variable tf_tolerance 0.05
     variable end_tolerance 0.001
+    # The NOR gate that resets the flip-flop trips below half supply, so TST
+    # may fall a few ns before CMP reaches half supply: a TST fall up to this
+    # long before a CMP rise is taken as its reset, with no delay
+    variable cmp_lead 0.1
     variable in_range 8.0
     # Design factor I_f C_st / (C_f I_st), which refers the overrange error to the input
     variable design_factor 16.0
@@ -217,6 +222,7 @@ proc frames::between {list a b} {
 # Measure every frame: T_f, T_st, TST pulses and falls, CMP rises
 proc frames::measure {schedule} {
     variable period
+    variable cmp_lead
     variable window_start
     variable tf_tolerance
     variable end_tolerance
@@ -276,11 +282,11 @@ proc frames::measure {schedule} {
             }
         }
 
-        # Pair each CMP rise with the next TST fall
+        # Pair each CMP rise with the next TST fall, or one just before it
         set delays {}
         foreach rise [between $cmp_rises $window $end] {
             foreach candidate $falls {
-                if {$candidate >= $rise - 1e-6} {
+                if {$candidate >= $rise - $cmp_lead} {
                     lappend delays [expr {max(0.0, $candidate - $rise)}]
                     break
                 }

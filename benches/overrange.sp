@@ -8,15 +8,15 @@ Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias 0 IBIAS 12.5n
 
-* PRE from 0 to 4 us of every frame
-Vpre PRE 0 PULSE(0 {vdd} 0 10n 10n 4u 192u)
+* PRE from 0 to 12 us of every frame
+Vpre PRE 0 PULSE(0 {vdd} 0 10n 10n 12u 192u)
 
-* TF from 6 us of each frame
+* TF from 14 us of each frame
 Vtf TF 0 PWL(
-+ 6u 0 6.01u {vdd} 14u {vdd} 14.01u 0
-+ 198u 0 198.01u {vdd} 206u {vdd} 206.01u 0
-+ 390u 0 390.01u {vdd} 540u {vdd} 540.01u 0
-+ 582u 0 582.01u {vdd} 590u {vdd} 590.01u 0)
++ 14u 0 14.01u {vdd} 22u {vdd} 22.01u 0
++ 206u 0 206.01u {vdd} 214u {vdd} 214.01u 0
++ 398u 0 398.01u {vdd} 548u {vdd} 548.01u 0
++ 590u 0 590.01u {vdd} 598u {vdd} 598.01u 0)
 
 * Tighten the tolerances for the flip-flop's latches, whose nodes hold a
 * few fC. With ngspice's defaults (reltol 1e-3, chgtol 1e-14) the extracted

@@ -8,9 +8,9 @@ Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias 0 IBIAS 12.5n
 
-* PRE from 0 to 4 us and TF from 6 to 14 us of each frame
-Vpre PRE 0 PULSE(0 {vdd} 0 10n 10n 4u 192u)
-Vtf TF 0 PULSE(0 {vdd} 6u 10n 10n 7.99u 192u)
+* PRE from 0 to 12 us and TF from 14 to 22 us of each frame
+Vpre PRE 0 PULSE(0 {vdd} 0 10n 10n 12u 192u)
+Vtf TF 0 PULSE(0 {vdd} 14u 10n 10n 7.99u 192u)
 
 * Tighten the tolerances for the flip-flop's latches, whose nodes hold a
 * few fC. With ngspice's defaults (reltol 1e-3, chgtol 1e-14) the extracted

@@ -9,21 +9,21 @@ Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Ibias 0 IBIAS 12.5n
 
-* PRE from 0 to 4 us of every frame
-Vpre PRE 0 PULSE(0 {vdd} 0 10n 10n 4u 192u)
+* PRE from 0 to 12 us of every frame
+Vpre PRE 0 PULSE(0 {vdd} 0 10n 10n 12u 192u)
 
-* TF from 6 us for T_f = 8, 0.5, 1, 2, 3, 4, 5, 6, 7 and 8 us
+* TF from 14 us for T_f = 8, 0.5, 1, 2, 3, 4, 5, 6, 7 and 8 us
 Vtf TF 0 PWL(
-+ 6u 0 6.01u {vdd} 14u {vdd} 14.01u 0
-+ 198u 0 198.01u {vdd} 198.5u {vdd} 198.51u 0
-+ 390u 0 390.01u {vdd} 391u {vdd} 391.01u 0
-+ 582u 0 582.01u {vdd} 584u {vdd} 584.01u 0
-+ 774u 0 774.01u {vdd} 777u {vdd} 777.01u 0
-+ 966u 0 966.01u {vdd} 970u {vdd} 970.01u 0
-+ 1158u 0 1158.01u {vdd} 1163u {vdd} 1163.01u 0
-+ 1350u 0 1350.01u {vdd} 1356u {vdd} 1356.01u 0
-+ 1542u 0 1542.01u {vdd} 1549u {vdd} 1549.01u 0
-+ 1734u 0 1734.01u {vdd} 1742u {vdd} 1742.01u 0)
++ 14u 0 14.01u {vdd} 22u {vdd} 22.01u 0
++ 206u 0 206.01u {vdd} 206.5u {vdd} 206.51u 0
++ 398u 0 398.01u {vdd} 399u {vdd} 399.01u 0
++ 590u 0 590.01u {vdd} 592u {vdd} 592.01u 0
++ 782u 0 782.01u {vdd} 785u {vdd} 785.01u 0
++ 974u 0 974.01u {vdd} 978u {vdd} 978.01u 0
++ 1166u 0 1166.01u {vdd} 1171u {vdd} 1171.01u 0
++ 1358u 0 1358.01u {vdd} 1364u {vdd} 1364.01u 0
++ 1550u 0 1550.01u {vdd} 1557u {vdd} 1557.01u 0
++ 1742u 0 1742.01u {vdd} 1750u {vdd} 1750.01u 0)
 
 * Tighten the tolerances for the flip-flop's latches, whose nodes hold a
 * few fC. With ngspice's defaults (reltol 1e-3, chgtol 1e-14) the extracted

@@ -31,12 +31,12 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - Node loading that is not 1:4 moved the factor by -0.6% to -3.7% in a schematic stand-in at tt, with no budget line for it. Equations (3) and (4) fed MIM values alone were about 2% off.
      - serious
      - A budget line of 0.5% for node loading and coupling. vst carries four times the switch diffusion and comparator gate area of vf, the tail must not couple into vf through the off device, and the model takes the total extracted node capacitance. The half-size dummy needs a switch of at least 0.84 um.
-     - The switched cell sets the diffusion on its capacitor node with ``-cap_slices``: the I_f cell has one main finger and its dummy on V_f, the I_st cell four on V_st. hm_switch, the I_f cell, carries 2.07 fF on CAP with the cell off (``signoff sim signoff/stretcher.toml switch_leakage --corner tt``). The input pair's gates are 79.8 fF (A, on V_f) and 100.9 fF (B, on V_st) at tt, so V_st needs about 218 fF more gate to keep 1:4. The comparator carries it as four load fingers on INN, so its extracted inputs are 76.3 fF (INP) and 299.2 fF (INN) at tt. Row comparator_factor_share places the extracted comparator between ideal 1 pF and 4 pF capacitors and holds the factor's shift to 0.5% (-0.357% at fs_1v14_m40c). On the extracted stretcher tf_sweep reads 15.868 at tt and 15.820 at ff_1v26_85c. The stretcher's own wiring adds 4.4 fF to V_f and 6.9 fF to V_st, short of 1:4 by about 11 fF on V_st (-0.27%), and V_f and V_st share 3.0 fF (see the README's Stretcher figures). The model comes with the planted faults and the Monte Carlo.
+     - The switched cell sets the diffusion on its capacitor node with ``-cap_slices``: the I_f cell has one main finger and its dummy on V_f, the I_st cell four on V_st. hm_switch, the I_f cell, carries 2.07 fF on CAP with the cell off (``signoff sim signoff/stretcher.toml switch_leakage --corner tt``). The input pair's gates are 79.8 fF (A, on V_f) and 100.9 fF (B, on V_st) at tt, so V_st needs about 218 fF more gate to keep 1:4. The comparator carries it as four load fingers on INN, so its extracted inputs are 76.3 fF (INP) and 299.2 fF (INN) at tt. Row comparator_factor_share places the extracted comparator between ideal 1 pF and 4 pF capacitors and holds the factor's shift to 0.5% (-0.354% at fs_1v14_m40c). On the extracted stretcher the wiring outside the comparator is 61.5 fF on V_f and 228.0 fF on V_st, 18 fF short of 1:4, and a trim MIM of 5.1 by 5.1 um (52 fF) on V_st makes that up and centres the factor: tf_sweep reads 16.042 at tt and 15.975 to 16.052 over the corners (see the README's Stretcher figures). The model comes with the planted faults and the Monte Carlo.
    * - 5
      - The Monte Carlo budget summed to a true sigma/mean of 1.28 to 1.32% against 1.333%, and a fixed set of 40 seeds read above the limit in 33 to 42% of resampled trials.
      - serious
      - The design is held to a true 1.1%, with 0.8% for the mirror and 0.7% for the rest. The mirror unit is seven nfet_01v8_lvt devices of W = 2 um and L = 20 um in series (280 um² of gate). Its gm/Id is 16.3 /V at 12.5 nA in the sizing script, which gives a ratio sigma/mean of 0.59% by the sizing formula.
-     - Signoff row mirror_spread (40 samples, sigma/mean at most 0.8%) with the bench ``benches/mirror.sp``, which reads 0.704%, and 0.596% with 300 samples (``signoff sim signoff/stretcher.toml mirror --samples 300``). ``tests/test_sizing.tcl`` covers the 0.7% target of the sizing script. Row factor_spread reads 0.604% for the stretcher's factor with 40 samples at tt. The 500-sample run behind ``make mc`` is not run yet.
+     - Signoff row mirror_spread (40 samples, sigma/mean at most 0.8%) with the bench ``benches/mirror.sp``, which reads 0.704%, and 0.596% with 300 samples (``signoff sim signoff/stretcher.toml mirror --samples 300``). ``tests/test_sizing.tcl`` covers the 0.7% target of the sizing script. Row factor_spread reads 0.567% for the stretcher's factor with 40 samples at tt, and row stretch_factor_hot holds every one of 40 samples at fs_1v26_85c in the band (case H2). The 500-sample run behind ``make mc`` is not run yet.
    * - 6
      - The jitter budget left out the sink and diode noise, which brought the total to 19.5 ns. The bench injected noise at the comparator alone, trnoise does not repeat, and an rms over 50 frames spreads by about 10%, so the row would flake.
      - serious
@@ -50,8 +50,8 @@ This table lists the findings of the review of the plan, the fix that the plan t
    * - 8
      - At T_f = 8 us TST fell at 155 to 165 us, and the next PRE at 160 us cut it. The clip lowered the fitted factor, raised INL by 38 ns per us and made the jitter bench measure the PRE edge.
      - serious
-     - The frame is 192 us (twelve clock periods), PRE lasts 4 us and TF rises at 6 us. The comparator's delay on the ramp stays below 10 us. The benches print the latest TST fall and the CMP-to-TST delay, which are held below 180 us and 10 us.
-     - Row comparator_delay holds the delay from the trip crossing to CMP to 10 us at every corner: 5.53 us at fs_1v26_85c on the extracted comparator, plus 4.1 to 5.5 us for the ramp to cross the drawn offset. tf_sweep prints the latest TST fall, at most 153.4 us (ss_1v26_85c, row tst_fall, limit 180 us), and the CMP-to-TST delay, at most 0.024 us (ss_1v14_m40c, row cmp_to_tst, limit 10 us), at every corner. The jitter bench comes later.
+     - The frame is 192 us (twelve clock periods), PRE lasts 12 us and TF rises at 14 us (4 us and 6 us until the precharge switches were weakened, case H2). The comparator's delay on the ramp stays below 10 us. The benches print the latest TST fall and the CMP-to-TST delay, which are held below 180 us and 10 us.
+     - Row comparator_delay holds the delay from the trip crossing to CMP to 10 us at every corner: 5.53 us at fs_1v26_85c on the extracted comparator, plus 4.1 to 5.5 us for the ramp to cross the drawn offset. tf_sweep prints the latest TST fall, at most 163.3 us (ss_1v26_85c, row tst_fall, limit 180 us), and the CMP-to-TST delay, at most 0.025 us (ss_1v14_m40c, row cmp_to_tst, limit 10 us), at every corner. A TST fall up to 0.1 us before CMP reaches half of the supply counts as its reset, since the NOR gate trips lower (``tests/test_frames.tcl``, cases cmp_after50 and cmp_after150). The jitter bench comes later.
    * - 9
      - A 100 mV supply drop just after PRE (ff_1v14_85c) left V_st above VDD. The precharge PMOS then conducted in reverse on vst only and moved the factor by -4.6% in a stand-in. No edge of the ripple bench fell in that phase.
      - minor (stretch row)
@@ -74,7 +74,7 @@ The three cases below were found by reading the plan. S1 and S3 are measured on 
    * - S1
      - After a completed conversion CMP is high, and while PRE equalises the inputs only the built-in offset of about 15 mV drives it low again. A band-limited stage that needs up to about 127 mV·us to slew back has at most about 104 mV·us by the TF fall at T_f = 0.5 us. The flip-flop can then still be in reset, and TST never rises. tf_sweep hides this because its 0.5 us frame comes first, from a clean operating point.
      - CMP must be low, with margin, before TF falls at T_f = 0.5 us after a completed conversion. tf_sweep runs a completed conversion before the measured 0.5 us frame at every corner.
-     - Row comparator_recovery on the extracted stretcher: tf_sweep runs a completed conversion at T_f = 8 us before its 0.5 us frame, and CMP falls at least 1.387 us (sf_1v26_85c) before the TF fall. The comparator's frame bench, with ideal capacitors, switches and sinks, reads 1.66 us at ff_1v26_85c.
+     - Row comparator_recovery on the extracted stretcher: tf_sweep runs a completed conversion at T_f = 8 us before its 0.5 us frame, and CMP falls at least 8.193 us (sf_1v14_m40c) before the TF fall, with PRE of 12 us (1.387 us with PRE of 4 us). The comparator's frame bench, with ideal capacitors, switches and sinks, reads 9.66 us at ff_1v26_85c.
    * - S2
      - trrandom gives white samples, so sources sized to the white floor drop the comparator's flicker noise. For example, 0.5 mV white, 0.9 mV flicker and 0.38 mV from the rest add to 1.10 mV (22 ns), while a white-only bench reads 0.63 mV (12.6 ns).
      - Each source is sized to the rms integrated from about 100 Hz (50 frames) to the comparator's bandwidth, flicker included, at each jitter corner. Seeded trnoise with its 1/f term is the alternative.
@@ -82,12 +82,12 @@ The three cases below were found by reading the plan. S1 and S3 are measured on 
    * - S3
      - At T_f = 150 us V_f collapses and the I_f sink leaves saturation. When TF falls the sink saturates again and disturbs the shared mirror gate, which recovers slowly. I_f is then several percent high in the next valid conversion (over 250 ns at the input at T_f = 8 us).
      - The drain of the I_f sink is clamped so that the sink stays saturated when V_f collapses. A bench with T_f = 150 us followed by T_f = 8 us holds the second T_st to the INL limit.
-     - Row switch_overrange on the extracted stretcher: ``benches/overrange.sp`` runs T_f = 8, 8, 150 and 8 us, and the last T_st differs from the second by at most 184.2 ns at the input (sf_1v26_85c), against 250 ns. The clamp's tracking bias, two diodes of the fingers' length in series fed 12.5 nA, holds the sinks' drains at the clamp level. The diodes are 3 um wide against the fingers' 1 um: at 1 um the level sat 60 mV below the I_f sink's drain at 1.14 V and -40 C, the fingers took about a tenth of I_f, and the factor read 14.59 at fs_1v14_m40c. Without the clamp, the mirror alone gave 654 to 802 ns (``benches/overrange_mirror.sp``, kept as a study).
+     - Row switch_overrange on the extracted stretcher: ``benches/overrange.sp`` runs T_f = 8, 8, 150 and 8 us, and the last T_st differs from the second by at most 48.7 ns at the input (sf_1v14_85c), against 250 ns, with PRE of 12 us and TF falling 28 us before the next PRE (184.2 ns at sf_1v26_85c with PRE of 4 us). The clamp's tracking bias, two diodes of the fingers' length in series fed 12.5 nA, holds the sinks' drains at the clamp level. The diodes are 3 um wide against the fingers' 1 um: at 1 um the level sat 60 mV below the I_f sink's drain at 1.14 V and -40 C, the fingers took about a tenth of I_f, and the factor read 14.59 at fs_1v14_m40c. Without the clamp, the mirror alone gave 654 to 802 ns (``benches/overrange_mirror.sp``, kept as a study).
 
 Review of the built stretcher
 -----------------------------
 
-The built stretcher was probed once more with new Monte Carlo seeds and with decks derived from the sign-off's overrange deck. Only H1 is fixed so far. The others need the benches and design changes named below, which are not built yet.
+The built stretcher was probed once more with new Monte Carlo seeds and with decks derived from the sign-off's overrange deck. H1 and H2 are fixed. The others need the benches and design changes named below, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -103,8 +103,8 @@ The built stretcher was probed once more with new Monte Carlo seeds and with dec
      - ``tests/test_frames.tcl``: a row written twice, the last row written twice and edges turned into steps at one time stamp all read the ideal figures, and time that decreases by 10 ps is refused.
    * - H2
      - At fs_1v26_85c with 40 samples the factor's sigma/mean is 1.308%, and 8 of 40 samples fall below 15.52. The precharge switches' leakage mismatch dominates.
-     - precharge_leakage is to be judged as the factor shift at the operating point, and a row is to hold every sample at that corner in the band.
-     - Not built yet.
+     - The precharge switches are W = 0.75 um, L = 20 um, each with a half-size injection dummy on its node, and PRE lasts 12 us (TF rises at 14 us). Row precharge_leakage is now the shift of T_st that the extracted switches' leakage causes in a T_f = 8 us conversion with ideal capacitors and sinks, at most 1.0% at ff_1v26_85c and fs_1v26_85c. Row stretch_factor_hot holds every one of 40 samples at fs_1v26_85c in the band, on ``benches/tf_short.sp`` (T_f = 8, 0.5, 2 and 8 us). A trim MIM of 5.1 by 5.1 um on V_st centres the factor.
+     - precharge_leakage reads -0.671% at fs_1v26_85c and -0.193% at ff_1v26_85c, and ``benches/precharge_charge.sp``, the charge on ideal node trajectories, reads -0.678% at fs_1v26_85c (``tests/test_precharge.tcl``). stretch_factor_hot reads 15.741 to 16.236 in ``signoff run signoff/stretcher.toml``. With 40 samples of the full sweep at fs_1v26_85c the factor's sigma/mean is 0.626% (15.744 to 16.239), and at ff_1v26_85c 0.535% (15.809 to 16.226), none outside the band. The attempts and their figures are in the README (Precharge switches).
    * - R1
      - Frames of T_f = 8, 8, 185 and 8 us at sf_1v26_85c give 263 ns of error against 250 ns. The clamp holds the I_f sink's drain near 0.19 V when hot.
      - A clamp level that tracks the sink's operating drain voltage, and an overrange bench with three out-of-range schedules.
@@ -184,9 +184,9 @@ The comparator ``hm_comparator`` passes signoff's drc, lvs and pex, and its rows
      - 1.82 mV.
    * - comparator_factor_share
      - The factor's shift from 16 with the extracted comparator between ideal 1 pF and 4 pF capacitors, switches and sinks, within 0.5% (finding 4).
-     - -0.357% at fs_1v14_m40c to -0.243%. The frame bench also shows CMP falling at least 1.66 us (ff_1v26_85c) before the TF fall of a 0.5 us frame after a completed conversion (case S1).
+     - -0.354% at fs_1v14_m40c to -0.245%. The frame bench also shows CMP falling at least 9.66 us (ff_1v26_85c) before the TF fall of a 0.5 us frame after a completed conversion (case S1).
    * - comparator_recovery
      - CMP low at least 1 us before TF falls at T_f = 0.5 us after a completed conversion, on the whole stretcher (case S1).
-     - 1.387 us at sf_1v26_85c on the extracted stretcher (tf_sweep).
+     - 8.193 us at sf_1v14_m40c on the extracted stretcher (tf_sweep).
 
 At ss_1v14_m40c and the lowest common mode, VDD - 0.45 V, the tail sits at 0.223 V, the input device on the V_f side keeps at least 0.360 V from drain to source, and the PMOS current source on that side keeps 0.192 V from VDD to XA (``signoff sim signoff/stretcher.toml comparator_headroom --corner ss_1v14_m40c``). The bench reads the V_f side only, and the last figure leaves that PMOS current source's stack near the edge of saturation.

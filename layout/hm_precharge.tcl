@@ -7,8 +7,9 @@ foreach file {common guard_ring precharge} {
 set out [file join $root build]
 file mkdir $out/mag $out/gds
 
-# Draw one switch per capacitor unit: F in the middle, two ST units either side
-set cell [hausmag::precharge -cell hm_precharge -w 0.75 -l 8]
+# Draw one switch and its injection dummy per capacitor unit: F in the
+# middle, two ST units either side
+set cell [hausmag::precharge -cell hm_precharge -w 0.75 -l 20 -dummy_l 10]
 puts "hm_precharge rows: [dict get $cell order]"
 puts "hm_precharge bbox: [dict get $cell bbox]"
 dict for {net pad} [dict get $cell ports] {

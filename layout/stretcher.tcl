@@ -129,6 +129,16 @@ set switch_f [built_part hm_switch]
 set precharge [built_part hm_precharge]
 set row [built_part hm_digital_row]
 
+# The trim capacitor of V_st, one MIM unit of the kit's cap_mim_m3_1 of
+# side trim_side. It brings V_st's loading to 1:4 with V_f's (18 fF by the
+# extracted wiring) and takes up the rest of the factor's measured shift
+# (README, Stretcher).
+set trim_side 5.1
+hausmag::in_cell stretcher_trim {
+    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+        [dict create w $trim_side l $trim_side nx 1 ny 1]]
+}
+
 load stretcher -silent
 
 # Place the parts. The mirror lies along the bottom and the array above its
@@ -144,7 +154,7 @@ set array [hausmag::place_at $array 90v 0 $array_y]
 set hub_x [expr {[lindex [dict get $array bbox] 2] + 1.0}]
 set vf_y [bar_y $array F]
 set vst_y [bar_y $array ST]
-set comparator_x [expr {$hub_x + 20.0}]
+set comparator_x [expr {$hub_x + 45.0}]
 set comparator_y [hausmag::snap [expr {$vf_y - ([bar_y $comparator INP] - [lindex [dict get $comparator bbox] 1])}]]
 set comparator [hausmag::place_at $comparator h $comparator_x $comparator_y]
 set pbias_x [hausmag::snap [expr {[bar_x $mirror PB] - ([bar_x $pbias PB] - [lindex [dict get $pbias bbox] 0])}]]
@@ -187,15 +197,19 @@ stack $vst_x $inn_y m2 m3
 hwire m2 $inn_y $vst_x [right_of $comparator INN]
 
 # Join each switched cell's CAP and the precharge switches to their nodes.
-# One lane takes V_f from the precharge switch up to the I_f cell.
+# One lane takes the I_f cell down to V_f, and another V_f down to the
+# precharge switches' F pad on their right edge, clear of their ST join.
 set x [expr {[right_of $switch_f CAP] - 0.3}]
 set y [bar_y $switch_f CAP]
-set y1 [bar_y $precharge F]
 stack $x $y m1 m3
-vwire m3 $x $y1 $y
+vwire m3 $x $vf_y $y
+stack $x $vf_y m2 m3
+set x [expr {[right_of $precharge F] + 0.6}]
+set y1 [bar_y $precharge F]
+vwire m3 $x $y1 $vf_y
 stack $x $vf_y m2 m3
 stack $x $y1 m2 m3
-hwire m2 $y1 $x [left_of $precharge F]
+hwire m2 $y1 [left_of $precharge F] $x
 set x [expr {[right_of $switch_st CAP] - 0.4}]
 set y [bar_y $switch_st CAP]
 stack $x $y m1 m2
@@ -204,6 +218,28 @@ stack $vst_x $y m2 m3
 set y [bar_y $precharge ST]
 hwire m2 $y [left_of $precharge ST] $vst_x
 stack $vst_x $y m2 m3
+
+# Place the trim capacitor right of the I_st cell, under V_st's line. Its
+# top plate joins V_st's lane up to in- on metal 4, and its bottom plate
+# reaches the comparator's ring, on VSS, through via2 and metal 2.
+set trim_x 110.0
+set trim_y [expr {$vst_y - 3.0}]
+box 0 0 0 0
+getcell stretcher_trim child 0 0 parent [expr {round($trim_x / 0.005)}] [expr {round($trim_y / 0.005)}]
+set capm_east [expr {$trim_x + $trim_side / 2.0 - 0.73}]
+set half [expr {$trim_side / 2.0}]
+set strap_y [expr {[bottom_of $comparator] + 0.25}]
+hausmag::paint_box via2 [expr {$capm_east + 0.15}] [expr {$trim_y - $half + 0.5}] \
+    [expr {$capm_east + 1.1}] [expr {$trim_y + $half - 0.5}]
+hausmag::paint_box m2 [expr {$capm_east + 0.1}] [expr {$strap_y - 0.2}] \
+    [expr {$capm_east + 1.15}] [expr {$trim_y + $half - 0.45}]
+set ring_x [expr {$comparator_x + 0.25}]
+hwire m2 $strap_y [expr {$capm_east + 0.1}] [expr {$ring_x + 0.2}] 0.4
+stack $ring_x $strap_y m1 m2
+set y [expr {$vst_y + 1.5}]
+vwire m4 $trim_x $trim_y [expr {$y + 0.2}]
+hwire m4 $y $trim_x $vst_x 0.4
+stack $vst_x $y m3 m4
 
 # Bring the sinks from the mirror's bars to the switched cells, I_f's up
 # the hub's left edge
@@ -325,6 +361,17 @@ set x [bar_x $row PRE]
 vwire m3 $x [bar_y $row PRE] $block_top
 stack $x [bar_y $row PRE] m2 m3
 set pre_pin [list [expr {$x - 0.2}] [expr {$block_top - 0.5}] [expr {$x + 0.2}] $block_top]
+
+# PRE also drives the precharge switches' injection dummies. It leaves its
+# line above the row on metal 4, which nothing else in the hub uses, and
+# comes down to their pad on the top edge.
+set y [expr {[top_of $row] + 1.2}]
+set pre_x [bar_x $precharge PRE]
+set pre_y [bar_y $precharge PRE]
+stack $x $y m3 m4
+hwire m4 $y $x [expr {$pre_x + 0.2}] 0.4
+vwire m4 $pre_x $pre_y [expr {$y + 0.2}]
+stack $pre_x $pre_y m2 m4
 set lane_pre_b [expr {[left_of $switch_f VSS] - 0.45}]
 drop [bar_x $row PRE_B] [bar_y $row PRE_B] $jog_tf_b $lane_pre_b [bar_y $precharge PRE_B] \
     [expr {[left_of $precharge PRE_B] + 0.6}] m2

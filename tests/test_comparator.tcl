@@ -187,10 +187,10 @@ foreach {name variant simulator} [list \
 # 0.5 ns half edge of the sink. After the completed conversion of the first
 # frame, C_st recharges through 1 kohm, so V_st comes within 15 mV of V_f
 # 4 ns ln(417 mV / 15 mV) after the switch closes at 0.6 ns, and CMP falls
-# a further 1 us ln 2 later.
+# a further 1 us ln 2 later, against the TF fall 14.5 us into frame 1.
 set delay $ln2
 set gap [expr {0.8 - 0.015 - 3.125e-3 * $delay}]
-set recovery [expr {6.5 - 0.0006 - 0.004 * log((1.2 - $gap) / 0.015) - $delay}]
+set recovery [expr {14.5 - 0.0006 - 0.004 * log((1.2 - $gap) / 0.015) - $delay}]
 foreach {name factor pedestal} [list \
     ideal 16 [expr {4.8 + 0.0005 + $delay}] \
     cinp10 [expr {16 / 1.01}] [expr {4.8 + 0.0005 + $delay}] \

@@ -224,6 +224,8 @@ foreach {name first last} {fall_first 180.5 179.5 fall_last 179.5 180.5} {
 foreach name {cmp_first cmp_last} {
     test::case $name {agree [sweep $name] {cmp_to_tst_us 10.2 1e-3}}
 }
+test::case cmp_after50 {agree [sweep cmp_after50] {cmp_to_tst_us 0 1e-9}}
+test::case cmp_after150 {agree [sweep cmp_after150] {cmp_to_tst_us 1e6 0}}
 
 # TST past the frame end: ended 10 ns into the next PRE, or still high when
 # the log ends, which reads as a fall at the frame end

@@ -57,20 +57,34 @@ test::case netlist_cap_array_units {
     expr {$units eq {F ST ST ST ST VSS VSS VSS VSS} ? 1 : $units}
 }
 
-# The precharge switches netlist with their ports in order, one F unit, four
-# ST units and two dummies on VDD, all of one size
+# The precharge switches netlist with their ports in order: one F unit and
+# four ST units, each a switch with an injection dummy of half its length on
+# the node, and both devices of the end rows on VDD
 set text [netlist hm_precharge]
 test::case netlist_precharge_ports {
-    regexp -line {^\.subckt hm_precharge F ST PRE_B VDD$} $text
+    regexp -line {^\.subckt hm_precharge F ST PRE_B PRE VDD$} $text
 }
-test::case netlist_precharge_devices {
+test::case netlist_precharge_switches {
     set nets {}
     foreach {- drain gate} [regexp -all -inline -line \
-            {^XM\S+ (\S+) (\S+) VDD VDD sky130_fd_pr__pfet_01v8_lvt L=8 W=0.75 } $text] {
+            {^XM\S+ (\S+) (\S+) VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.75 } $text] {
         lappend nets $drain/$gate
     }
     set nets [lsort $nets]
     expr {$nets eq {F/PRE_B ST/PRE_B ST/PRE_B ST/PRE_B ST/PRE_B VDD/VDD VDD/VDD} ? 1 : $nets}
+}
+test::case netlist_precharge_dummies {
+    set nets {}
+    foreach {- drain gate source} [regexp -all -inline -line \
+            {^XM\S+ (\S+) (\S+) (\S+) VDD sky130_fd_pr__pfet_01v8_lvt L=10 W=0.75 } $text] {
+        lappend nets $drain/$gate/$source
+    }
+    set nets [lsort $nets]
+    expr {$nets eq {F/PRE/F ST/PRE/ST ST/PRE/ST ST/PRE/ST ST/PRE/ST VDD/VDD/VDD VDD/VDD/VDD} ? 1 : $nets}
+}
+test::case netlist_precharge_nothing_else {
+    set devices [regexp -all -line {^XM\S+ } $text]
+    expr {$devices == 14 ? 1 : $devices}
 }
 
 # A missing schematic and a missing argument must fail

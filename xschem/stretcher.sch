@@ -150,6 +150,7 @@ C {hm_precharge.sym} 900 -200 0 0 {name=XP}
 C {devices/lab_pin.sym} 980 -220 0 1 {name=l90 lab=VF}
 C {devices/lab_pin.sym} 980 -180 0 1 {name=l91 lab=VST}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l92 lab=PRE_B}
+C {devices/lab_pin.sym} 820 -160 0 0 {name=l109 lab=PRE}
 C {devices/lab_pin.sym} 900 -280 0 0 {name=l93 lab=VDD}
 C {hm_comparator.sym} 1200 -200 0 0 {name=XCMP}
 C {devices/lab_pin.sym} 1120 -240 0 0 {name=l94 lab=VF}
@@ -168,3 +169,12 @@ C {devices/lab_pin.sym} 1580 -260 0 1 {name=l105 lab=TST}
 C {devices/lab_pin.sym} 1580 -220 0 1 {name=l106 lab=PRE_B}
 C {devices/lab_pin.sym} 1580 -180 0 1 {name=l107 lab=TF_B}
 C {devices/lab_pin.sym} 1580 -140 0 1 {name=l108 lab=TST_B}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -40 0 0 {name=CT
+model=cap_mim_m3_1
+W=5.1
+L=5.1
+MF=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 700 -70 0 0 {name=l110 lab=VST}
+C {devices/lab_pin.sym} 700 -10 0 0 {name=l111 lab=VSS}

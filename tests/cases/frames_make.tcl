@@ -213,6 +213,18 @@ write fall_last [render [sweep_frames {1 160.0 9 33.5}]]
 write cmp_first [render [cmp_early [cmp_early [sweep_frames] 2 10.2] 8 9.8]]
 write cmp_last [render [cmp_early [cmp_early [sweep_frames] 2 9.8] 8 10.2]]
 
+# CMP reaching half supply after the TST fall in every frame, as where the
+# NOR gate trips lower: 50 ns late reads as no delay, 150 ns late as no pair
+proc cmp_late {delay} {
+    set frames [sweep_frames]
+    for {set index 0} {$index < [llength $frames]} {incr index} {
+        set frames [cmp_early $frames $index [expr {-$delay}]]
+    }
+    return $frames
+}
+write cmp_after50 [render [cmp_late 0.05]]
+write cmp_after150 [render [cmp_late 0.15]]
+
 # TST past the frame end: ended by the next PRE, or by the end of the log
 write clipped_middle [render [patch [patch [sweep_frames] 5 tst {{10.0 192.01}}] 5 cmp {}]]
 write clipped_last [render [patch [patch [sweep_frames] 9 tst {{14.0 200.0}}] 9 cmp {}]]

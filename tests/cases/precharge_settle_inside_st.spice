@@ -1,10 +1,10 @@
 * Precharge stand-in settle_inside_st, written by precharge_variants.tcl
-.subckt hm_precharge F ST PRE_B VDD
+.subckt hm_precharge F ST PRE_B PRE VDD
 Vnear_f VDD NEAR_F 9u
 Vnear_st VDD NEAR_ST 9.7u
 Sf NEAR_F F VDD PRE_B closed
 Sst NEAR_ST ST VDD PRE_B closed
-Ileak_f VDD F 0
-Ileak_st VDD ST 0
+Bleak_f VDD F I = 0 * (v(PRE_B) < v(VDD) + 0.25 ? 1 : 0)
+Bleak_st VDD ST I = 0 * (v(PRE_B) < v(VDD) + 0.25 ? 1 : 0)
 .model closed sw vt=0.6 vh=0.01 ron=1k roff=1e18
 .ends

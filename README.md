@@ -48,7 +48,7 @@ Each generator runs inside Magic with the sky130A tech loaded, takes `-key value
 | `hausmag::pair` | an nfet_01v8_lvt input pair, one finger per row in the given order, with optional load fingers on B's gate, dummies at both ends, inside a ptap ring | `-cell`, `-w` (finger width of A, on the 0.01 um grid), `-l`, `-pattern` (A, B and L, such as ABBA or LLABBALL), `-ratio` (W_B / W_A, the drawn offset), `-load_w` (width of an L finger, at least 0.42 um on the 0.01 um grid), `-dummies`, `-spacing`, `-ring_width` |
 | `hausmag::cap_array` | a common-centroid array of cap_mim_m3_1 units with dummy units, inside a ptap ring | `-cell`, `-w` and `-l` (2 to 30 um, default 22.21), `-map` (rows of net names, first row on top, D for a dummy), `-source`, `-spacing`, `-ring_width` |
 | `hausmag::switched_cell` | the steering switches of one sink (main switch to CAP with half-size dummies, dump switch to VDD) and its drain clamp, inside a ptap ring | `-cell`, `-w` (at least 0.84 um), `-l`, `-cap_slices`, `-units`, `-spacing`, `-ring_width` |
-| `hausmag::precharge` | the precharge switches of C_f and C_st: one pfet_01v8_lvt per capacitor unit in the order D ST ST F ST ST D, inside an ntap ring | `-cell`, `-w` (at least 0.42 um, on the 0.01 um grid), `-l` (8 to 20 um), `-spacing`, `-ring_width` |
+| `hausmag::precharge` | the precharge switches of C_f and C_st: one pfet_01v8_lvt per capacitor unit with an injection dummy on its drain, in the order D ST ST F ST ST D, inside an ntap ring | `-cell`, `-w` (at least 0.42 um, on the 0.01 um grid), `-l` (8 to 20 um, on the 0.01 um grid), `-dummy_l` (the dummy's length, 0.35 um to `-l`, on the 0.01 um grid, default half of `-l`), `-spacing`, `-ring_width` |
 
 The mirror places the rows common-centroid for the outputs (for the stretcher, D R F F S F F D from bottom to top), routes sources to the ring on local interconnect, and brings drains and gates to vertical metal 1 bars on the right, which carry the port labels. The pair is drawn the same way, with its source bar on the left and the bars GA, DA, DB, GB on the right. A load finger (L in the pattern) has its gate on GB and both its source and drain on S, so it adds gate area to B's input without carrying current. Its stubs run to the same bar ends as those of A and B, and a metal 1 strap over its channel ties the drain to the source. A dummy takes the width of the finger beside it.
 
@@ -70,29 +70,45 @@ In the switched cell, `-cap_slices` sets how many main fingers (each with its du
 | `hm_pair` | the comparator's input pair: A two fingers of W = 3.1 um, B two of 4.05 um (ratio 1.3065), L = 3.5 um, ABBA with a dummy at each end | 288 um² |
 | `hm_cap_array` | the stretcher's capacitors: 3 by 3 units of 22.21 um, C_f in the centre, C_st on the edges, dummies in the corners | 6346 um² |
 | `hm_switch` | the I_f switched cell: main switch W = 0.84 um, L = 0.35 um with a 0.42 um dummy, dump switch, four clamp fingers | 58 um² |
-| `hm_precharge` | the precharge switches: one F unit and four ST units of W = 0.75 um, L = 8 um, a dummy at each end | 168 um² |
+| `hm_precharge` | the precharge switches: one F unit and four ST units, each a switch of W = 0.75 um, L = 20 um with an injection dummy of L = 10 um, and an end row tied to VDD at each end | 463 um² |
 
 The areas are figures of `signoff run signoff/stretcher.toml`. Each unit of the mirror carries 280 um² of gate to meet the Monte Carlo margin.
 
 ## Precharge switches
 
-`hausmag::precharge` stacks seven identical pfet_01v8_lvt devices as the mirror stacks its rows, D ST ST F ST ST D from bottom to top, so F sits at the centroid of the four ST units. Every source runs to the VDD ring on local interconnect, and the five switches' gates run to a PRE_B bar on metal 1 on the left. The dummies have source, drain and gate on the ring. Each unit's drain strap is the same li stub to the ST join, a metal 2 bar on the right. F's stub runs on under the join to its own via, since li couples less to metal 2 than metal 1 would there.
+`hausmag::precharge` stacks seven identical rows as the mirror does, D ST ST F ST ST D from bottom to top, so F sits at the centroid of the four ST units. Each row holds the switch, a pfet_01v8_lvt of W = 0.75 um and L = 20 um in `hm_precharge`, and on its right an injection dummy of the same width and half the length, whose source and drain are both the node. The dummy's left contact column is the switch's drain column, as the fingers of a two-finger device share their middle column. When PRE falls and PRE_B rises, the dummy's channel forms and takes back from the node the half of the switch's channel charge that the switch releases onto it. Every source runs to the VDD ring on local interconnect, and the five switches' gates run to a PRE_B bar on metal 1 on the left. The dummies' gates join a PRE bar on metal 1 over their gate contacts, and the bar rises to a pad on the top edge. Both devices of an end row have source, drain and gate on the ring. Each unit's drain strap is the same li line from the shared column across the dummy to its far column and on to the ST join, a metal 2 bar on the right. F's strap runs on under the join to its own via, since li couples less to metal 2 than metal 1 would there. The PRE bar crosses every unit's strap once, so it loads each node alike.
 
 | Port | Edge | Layer | Pad centre from the lower left corner |
 |---|---|---|---|
-| F | right, level with the F unit's drain | metal 2, 1.125 by 0.6 um | (11.7825, 6.255) um |
-| ST | right, level with the top ST unit's drain | metal 2, 1.125 by 0.6 um | (11.7825, 9.555) um |
+| F | right, level with the F unit's drain | metal 2, 1.125 by 0.6 um | (34.0725, 6.255) um |
+| ST | right, level with the top ST unit's drain | metal 2, 1.125 by 0.6 um | (34.0725, 9.555) um |
 | PRE_B | left, level with the F unit's gate | metal 2, 1.16 by 0.6 um | (0.580, 6.970) um |
+| PRE | top, over the PRE bar | metal 2, 0.6 by 1.12 um | (27.030, 12.305) um |
 | VDD | the ring | metal 1 | |
 
-The cell is 12.345 by 12.865 um. A 1 pF node must settle from VDD - 0.45 V to within 10 uV of VDD in the 4 us of PRE at every corner. The hot corners are the slowest, and on the schematic the least width that meets the limit is 0.69 um (9.4 uV at sf_1v14_85c, 2.2 uV at ss_1v14_m40c). W = 0.75 um leaves a factor of 2.6 for the extracted loading and the edge of PRE_B, and costs 3% more leakage. On the extracted cell, F carries 0.572 fF of wiring and ST 1.645 fF, which leaves 0.16 fF on F unmatched by ST (0.016% of the factor). The two pads on the right are the same size, so the ratio cannot reach 1:4 without extra load on ST.
+The cell is 34.635 by 12.865 um. PRE is high for the first 12 us of each frame (see Stretcher), and a 1 pF node must settle from VDD - 0.45 V to within 10 uV of VDD by its end at every corner. The slowest corners are sf_1v14_85c and ss_1v14_85c, where the extracted cell ends 0.45 uV and 0.42 uV from VDD.
+
+A net leakage onto C_f during the hold shifts the factor by 16 I_leak / I_f, 1% at 31 pA, and the kit's pfet_01v8_lvt leaks most at fs_1v26_85c. `benches/precharge_conversion.sp` runs one frame twice on the extracted cell, with ideal 1 pF and 4 pF capacitors and ideal sinks: PRE high from 0 to 12 us, I_f = 50 nA from F while TF is high from 14 to 22 us, then I_st = 12.5 nA from ST until V_st falls through V_f. In the reference copy the switches' gates rise to VDD + 0.5 V when PRE ends, which stops their leakage. Row precharge_leakage is the first copy's T_st over the reference's, less one, at ff_1v26_85c and fs_1v26_85c. It counts the leakage at the operating point, where V_f is held near VDD - 0.4 V while V_st ramps down from VDD, and the current back through an off switch from a node that the opening switch's channel charge left above VDD.
+
+`benches/precharge_charge.sp` reads the same share in another way. Sources hold F and ST on the voltages of an ideal conversion in the same frame, and the bench integrates the charge that the cell drives into each node from the TF rise to the crossing. T_st then moves by (Q_st - 4 Q_f) / I_st. `tclsh tests/run.tcl tests/test_precharge.tcl` runs both benches on the extracted cell at fs_1v26_85c through `signoff sim`, and requires them to agree within 15%. They read -0.671% and -0.678%.
 
 | Row | Limit | Result |
 |---|---|---|
-| precharge_settle | at most 10 uV at every corner | 3.42 uV at sf_1v14_85c, 0.68 uV at ss_1v14_m40c |
-| precharge_leakage | leak_f - leak_st / 4 within 3.1 pA at ff_1v26_85c | 5e-5 pA, with 120.7 pA into F and 482.75 pA into ST |
+| precharge_settle | at most 10 uV at every corner, at the end of the 12 us PRE | 0.451 uV at sf_1v14_85c |
+| precharge_leakage | T_st shift within 1.0% at ff_1v26_85c and fs_1v26_85c | -0.671% at fs_1v26_85c, -0.193% at ff_1v26_85c |
 
-The bench holds both nodes at VDD - 0.4 V, where the leakage per pF is equal by construction. During a conversion the nodes sit at different voltages, and the leakage falls steeply in the last 0.1 V below VDD (120.7 pA at 0.4 V, 103 pA at 0.05 V at ff_1v26_85c), so the cancellation is not complete. In a schematic study with ideal sinks and the factor read from T_f = 2 and 8 us, this moved the factor by -0.33% at ff_1v26_85c and by -1.15% at fs_1v26_85c. The kit's fs corner makes this device leak most (407 pA per switch at 0.4 V). Longer switches of equal settling help little: W = 1.9 um, L = 20 um gave -0.77% at fs_1v26_85c. On the extracted stretcher the two fs corners at 85 C give the lowest factors of all 21 corners, 15.670 and 15.672, against 15.820 at ff_1v26_85c (see Stretcher figures).
+These figures come from `signoff sim signoff/stretcher.toml precharge precharge_conversion precharge_charge --samples 0`. The row is judged without mismatch. With 40 samples at fs_1v26_85c and seed 2027 (`signoff sim signoff/stretcher.toml precharge_conversion --corner fs_1v26_85c --samples 40 --seed 2027`), precharge_conversion reads a mean of -0.648% and a sigma of 0.265%, from -1.378% to +0.048%, and 3 of the 40 samples lie beyond -1.0%. Row stretch_factor_hot holds the factor itself under that mismatch (see Stretcher figures).
+
+The first cell had switches of W = 0.75 um, L = 8 um without dummies, and PRE lasted 4 us. Its leakage and mismatch spread the factor at fs_1v26_85c to a sigma/mean of 1.308%, with 8 of 40 samples below 15.52 (review of the built stretcher, H2). Three changes were tried before the cell above was drawn. Each was run on a schematic-level cell of the given sizes with the kit's models, in the frame of `benches/precharge_conversion.sp` (with PRE of the given length), nominal at ff_1v26_85c and fs_1v26_85c and with 40 samples (seeds 7001 to 7040) at fs_1v26_85c. The study decks are not kept in the project.
+
+| Attempt | Switch W / L | Injection dummy | PRE | Channel charge left on F at fs_1v26_85c | Shift at ff_1v26_85c | Shift at fs_1v26_85c | 40 samples at fs_1v26_85c: mean, sigma, lowest | Settling at sf_1v14_85c |
+|---|---|---|---|---|---|---|---|---|
+| first cell | 0.75 / 8 um | none | 4 us | +20.9 mV | -0.94% | -3.12% | -3.39%, 1.10%, -5.76% | 3.27 uV |
+| 1, W and L scaled at equal settling | 1.88 / 20 um | none | 4 us | +120.6 mV | -5.09% | -11.63% | -11.67%, 0.16%, -11.96% | 8.82 uV |
+| 2, longer PRE, weaker switch | 0.75 / 20 um | none | 12 us | +52.8 mV | -0.85% | -2.68% | -2.75%, 0.25%, -3.28% | 0.41 uV |
+| 3, as 2 with the injection dummy | 0.75 / 20 um | 0.75 / 10 um | 12 us | -0.14 mV | -0.20% | -0.70% | -0.80%, 0.30%, -1.37% | 0.42 uV |
+
+When a switch opens, about half of its channel charge goes onto the node, which then sits above VDD. The off switch conducts back from it, and in a conversion it does so on ST while TF discharges F, so the node's return to VDD shortens T_st. Scaling W and L together lowers the leakage's mismatch, but it multiplies the channel charge by the gate area, and attempt 1 lost 11.6% this way. The charge on ideal node trajectories, which leaves the channel charge out, read -1.07% for it. A longer PRE lets the switch be weaker, which lowers both the leakage and its mismatch, and the half-size dummy takes the channel charge back. Two more were tried and dropped. A two-device stack of W = 1.5 um, L = 2 x 20 um with one dummy left the middle node 0.8 V above VDD when it opened. The higher-threshold pfet_01v8 and pfet_01v8_hvt at W = 0.75 um, L = 8 um moved T_st by less than 0.001% at fs_1v26_85c, but ended the 4 us PRE 0.41 V and 0.34 V short of VDD at ss_1v14_m40c.
 
 ## Comparator
 
@@ -124,10 +140,10 @@ The rows below are measured by `signoff run signoff/stretcher.toml` on the extra
 | comparator_noise | at most 0.72 mV rms at the 85 C corners | 0.322 mV at fs_1v26_85c |
 | comparator_current | at most 600 nA at tt | 190.0 nA |
 | comparator_trip_spread | sigma at most 3 mV with 40 samples at tt | 1.82 mV |
-| comparator_factor_share | factor within 0.5% of 16 with ideal capacitors, switches and sinks | -0.357% at fs_1v14_m40c to -0.243% |
-| comparator_recovery | CMP low at least 1 us before TF falls at T_f = 0.5 us | 1.387 us at sf_1v26_85c, on the extracted stretcher |
+| comparator_factor_share | factor within 0.5% of 16 with ideal capacitors, switches and sinks | -0.354% at fs_1v14_m40c to -0.245% |
+| comparator_recovery | CMP low at least 1 us before TF falls at T_f = 0.5 us | 8.193 us at sf_1v14_m40c, on the extracted stretcher |
 
-Over the common-mode range the trip point moves by at most 0.87 mV (ss_1v14_m40c) and the delay by at most 0.12 us (ff_1v26_m40c). These enter the INL through the trip's drift along the ramp of V_f, which is 0.28 us at the output, or 17 ns at the input. The frame bench (`benches/comparator_frame.sp`) places the comparator between ideal 1 pF and 4 pF capacitors, switches and sinks and runs frames of T_f = 8, 0.5, 2 and 8 us. In it CMP falls at least 1.66 us (ff_1v26_85c) before TF falls in the 0.5 us frame that follows a completed conversion. That is the comparator's own share of row comparator_recovery, which the stretcher's tf_sweep measures (see Stretcher figures).
+Over the common-mode range the trip point moves by at most 0.87 mV (ss_1v14_m40c) and the delay by at most 0.12 us (ff_1v26_m40c). These enter the INL through the trip's drift along the ramp of V_f, which is 0.28 us at the output, or 17 ns at the input. The frame bench (`benches/comparator_frame.sp`) places the comparator between ideal 1 pF and 4 pF capacitors, switches and sinks and runs frames of T_f = 8, 0.5, 2 and 8 us. In it CMP falls at least 9.66 us (ff_1v26_85c) before TF falls in the 0.5 us frame that follows a completed conversion, in the frame of 12 us of PRE. That is the comparator's own share of row comparator_recovery, which the stretcher's tf_sweep measures (see Stretcher figures).
 
 The noise bench (`benches/comparator_noise.sp`) balances the first stage at its trip point at VDD - 0.2 V and integrates the input-referred density from 100 Hz to the first stage's unity-gain frequency, 1.40 MHz at tt. `signoff sim signoff/stretcher.toml comparator_noise --corner tt` prints:
 
@@ -196,7 +212,7 @@ Over all 21 corners the slowest are 13.11 ns and 6.3 ns, both at sf_1v14_m40c.
 
 IBIAS enters the diode of a mirror of the hm_mirror unit (seven nfet_01v8_lvt of W = 2 um, L = 20 um in series). Beside the four I_f units and the I_st unit it has two PB units, which feed a PMOS bias of pfet_01v8_lvt units (W = 0.42 um, L = 2 x 20 um) with its diode on PB. One PMOS unit sources 12.5 nA into the comparator's IBIAS, and one feeds the clamp's bias, two nfet_01v8_lvt diodes in series with the clamp fingers' L = 1 um but W = 3 um. VCLAMP then sits two gate voltages above ground, and the clamp level, where a finger carries its 12.5 nA, tracks the clamp device 2 n U_T ln 3 below a finger's own gate voltage at that current. A schematic study of the bias alone, not kept in the project, puts the level between 0.19 V (sf_1v14_85c) and 0.39 V (fs_1v26_m40c), 0.28 V at tt. The I_f cell is hm_switch and the I_st cell `hm_switch_st`, drawn with `-units 1 -cap_slices 4`.
 
-`layout/stretcher.tcl` reads the cells that the other layout scripts build from their GDS and draws the mirror, the PMOS bias, the clamp's bias and the I_st cell itself. The mirror lies along the bottom with its bars at the right end (D R PB F F S F F PB D from bottom to top, so the F units stay centred on S). The MIM array stands above its left end, turned so that the leads of C_f and C_st face right into a hub. The hub holds the I_st cell level with C_st's lead, the precharge switches and the I_f cell level with C_f's lead, and the clamp's bias below them. The comparator stands right of the hub, mirrored so that in+ faces the hub level with C_f's lead, and V_f crosses the hub on one metal 2 line. V_st runs below the comparator and up its edge to in-. The PMOS bias sits between the mirror's bars and the comparator, and the digital row lies above the hub, turned over so that its outputs face down. Routes run on metal 2 across and metal 3 up and down. VDD comes down a trunk on the right edge, and every ptap ring is tied to the mirror's ring, which carries VSS.
+`layout/stretcher.tcl` reads the cells that the other layout scripts build from their GDS and draws the mirror, the PMOS bias, the clamp's bias and the I_st cell itself. The mirror lies along the bottom with its bars at the right end (D R PB F F S F F PB D from bottom to top, so the F units stay centred on S). The MIM array stands above its left end, turned so that the leads of C_f and C_st face right into a hub. The hub holds the I_st cell level with C_st's lead, the precharge switches and the I_f cell level with C_f's lead, and the clamp's bias below them. The precharge switches lie just below V_f, and a lane from V_f drops to their F pad on their right edge, clear of their ST join. The trim capacitor of V_st, one cap_mim_m3_1 unit of 5.1 by 5.1 um, lies right of the I_st cell under V_st's line. Its top plate joins V_st's lane on metal 4, and its bottom plate reaches the comparator's ring on metal 2. The comparator stands right of the hub, mirrored so that in+ faces the hub level with C_f's lead, and V_f crosses the hub on one metal 2 line. V_st runs below the comparator and up its edge to in-. The PMOS bias sits between the mirror's bars and the comparator, and the digital row lies above the hub, turned over so that its outputs face down. Routes run on metal 2 across and metal 3 up and down. PRE also reaches the precharge switches' injection dummies on metal 4, which nothing else in the hub uses. VDD comes down a trunk on the right edge, and every ptap ring is tied to the mirror's ring, which carries VSS.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -204,9 +220,9 @@ IBIAS enters the diode of a mirror of the hm_mirror unit (seven nfet_01v8_lvt of
 | IBIAS | right, 2 um above the bottom | metal 2 |
 | VSS | bottom, along the mirror's ring | metal 1 |
 
-The block is 161.8 by 124.4 um, 20167 um² by `signoff run signoff/stretcher.toml`, half of the 40000 um² limit. The ring check covers the mirror, the PMOS bias, the clamp's bias, both switched cells, the array, the digital row, the precharge switches and the comparator's five ringed parts on the stretcher's GDS.
+The block is 186.8 by 124.4 um, 23281 um² by `signoff run signoff/stretcher.toml`, 58% of the 40000 um² limit. The precharge switches with their dummies are 34.6 um wide, and the comparator moved 25 um to the right to make room for them in the hub. The ring check covers the mirror, the PMOS bias, the clamp's bias, both switched cells, the array, the digital row, the precharge switches and the comparator's five ringed parts on the stretcher's GDS.
 
-The frame benches `benches/tf_sweep.sp`, `benches/overrange.sp` and `benches/supply.sp` run several 192 us frames in one ngspice process with a largest step of 100 ns. They tighten ngspice's tolerances to reltol = 1e-4 and chgtol = 1e-16. With the defaults, the extracted flip-flop missed the TF fall at fs_1v26_85c in the 0.5 us and 8 us frames, and at ff_1v26_85c it dropped TST while RESET_B was high, just as the comparator began to switch and the time step shrank. The 0.5, 1 and 8 us frames on the extracted row alone pass at reltol = 1e-4 and chgtol = 1e-16 at all 20 corners of the grid outside tt, in a study deck not kept in the project. tf_sweep and overrange write their waveforms for `benches/frames.tcl`.
+The stretcher's frame is 192 us. PRE is high from 0 to 12 us, and TF rises at 14 us. The precharge switches are weak, so that they leak little, and they need the 12 us to settle (see Precharge switches). The frame benches `benches/tf_sweep.sp`, `benches/tf_short.sp`, `benches/overrange.sp` and `benches/supply.sp` run several such frames in one ngspice process with a largest step of 100 ns. They tighten ngspice's tolerances to reltol = 1e-4 and chgtol = 1e-16. With the defaults, the extracted flip-flop missed the TF fall at fs_1v26_85c in the 0.5 us and 8 us frames, and at ff_1v26_85c it dropped TST while RESET_B was high, just as the comparator began to switch and the time step shrank. The 0.5, 1 and 8 us frames on the extracted row alone pass at reltol = 1e-4 and chgtol = 1e-16 at all 20 corners of the grid outside tt, in a study deck not kept in the project. tf_sweep, tf_short and overrange write their waveforms for `benches/frames.tcl`.
 
 ## Stretcher figures
 
@@ -214,19 +230,20 @@ These rows come from `signoff run signoff/stretcher.toml` on the extracted stret
 
 | Row | Limit | Result |
 |---|---|---|
-| stretch_factor | 15.52 to 16.48 at every corner | 15.670 at fs_1v26_85c to 15.883 at sf_1v26_m40c |
-| stretch_factor_tt | 15.52 to 16.48 at tt | 15.868 |
-| inl | at most 250 ns | 61.6 ns at fs_1v26_85c |
-| supply_current | at most 1.5 uA at tt | 0.320 uA |
-| area | at most 40000 um² | 20167 um² |
-| switch_overrange | at most 250 ns | 184.2 ns at sf_1v26_85c |
-| comparator_recovery | at least 1 us | 1.387 us at sf_1v26_85c |
-| factor_spread | sigma/mean at most 1.333% with 40 samples at tt | 0.604% |
-| tst_fall | at most 180 us | 153.4 us at ss_1v26_85c |
+| stretch_factor | 15.52 to 16.48 at every corner | 15.975 at ss_1v14_m40c to 16.052 at ff_1v26_m40c |
+| stretch_factor_tt | 15.52 to 16.48 at tt | 16.042 |
+| stretch_factor_hot | every one of 40 samples 15.52 to 16.48 at fs_1v26_85c, on tf_short | 15.741 to 16.236 |
+| inl | at most 250 ns | 12.5 ns at fs_1v14_85c |
+| supply_current | at most 1.5 uA at tt | 0.322 uA |
+| area | at most 40000 um² | 23281 um² |
+| switch_overrange | at most 250 ns | 48.7 ns at sf_1v14_85c |
+| comparator_recovery | at least 1 us | 8.193 us at sf_1v14_m40c |
+| factor_spread | sigma/mean at most 1.333% with 40 samples at tt | 0.567% |
+| tst_fall | at most 180 us | 163.3 us at ss_1v26_85c |
 | tst_pulses | no frame without exactly one TST pulse | 0 at every corner |
-| cmp_to_tst | at most 10 us | 0.024 us at ss_1v14_m40c |
+| cmp_to_tst | at most 10 us | 0.025 us at ss_1v14_m40c |
 
-A second draw of 40 samples at tt (`signoff sim signoff/stretcher.toml tf_sweep --corner tt --samples 40 --seed 31337`) gives factor_spread 0.609%, with factors from 15.629 to 16.002. In that draw one sample (313370014) reads a recovery margin of 0.923 us, below the 1 us of comparator_recovery, which is judged at the corners without mismatch. The next lowest sample reads 1.437 us.
+A second draw of 40 samples at tt (`signoff sim signoff/stretcher.toml tf_sweep --corner tt --samples 40 --seed 31337`) gives factor_spread 0.660%, with factors from 15.836 to 16.305, and recovery margins from 8.08 us up. Before the precharge switches were redrawn the same draw gave 0.609% and one sample (313370014) with a recovery margin of 0.923 us, below the 1 us of comparator_recovery.
 
 The clamp's bias was first drawn with W = 1 um, the fingers' own size, and the factor then read 14.59 at fs_1v14_m40c and 15.21 at ss_1v14_m40c. While a sink carries its current onto the capacitor, the main switch works as a cascode and holds the sink's drain at VDD less its gate voltage, about 0.52 V for the I_f cell at 1.14 V and -40 C. The clamp level sat only 60 mV below that, and by the exponential law of weak inversion (e to the power of -60 mV / 26 mV) the four clamp fingers supplied roughly a tenth of I_f from VDD. The I_st cell's four main switches carry a sixteenth of the I_f switch's current each, so its drain sat 70 mV higher and it lost far less. Widening the bias devices lowers the level in steps of n U_T ln W. On the extracted stretcher, from `signoff sim signoff/stretcher.toml tf_sweep overrange --samples 0` at six corners (tt, the two cold corners at 1.14 V and three fs and sf corners at 85 C), and for 1 um from a whole signoff run:
 
@@ -237,13 +254,26 @@ The clamp's bias was first drawn with W = 1 um, the fingers' own size, and the f
 | 3 um | 15.811 | 15.838 | 184.2 ns at sf_1v26_85c |
 | 4 um | 15.839 | 15.849 | 203.5 ns at sf_1v26_85c |
 
-A lower level leaves the I_f sink less drain voltage when V_f collapses, so the overrange error grows. The stretcher uses 3 um.
+A lower level leaves the I_f sink less drain voltage when V_f collapses, so the overrange error grows. The stretcher uses 3 um. These figures were taken with the first precharge switches and PRE of 4 us.
 
 At 1.14 V and -40 C the comparator's tail (100 nA) is also larger than its folding current (75 nA a side). While TF is high, B takes the whole tail, its folding node collapses onto the tail, and the tail follows V_f down, from 0.61 V to 0.43 V at fs_1v14_m40c, so the held V_st falls 24 mV through the gates of B and the load fingers. A trial comparator with nine folding units a side (112.5 nA) held the tail within 22 mV and V_st within 2.5 mV, yet the factor at the two cold corners did not change, so that change was not taken: it costs 93 nA and brings the trip spread from 1.82 to 2.51 mV (limit 3 mV).
 
-At tt the factor is 0.8% low. The comparator's own share is -0.27% (comparator_factor_share at tt). The rest is the wiring that the stretcher adds: 4.4 fF on V_f and 6.9 fF on V_st beyond the cells' own, where 1:4 would need 17.6 fF on V_st, and 3.0 fF between V_f and V_st. The fs corners at 85 C read 15.67 (-2.1%). That is where the precharge switches leak most (see Precharge switches), but the split between leakage and other causes was not measured.
+The factor's shift was split at tt and at fs_1v26_85c by taking parts out of the extracted stretcher's netlist, one at a time, in copies of the tf_sweep deck that signoff wrote: every extracted capacitor on V_f and V_st, the trim capacitor, or the precharge switches' leakage (their gates driven to VDD + 0.5 V while PRE is low). Those decks are not kept in the project. The comparator's own share comes from its frame bench, and it holds its input gates and its inner wiring, which the wiring's share holds too.
 
-The factor at tt was compared once with equation (4) of the reference paper, from the extracted node capacitances and the mirror's operating-point currents. A MIM unit is 1000 fF (2 fF/um² on 22.36 um square, the kit's nominal area and edge). C_f adds 57.7 fF of the stretcher's wiring (70.2 fF on V_f in the extracted netlist, less the comparator's own 12.5 fF), the comparator's input, 76.3 fF at tt (Comparator), and the I_f cell's 2.07 fF. C_st adds 218.6 fF of wiring, 299.2 fF of comparator input and four times 2.07 fF. The precharge switches' drain diffusion is left out. That gives C_st / C_f = 4525.7 / 1136.0 = 3.984, and with I_f / I_st = 4.0000 from row mirror_ratio, a factor of 15.94, against 15.868 from tf_sweep.
+| Part | tt | fs_1v26_85c |
+|---|---|---|
+| whole shift, from tf_sweep | +0.263% (16.042) | -0.048% (15.992) |
+| trim capacitor on V_st | +1.185% | +1.116% |
+| extracted wiring on V_f and V_st | -0.689% | -0.670% |
+| precharge switches' leakage | -0.002% | -0.343% |
+| the rest, by difference | -0.231% | -0.151% |
+| comparator_factor_share, for comparison | -0.261% | -0.246% |
+
+The wiring leaves V_st short of 1:4. Without the comparator's inner wiring (12.5 fF on in+, 23.7 fF on in-), V_f carries 61.5 fF and V_st 228.0 fF, 18 fF short of four times V_f's. The trim capacitor, 52 fF by the kit's MIM area, makes that up and takes up the comparator's share and the rest of the shift as measured before it was drawn: 15.768 (ss_1v14_m40c) to 15.848 (ff_1v26_m40c), midpoint -1.2% (`signoff sim signoff/stretcher.toml tf_sweep --samples 0` on the layout without it). With it the 21 corners read 15.975 to 16.052, midpoint +0.08%, and the lowest is 2.9% above its limit. Before the precharge switches were redrawn they read 15.670 (fs_1v26_85c) to 15.883 (sf_1v26_m40c), midpoint -1.4%.
+
+tf_short runs T_f = 8, 0.5, 2 and 8 us, and its factor equals tf_sweep's within 0.039% at all 21 corners (tt_1v14_m40c) and 0.012% at fs_1v26_85c (`signoff sim signoff/stretcher.toml tf_sweep tf_short --samples 0`). With 40 samples at fs_1v26_85c (`signoff sim signoff/stretcher.toml tf_sweep tf_short --corner fs_1v26_85c --samples 40`) the two agree within 0.030% in every sample. tf_sweep there reads a mean of 16.005, a sigma/mean of 0.626% and 15.744 to 16.239, none outside the band, against 1.308% and 8 of 40 below 15.52 before. With seed 2027 tf_short reads 16.010, 0.499% and 15.845 to 16.189. At ff_1v26_85c, 40 samples of tf_sweep (`signoff sim signoff/stretcher.toml tf_sweep --corner ff_1v26_85c --samples 40`) read a mean of 16.048, a sigma/mean of 0.535% and 15.809 to 16.226.
+
+Before the precharge switches were redrawn (at f6c89c1), the factor at tt was compared once with equation (4) of the reference paper, from the extracted node capacitances and the mirror's operating-point currents. A MIM unit is 1000 fF (2 fF/um² on 22.36 um square, the kit's nominal area and edge). C_f adds 57.7 fF of the stretcher's wiring (70.2 fF on V_f in the extracted netlist, less the comparator's own 12.5 fF), the comparator's input, 76.3 fF at tt (Comparator), and the I_f cell's 2.07 fF. C_st adds 218.6 fF of wiring, 299.2 fF of comparator input and four times 2.07 fF. The precharge switches' drain diffusion is left out. That gives C_st / C_f = 4525.7 / 1136.0 = 3.984, and with I_f / I_st = 4.0000 from row mirror_ratio, a factor of 15.94, against 15.868 from tf_sweep.
 
 `signoff sim signoff/stretcher.toml tf_sweep overrange supply --corner tt --samples 0` prints the nominal figures, and `tclsh tests/run.tcl tests/test_stretcher.tcl` runs the three decks on ideal stand-ins: the sweep gives 16 and a pedestal of 4.8 us as equation (4) and the 15 mV offset predict, the swapped comparator gives no pulse in any frame with the figures still printed, and the supply bench reads 1.0125 uA for 1 uA through a resistor plus IBIAS.
 
@@ -283,7 +313,7 @@ tclsh benches/frames.tcl sweep frames.dat 8 0.5 1 2 3 4 5 6 7 8
 tclsh benches/frames.tcl overrange frames.dat 8 8 150 8
 ```
 
-Frame k runs from k times 192 us to (k + 1) times 192 us. The script integrates v(tf) / v(vdd) over the whole frame as T_f and v(tst) / v(vdd) from 4 us to the frame end as T_st, by the trapezoid rule on the log's own points, and takes every crossing at half of the supply read at that time. A measured T_f more than 50 ns from the schedule means that the log belongs to another schedule, and the run fails. It prints one line per frame, such as `frame 3: tf_us 2.0000 tst_us 37.0000 pulses 1 fall_us 45.0000`, with the number of TST pulses in the window and the last TST fall from the frame's start, and then its figures as `name = number`:
+Frame k runs from k times 192 us to (k + 1) times 192 us. The script integrates v(tf) / v(vdd) over the whole frame as T_f and v(tst) / v(vdd) from 4 us to the frame end as T_st (the flip-flop is held in reset while PRE is high, so a TST pulse that starts inside the 12 us of PRE is counted too), by the trapezoid rule on the log's own points, and takes every crossing at half of the supply read at that time. A measured T_f more than 50 ns from the schedule means that the log belongs to another schedule, and the run fails. It prints one line per frame, such as `frame 3: tf_us 2.0000 tst_us 37.0000 pulses 1 fall_us 45.0000`, with the number of TST pulses in the window and the last TST fall from the frame's start, and then its figures as `name = number`:
 
 | Figure | Mode | Meaning |
 |---|---|---|
@@ -292,8 +322,10 @@ Frame k runs from k times 192 us to (k + 1) times 192 us. The script integrates 
 | tst_fall_us | sweep | latest TST fall from its frame's start |
 | missing_pulses | both | frames without exactly one TST pulse, all of them in a sweep and those with T_f up to 8 us in overrange |
 | recovery_margin_us | sweep | time from CMP's last fall to frame 1's TF fall, negative by the time CMP still needs to fall |
-| cmp_to_tst_us | sweep | largest delay from a CMP rise to the next TST fall, or 1e6 with a note when no frame has both |
+| cmp_to_tst_us | sweep | largest delay from a CMP rise to the next TST fall, or 1e6 with a note when no frame has both; a TST fall up to 0.1 us before the CMP rise counts as its reset, with no delay |
 | tst_error_ns | overrange | the last frame's T_st less frame 1's, in magnitude, over the factor of 16 |
+
+The NOR gate that resets the flip-flop trips below half of the supply. At sf_1v26_85c, with the precharge switches of L = 20 um, TST fell 2 ns before CMP reached half of the supply in every frame, and cmp_to_tst_us read 1e6 until such a fall was taken as the reset.
 
 Frame 0 of a sweep is a completed conversion that prepares frame 1, so it counts in missing_pulses but not in the fit. A TST that is still high at its frame's end is followed into the next frame's PRE, and fall_us reads its fall there, or the end of the log, so a clipped pulse reads late rather than as no fall. A frame without a TST pulse reads T_st = 0, a valid figure, and the run still prints its figures with exit code 0. A missing or garbled log fails instead, with exit code 1, a message on stderr and no figure. These are refused:
 
