@@ -226,6 +226,7 @@ foreach name {cmp_first cmp_last} {
 }
 test::case cmp_after50 {agree [sweep cmp_after50] {cmp_to_tst_us 0 1e-9}}
 test::case cmp_after150 {agree [sweep cmp_after150] {cmp_to_tst_us 1e6 0}}
+test::case cmp_unpaired {agree [sweep cmp_unpaired] {cmp_to_tst_us 1e6 0}}
 
 # TST past the frame end: ended 10 ns into the next PRE, or still high when
 # the log ends, which reads as a fall at the frame end

@@ -225,6 +225,10 @@ proc cmp_late {delay} {
 write cmp_after50 [render [cmp_late 0.05]]
 write cmp_after150 [render [cmp_late 0.15]]
 
+# CMP rising 0.5 us after the TST fall in frame 4 alone: TST ended without
+# CMP in that frame, which the reader should report
+write cmp_unpaired [render [cmp_early [sweep_frames] 4 -0.5]]
+
 # TST past the frame end: ended by the next PRE, or by the end of the log
 write clipped_middle [render [patch [patch [sweep_frames] 5 tst {{10.0 192.01}}] 5 cmp {}]]
 write clipped_last [render [patch [patch [sweep_frames] 9 tst {{14.0 200.0}}] 9 cmp {}]]
