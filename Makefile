@@ -5,7 +5,7 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/stretcher.toml
-CELLS := hm_mirror hm_pair hm_switch hm_cap_array hm_comparator hm_digital_row hm_precharge stretcher
+CELLS := hm_mirror hm_pair hm_switch hm_clamp_bias hm_cap_array hm_comparator hm_digital_row hm_precharge stretcher
 HAUSMAG := $(wildcard hausmag/*.tcl)
 PYTHON_EXE ?= python3
 RING_REPORTS := build/ring
@@ -17,16 +17,17 @@ RING_REPORTS := build/ring
 RINGED_hm_mirror := hm_mirror
 RINGED_hm_pair := hm_pair
 RINGED_hm_switch := hm_switch
+RINGED_hm_clamp_bias := hm_clamp_bias
 RINGED_hm_precharge := hm_precharge
 RINGED_hm_cap_array := hm_cap_array
 RINGED_hm_comparator := hm_comparator_bias hm_comparator_pmirror hm_comparator_pcdiode \
 	hm_comparator_pair hm_comparator_load
 RINGED_hm_digital_row := hm_digital_row
-RINGED_stretcher := stretcher_mirror stretcher_pbias stretcher_clamp hm_switch hm_switch_st \
+RINGED_stretcher := stretcher_mirror stretcher_pbias hm_clamp_bias hm_switch hm_switch_st \
 	hm_cap_array hm_digital_row hm_precharge $(RINGED_hm_comparator)
 
 # The stretcher places the cells that the other scripts build
-STRETCHER_PARTS := hm_cap_array hm_comparator hm_switch hm_digital_row hm_precharge
+STRETCHER_PARTS := hm_cap_array hm_comparator hm_switch hm_clamp_bias hm_digital_row hm_precharge
 build/gds/stretcher.gds: $(STRETCHER_PARTS:%=build/gds/%.gds)
 
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
@@ -70,7 +71,7 @@ figures: layouts netlists
 	@echo "== nominal figures on the extracted netlists"
 	signoff sim $(CONFIG) mirror --corner tt
 	signoff sim $(CONFIG) pair --corner tt
-	signoff sim $(CONFIG) switch switch_leakage switch_clamp --corner tt
+	signoff sim $(CONFIG) switch switch_leakage clamp --corner tt
 	signoff sim $(CONFIG) cap_array --corner tt
 	signoff sim $(CONFIG) comparator comparator_frame comparator_noise comparator_headroom --corner tt
 	signoff sim $(CONFIG) mirror_noise --corner tt

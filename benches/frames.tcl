@@ -247,6 +247,23 @@ proc frames::measure {schedule} {
         error "TF is high for [format %.4f $beyond] us after the last scheduled frame, so the log does not belong to this schedule"
     }
 
+    # A TF pulse still high at a frame's end belongs to the frame in which
+    # it rose: find how long it stays high into the next frame
+    lassign [crossings tf] - tf_falls
+    set spills {0.0}
+    for {set frame 1} {$frame <= $count} {incr frame} {
+        set boundary [expr {$frame * $period}]
+        set spill 0.0
+        if {$boundary < $last && [high tf $boundary]} {
+            set fall [lindex [lmap t $tf_falls {expr {$t > $boundary ? $t : [continue]}}] 0]
+            if {$fall eq ""} {
+                set fall $last
+            }
+            set spill [integral $tf_ratio $boundary $fall]
+        }
+        lappend spills $spill
+    }
+
     set results {}
     set notes {}
     for {set frame 0} {$frame < $count} {incr frame} {
@@ -255,7 +272,11 @@ proc frames::measure {schedule} {
         set window [expr {$start + $window_start}]
 
         # Check T_f against the schedule
-        set tf [integral $tf_ratio $start $end]
+        set tf [expr {[integral $tf_ratio $start $end] - [lindex $spills $frame]
+            + [lindex $spills $frame+1]}]
+        if {[lindex $spills $frame+1] > $tf_tolerance} {
+            lappend notes "note: frame $frame: TF is still high at the frame end and falls [format %.4f [lindex $spills $frame+1]] us into the next frame"
+        }
         set scheduled [lindex $schedule $frame]
         if {abs($tf - $scheduled) > $tf_tolerance} {
             error "frame $frame: T_f reads [format %.4f $tf] us against $scheduled us scheduled, so the log does not belong to this schedule"
@@ -408,13 +429,29 @@ proc frames::main {argv} {
             tst_fall_us [fixed $latest 4] missing_pulses $missing \
             recovery_margin_us [fixed $margin 4] cmp_to_tst_us $delay
     } else {
-        # Compare the last frame with frame 1, which has the same T_f
+        # Compare the frame after each out-of-range frame with frame 1,
+        # which has the same T_f, and keep the worst
         set first [lindex $schedule 1]
-        if {[lindex $schedule end] != $first} {
-            error "overrange needs the last frame's T_f equal to frame 1's ($first us), got [lindex $schedule end] us"
+        if {$first > $in_range} {
+            error "overrange needs frame 1 in range, as the reference, got $first us"
         }
-        set difference [expr {[dict get [lindex $results end] tst] - [dict get [lindex $results 1] tst]}]
-        set error_ns [expr {1000.0 * abs($difference) / $design_factor}]
+        set errors {}
+        for {set frame 2} {$frame < $count} {incr frame} {
+            set tf [lindex $schedule $frame]
+            if {$tf <= $in_range} continue
+            set next [expr {$frame + 1}]
+            if {$next >= $count || [lindex $schedule $next] != $first} {
+                error "overrange needs frame 1's T_f ($first us) after the out-of-range frame $frame, got '[lindex $schedule $next]'"
+            }
+            set difference [expr {[dict get [lindex $results $next] tst] - [dict get [lindex $results 1] tst]}]
+            set error [expr {1000.0 * abs($difference) / $design_factor}]
+            lappend errors $error
+            lappend lines [format "frame %d: error_ns %s after T_f %s us" $next [fixed $error 4] $tf]
+        }
+        if {![llength $errors]} {
+            error "overrange needs an out-of-range frame (T_f above $in_range us) after frame 1"
+        }
+        set error_ns [tcl::mathfunc::max {*}$errors]
 
         # Count in-range frames without exactly one pulse
         set missing 0

@@ -1,7 +1,14 @@
-Stretcher recovery from an out-of-range T_f
-* Frames of 192 us at T_f = 8, 8, 150 and 8 us in one run. The 150 us frame
-* collapses V_f to the clamp level and its TST is ended by the next PRE.
-* benches/frames.tcl compares the last frame's T_st with the second's.
+Stretcher recovery from out-of-range T_f
+* Frames of 192 us at T_f = 8, 8, 150, 8, 177, 8, 184 and 8 us in one run.
+* Each out-of-range frame is followed by an 8 us frame, which
+* benches/frames.tcl compares with frame 1; switch_overrange reads the worst.
+*   150 us: V_f collapses to the clamp level, and the next PRE ends TST.
+*   177 us: TF falls at 191 us, 1 us before the next PRE, so the mirror's
+*           gate has the least time to settle before the next TF.
+*   184 us: TF falls 6 us into the next PRE, which holds the flip-flop in
+*           reset, so that frame gives no pulse of its own.
+* The 150 us frame's disturbance has settled through two frames before the
+* 177 us one, and likewise before the 184 us one.
 
 Xdut VDD VSS IBIAS PRE TF TST stretcher
 Vdd VDD 0 {vdd}
@@ -16,7 +23,11 @@ Vtf TF 0 PWL(
 + 14u 0 14.01u {vdd} 22u {vdd} 22.01u 0
 + 206u 0 206.01u {vdd} 214u {vdd} 214.01u 0
 + 398u 0 398.01u {vdd} 548u {vdd} 548.01u 0
-+ 590u 0 590.01u {vdd} 598u {vdd} 598.01u 0)
++ 590u 0 590.01u {vdd} 598u {vdd} 598.01u 0
++ 782u 0 782.01u {vdd} 959u {vdd} 959.01u 0
++ 974u 0 974.01u {vdd} 982u {vdd} 982.01u 0
++ 1166u 0 1166.01u {vdd} 1350u {vdd} 1350.01u 0
++ 1358u 0 1358.01u {vdd} 1366u {vdd} 1366.01u 0)
 
 * Tighten the tolerances for the flip-flop's latches, whose nodes hold a
 * few fC. With ngspice's defaults (reltol 1e-3, chgtol 1e-14) the extracted
@@ -30,7 +41,7 @@ Vtf TF 0 PWL(
 set numdgt = 12
 set wr_singlescale
 set wr_vecnames
-tran 100n 768u 0 100n
+tran 100n 1536u 0 100n
 wrdata frames.dat v(vdd) v(tf) v(tst) v(xdut.cmp)
 .endc
 .end

@@ -82,12 +82,12 @@ The three cases below were found by reading the plan. S1 and S3 are measured on 
    * - S3
      - At T_f = 150 us V_f collapses and the I_f sink leaves saturation. When TF falls the sink saturates again and disturbs the shared mirror gate, which recovers slowly. I_f is then several percent high in the next valid conversion (over 250 ns at the input at T_f = 8 us).
      - The drain of the I_f sink is clamped so that the sink stays saturated when V_f collapses. A bench with T_f = 150 us followed by T_f = 8 us holds the second T_st to the INL limit.
-     - Row switch_overrange on the extracted stretcher: ``benches/overrange.sp`` runs T_f = 8, 8, 150 and 8 us, and the last T_st differs from the second by at most 48.7 ns at the input (sf_1v14_85c), against 250 ns, with PRE of 12 us and TF falling 28 us before the next PRE (184.2 ns at sf_1v26_85c with PRE of 4 us). The clamp's tracking bias, two diodes of the fingers' length in series fed 12.5 nA, holds the sinks' drains at the clamp level. The diodes are 3 um wide against the fingers' 1 um: at 1 um the level sat 60 mV below the I_f sink's drain at 1.14 V and -40 C, the fingers took about a tenth of I_f, and the factor read 14.59 at fs_1v14_m40c. Without the clamp, the mirror alone gave 654 to 802 ns (``benches/overrange_mirror.sp``, kept as a study).
+     - Row switch_overrange on the extracted stretcher: ``benches/overrange.sp`` runs T_f = 8, 8, 150, 8, 177, 8, 184 and 8 us, and the 8 us frame after each out-of-range one differs from the second frame by at most 28.0 ns at the input (fs_1v14_m40c), against 250 ns. The clamp's bias is a replica of the main switch (``hm_clamp_bias``), so the level follows the sink's drain: 0.289 to 0.508 V over the corners, 0.22 to 0.29 V below the drain, and the clamp takes at most 0.036% of I_f in normal operation (rows switch_clamp_level and switch_clamp_share). The first bias, two diodes of the fingers' length from VSS, left 184.2 ns at sf_1v26_85c on the 150 us schedule with PRE of 4 us, and up to 80.9 ns on the three schedules with PRE of 12 us. Without the clamp, the mirror alone gave 654 to 802 ns (``benches/overrange_mirror.sp``, kept as a study).
 
 Review of the built stretcher
 -----------------------------
 
-The built stretcher was probed once more with new Monte Carlo seeds and with decks derived from the sign-off's overrange deck. H1 and H2 are fixed. The others need the benches and design changes named below, which are not built yet.
+The built stretcher was probed once more with new Monte Carlo seeds and with decks derived from the sign-off's overrange deck. H1, H2 and R1 are fixed. The others need the benches and design changes named below, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +107,8 @@ The built stretcher was probed once more with new Monte Carlo seeds and with dec
      - precharge_leakage reads -0.671% at fs_1v26_85c and -0.193% at ff_1v26_85c, and ``benches/precharge_charge.sp``, the charge on ideal node trajectories, reads -0.678% at fs_1v26_85c (``tests/test_precharge.tcl``). stretch_factor_hot reads 15.741 to 16.236 in ``signoff run signoff/stretcher.toml``. With 40 samples of the full sweep at fs_1v26_85c the factor's sigma/mean is 0.626% (15.744 to 16.239), and at ff_1v26_85c 0.535% (15.809 to 16.226), none outside the band. The attempts and their figures are in the README (Precharge switches).
    * - R1
      - Frames of T_f = 8, 8, 185 and 8 us at sf_1v26_85c give 263 ns of error against 250 ns. The clamp holds the I_f sink's drain near 0.19 V when hot.
-     - A clamp level that tracks the sink's operating drain voltage, and an overrange bench with three out-of-range schedules.
-     - Not built yet. switch_overrange runs the 150 us schedule only.
+     - The clamp bias is a replica of the main switch: two regular threshold nfet_01v8 of W = 0.42 um, L = 12 um in series from VDD, a low threshold diode that lifts VCLAMP above the replica's source, and regular threshold clamp fingers, so that the level follows V(TF) less the main switch's gate voltage. The overrange bench runs three out-of-range schedules.
+     - switch_overrange reads 15.2 ns after 150 us, 27.1 ns after 177 us (TF falls 1 us before the next PRE) and 28.0 ns after 184 us (TF falls inside it), all at fs_1v14_m40c. ``benches/clamp.sp`` prints the level at every corner, at least 0.346 V when hot (fs_1v14_85c), and the clamp's share of I_f, at most 0.036% (ss_1v14_85c); ``tests/test_clamp.tcl`` compares the level at tt with a calculation from three lone devices (0.4027 V against 0.4058 V).
    * - R2
      - A 2.5 kHz square wave drifts against the 192 us frame, so a ripple bench would mix edge phase with the order of T_f.
      - The ripple bench locks its edges to its frames and fits rising-edge and falling-edge frames apart.
@@ -144,7 +144,7 @@ Each primitive has a test cell that passes signoff's drc, lvs and pex, and rows 
      - 0.0236% with 40 samples and 0.0227% with 300, against 0.0235% from the kit's mismatch coefficient.
    * - switch_injection
      - The part of the opening step of a 1 pF node that depends on its voltage, over VDD - 0.4 V to VDD. The factor budget gives injection 0.5%, which is 2 mV over the 0.4 V swing.
-     - 0.0593 mV at sf_1v14_85c.
+     - 0.0591 mV at sf_1v14_85c.
    * - switch_leakage
      - The off-state current into the capacitor node at ff_1v26_85c, at most 5 pA. It moves the factor by 16 I_leak / I_f, 0.16% at the limit.
      - 2.04 pA.

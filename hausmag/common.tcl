@@ -240,3 +240,24 @@ proc hausmag::centre_y {box} {expr {([lindex $box 1] + [lindex $box 3]) / 2.0}}
 namespace eval hausmag {
     namespace export hwire vwire centre_x centre_y
 }
+
+# Run a local interconnect stub at x from y1 to y2, with a contact to the
+# metal 1 track whose lower edge is at track_y
+proc hausmag::track_stub {x y1 y2 track_y} {
+    paint_box li [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    paint_box mcon [expr {$x - 0.085}] [expr {$track_y + 0.065}] [expr {$x + 0.085}] [expr {$track_y + 0.235}]
+}
+
+# Draw one metal 1 track per net, rail um high from the net's track height,
+# as long as the contacts in reach (net to their x) need; return the bars
+proc hausmag::track_bars {reach track rail} {
+    set bars [dict create]
+    dict for {net places} $reach {
+        set y [dict get $track $net]
+        set bar [list [expr {[tcl::mathfunc::min {*}$places] - 0.2}] $y \
+            [expr {[tcl::mathfunc::max {*}$places] + 0.2}] [expr {$y + $rail}]]
+        paint_box m1 {*}$bar
+        dict set bars $net $bar
+    }
+    return $bars
+}

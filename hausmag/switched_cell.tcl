@@ -3,6 +3,7 @@
 proc hausmag::switched_cell {args} {
     set o [options hausmag::switched_cell {
         cell "" w 0.84 l 0.35 cap_slices 1 units 4 spacing 0.3 ring_width 0.5
+        clamp_model nfet_01v8
     } $args]
     dict with o {}
 
@@ -20,6 +21,9 @@ proc hausmag::switched_cell {args} {
         if {abs($value * 100 - round($value * 100)) > 1e-6} {
             error "$me: $name $value um is not a multiple of 0.01 um, so its half would leave the 5 nm grid"
         }
+    }
+    if {$clamp_model ni {nfet_01v8 nfet_01v8_lvt}} {
+        error "$me: -clamp_model must be nfet_01v8 or nfet_01v8_lvt, got '$clamp_model'"
     }
     foreach {name value} [list cap_slices $cap_slices units $units] {
         if {![string is integer -strict $value] || $value < 1} {
@@ -52,20 +56,23 @@ proc hausmag::switched_device {w l nf} {
 }
 
 # Plan the row from left to right: the clamp, the dump switch, then one
-# slice (main finger and its dummy) per capacitor slice
-proc hausmag::switched_plan {w l slices units} {
+# slice (main finger and its dummy) per capacitor slice. A regular
+# threshold clamp stands 1 um from the low threshold dump switch, which
+# keeps the low threshold implant clear of its gates.
+proc hausmag::switched_plan {w l slices units clamp_model} {
     set clamp [switched_device 1.0 1.0 $units]
     set dump [switched_device $w $l $slices]
     set main [switched_device $w $l 1]
     set dummy [switched_device [expr {$w / 2.0}] $l 1]
     set gap 0.3
+    set clamp_gap [expr {$clamp_model eq "nfet_01v8_lvt" ? $gap : 1.0}]
 
     set row {}
     set x 0.0
-    foreach {kind device} [list clamp $clamp dump $dump] {
+    foreach {kind device after} [list clamp $clamp $clamp_gap dump $dump $gap] {
         set x [expr {$x + [dict get $device half]}]
         lappend row [list $kind $x]
-        set x [expr {$x + [dict get $device half] + $gap}]
+        set x [expr {$x + [dict get $device half] + $after}]
     }
     for {set s 0} {$s < $slices} {incr s} {
         foreach {kind device} [list main $main dummy $dummy] {
@@ -76,6 +83,26 @@ proc hausmag::switched_plan {w l slices units} {
     }
     dict create devices [dict create clamp $clamp dump $dump main $main dummy $dummy] \
         row $row width [expr {$x - $gap}]
+}
+
+# Place a device's cell at x with its diffusion top at y = 0, join its gate
+# contacts and run a stub from each gate up to the track at track_y; return
+# the gates' x
+proc hausmag::row_device {cell x device track_y rail} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [expr {round($x / 0.005)}] \
+        [expr {round(-[dict get $device top] / 0.005)}]
+    set gates [dict get $device gates]
+    set half_l [expr {[dict get $device l] / 2.0}]
+    paint_box li [expr {$x + [lindex $gates 0] - $half_l}] 0.19 \
+        [expr {$x + [lindex $gates end] + $half_l}] 0.36
+    set places {}
+    foreach gate $gates {
+        set cx [expr {$x + $gate}]
+        track_stub $cx 0.19 [expr {$track_y + $rail}] $track_y
+        lappend places $cx
+    }
+    return $places
 }
 
 # Net of each source or drain strip: the clamp keeps VDD at its even strips,
@@ -95,17 +122,18 @@ proc hausmag::switched_strip_nets {kind nf} {
 
 proc hausmag::switched_draw {o} {
     dict with o {}
-    set plan [switched_plan $w $l $cap_slices $units]
+    set plan [switched_plan $w $l $cap_slices $units $clamp_model]
     set devices [dict get $plan devices]
     set gate_nets {clamp VCLAMP dump EN_B main EN dummy EN_B}
 
     # Draw each device in a cell of its own, since the kit draws at the origin
     dict for {kind device} $devices {
+        set model [expr {$kind eq "clamp" ? $clamp_model : "nfet_01v8_lvt"}]
         in_cell ${cell}_$kind {
-            set parameters [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] [dict create \
+            set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] [dict create \
                 w [dict get $device w] l [dict get $device l] nf [dict get $device nf] \
                 guard 0 full_metal 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]]
-            sky130::sky130_fd_pr__nfet_01v8_lvt_draw $parameters
+            sky130::sky130_fd_pr__${model}_draw $parameters
         }
     }
 
@@ -133,26 +161,9 @@ proc hausmag::switched_draw {o} {
         foreach placed [dict get $plan row] {
             lassign $placed kind x
             set device [dict get $devices $kind]
-            set top [dict get $device top]
             set bottom [expr {-[dict get $device w]}]
-
-            # Place the device with its diffusion top at y = 0
-            box 0 0 0 0
-            getcell ${cell}_$kind child 0 0 parent [expr {round($x / 0.005)}] \
-                [expr {round(-$top / 0.005)}]
-
-            # Join the gate contacts and run a stub from each gate up to its track
-            set gates [dict get $device gates]
-            set half_l [expr {[dict get $device l] / 2.0}]
-            set gate_x1 [expr {$x + [lindex $gates 0] - $half_l}]
-            set gate_x2 [expr {$x + [lindex $gates end] + $half_l}]
-            paint_box li $gate_x1 0.19 $gate_x2 0.36
             set net [dict get $gate_nets $kind]
-            set y [dict get $track $net]
-            foreach gate $gates {
-                set cx [expr {$x + $gate}]
-                paint_box li [expr {$cx - 0.085}] 0.19 [expr {$cx + 0.085}] [expr {$y + $rail}]
-                paint_box mcon [expr {$cx - 0.085}] [expr {$y + 0.065}] [expr {$cx + 0.085}] [expr {$y + 0.235}]
+            foreach cx [row_device ${cell}_$kind $x $device [dict get $track $net] $rail] {
                 dict lappend reach $net $cx
             }
 
@@ -160,21 +171,15 @@ proc hausmag::switched_draw {o} {
             foreach strip [dict get $device strips] net [switched_strip_nets $kind [dict get $device nf]] {
                 set cx [expr {$x + $strip}]
                 set y [dict get $track $net]
-                paint_box li [expr {$cx - 0.085}] $y [expr {$cx + 0.085}] [expr {$bottom - 0.02}]
-                paint_box mcon [expr {$cx - 0.085}] [expr {$y + 0.065}] [expr {$cx + 0.085}] [expr {$y + 0.235}]
+                track_stub $cx $y [expr {$bottom - 0.02}] $y
                 dict lappend reach $net $cx
             }
         }
 
         # Draw the tracks on metal 1, each as long as its contacts need, with its label
-        set ports [dict create]
-        dict for {net places} $reach {
-            set y [dict get $track $net]
-            set bar [list [expr {[tcl::mathfunc::min {*}$places] - 0.2}] $y \
-                [expr {[tcl::mathfunc::max {*}$places] + 0.2}] [expr {$y + $rail}]]
-            paint_box m1 {*}$bar
+        set ports [track_bars $reach $track $rail]
+        dict for {net bar} $ports {
             port_box $net m1 {*}$bar
-            dict set ports $net $bar
         }
 
         # Label the ring net in this cell too
@@ -188,7 +193,8 @@ proc hausmag::switched_draw {o} {
     set fingers [dict create]
     dict for {kind device} $devices {
         dict set fingers $kind [dict create count [expr {$kind in {main dummy} ? $cap_slices : [dict get $device nf]}] \
-            w [dict get $device w] l [dict get $device l]]
+            w [dict get $device w] l [dict get $device l] \
+            model [expr {$kind eq "clamp" ? $clamp_model : "nfet_01v8_lvt"}]]
     }
     return [dict create cell $cell bbox [dict get $ring bbox] ports $result fingers $fingers]
 }

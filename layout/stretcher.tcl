@@ -42,81 +42,13 @@ proc built_part {cell} {
     return [dict create cell $cell bbox $bbox ports $ports]
 }
 
-# Draw the clamp's bias: two nfet_01v8_lvt of L = 1 um, like the clamp
-# fingers, stacked as diodes in one ptap ring. The upper device's gate and
-# drain are VCLAMP, and the lower one sets the clamp level at MID. Both are
-# w wide against the fingers' 1 um, which puts the level 2 n U_T ln(w)
-# below the lower device's gate voltage at the fingers' current density.
-proc clamp_bias_draw {cell w} {
-    set pitch 2.0
-    hausmag::in_cell ${cell}_device {
-        sky130::sky130_fd_pr__nfet_01v8_lvt_draw [dict merge \
-            [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] \
-            [dict create w $w l 1 nf 1 guard 0 topc 1 botc 0 full_metal 0 viasrc 0 viadrn 0 viagate 0]]
-    }
-
-    # Read the kit's geometry: diffusion centred 0.155 um below the origin,
-    # gate contact 0.19 to 0.36 um above the diffusion
-    set top [expr {$w / 2.0 - 0.155}]
-    set bottom [expr {-$w / 2.0 - 0.155}]
-    set pad1 [expr {$top + 0.19}]
-    set pad2 [expr {$top + 0.36}]
-    set strap1 [expr {$bottom - 0.295}]
-    set strap2 [expr {$bottom - 0.125}]
-    set content [list -1.0 [expr {$bottom - 0.445}] [expr {$pitch + 1.0}] [expr {$top + 0.6}]]
-    set ring [hausmag::guard_ring -cell ${cell}_ring -box $content -kind ptap -net VSS \
-        -width 0.5 -spacing 0.3]
-    lassign [dict get $ring inner] - - ring_x2 -
-
-    set ports [hausmag::in_cell $cell {
-        hausmag::place ${cell}_ring
-        foreach x [list 0 $pitch] {
-            box 0 0 0 0
-            getcell ${cell}_device child 0 0 parent [expr {round($x / 0.005)}] 0
-        }
-
-        # Tie the upper device's drain column to its gate
-        hausmag::paint_box li -0.73 [expr {$bottom + 0.055}] -0.56 $pad2
-        hausmag::paint_box li -0.73 $pad1 -0.42 $pad2
-
-        # Join MID: the upper source, the lower drain and the lower gate
-        hausmag::paint_box li 0.56 $strap1 0.73 [expr {$top - 0.065}]
-        hausmag::paint_box li [expr {$pitch - 0.73}] $strap1 [expr {$pitch - 0.56}] $pad2
-        hausmag::paint_box li 0.56 $strap1 [expr {$pitch - 0.56}] $strap2
-        hausmag::paint_box li [expr {$pitch - 0.73}] $pad1 [expr {$pitch - 0.42}] $pad2
-
-        # Run the lower source to the ring
-        set y [expr {$bottom + $w / 2.0}]
-        hausmag::paint_box li [expr {$pitch + 0.56}] [expr {$y - 0.085}] [expr {$ring_x2 + 0.25}] [expr {$y + 0.085}]
-        hausmag::paint_box li [expr {$pitch + 0.56}] [expr {$bottom + 0.055}] [expr {$pitch + 0.73}] [expr {$top - 0.065}]
-
-        # Bring VCLAMP to metal 1 on the upper drain
-        hausmag::via_stack -0.645 [expr {$y - 0.045}] li m1
-        set ports [dict create VCLAMP [list -0.805 [expr {$y - 0.205}] -0.485 [expr {$y + 0.115}]]]
-        hausmag::port_box VCLAMP m1 {*}[dict get $ports VCLAMP]
-        set side [dict get $ring ports VSS]
-        hausmag::paint_box m1 {*}$side
-        hausmag::port_box VSS m1 {*}$side
-        dict set ports VSS $side
-        set ports
-    }]
-    return [dict create cell $cell bbox [dict get $ring bbox] ports $ports]
-}
-
-# Draw the clamp's bias 3 um wide, so that the clamp level sits 2 n U_T ln 3
-# (about 57 mV at -40 C) below a finger's gate voltage at 12.5 nA. At 1 um
-# the fingers took up to 10% of I_f at 1.14 V and -40 C, where the I_f
-# sink's drain sits only 60 mV above the level.
-set clamp_bias_w 3
-
 # Draw the stretcher's own parts: the mirror with two units that feed the
-# PMOS bias, the PMOS bias of the comparator and the clamp, the clamp's
-# bias and the I_st switched cell
+# PMOS bias, the PMOS bias of the comparator and the clamp, and the I_st
+# switched cell
 set mirror [hausmag::mirror -cell stretcher_mirror -device nfet_01v8_lvt -w 2 -l 20 -series 7 \
     -units {IBIAS 1 PB 2 F 4 ST 1} -diode IBIAS -dummies 1 -source VSS]
 set pbias [hausmag::mirror -cell stretcher_pbias -device pfet_01v8_lvt -w 0.42 -l 20 -series 2 \
     -units {PB 2 CB 1 VCLAMP 1} -diode PB -dummies 1]
-set clamp [clamp_bias_draw stretcher_clamp $clamp_bias_w]
 set switch_st [hausmag::switched_cell -cell hm_switch_st -w 0.84 -l 0.35 -cap_slices 4 -units 1]
 foreach name {mirror pbias} {
     puts "stretcher $name rows: [dict get [set $name] order]"
@@ -127,6 +59,7 @@ set array [built_part hm_cap_array]
 set comparator [built_part hm_comparator]
 set switch_f [built_part hm_switch]
 set precharge [built_part hm_precharge]
+set clamp [built_part hm_clamp_bias]
 set row [built_part hm_digital_row]
 
 # The trim capacitor of V_st, one MIM unit of the kit's cap_mim_m3_1 of
@@ -143,11 +76,12 @@ load stretcher -silent
 
 # Place the parts. The mirror lies along the bottom and the array above its
 # left end, turned so that its leads face the hub on its right. The hub
-# holds the switched cells, the precharge switches and the clamp's bias,
-# each next to the node that it serves, and the comparator stands right of
-# the hub with in+ level with C_f's lead. The PMOS bias sits between the
-# mirror's bars and the comparator, and the digital row lies above the hub,
-# turned over so that its outputs face down.
+# holds the switched cells and the precharge switches, each next to the
+# node that it serves, and the comparator stands right of the hub with in+
+# level with C_f's lead. The PMOS bias sits between the mirror's bars and
+# the comparator, the clamp's bias stands upright right of the mirror,
+# under the comparator, and the digital row lies above the hub, turned over
+# so that its outputs face down.
 set mirror [hausmag::place_at $mirror 0 0 0]
 set array_y [expr {[part_height $mirror] + 2.0}]
 set array [hausmag::place_at $array 90v 0 $array_y]
@@ -163,7 +97,7 @@ set switch_st [hausmag::place_at $switch_st 0 [expr {$hub_x + 1.0}] [expr {$vst_
 set precharge_y [hausmag::snap [expr {$vf_y - 0.5 - [part_height $precharge]}]]
 set precharge [hausmag::place_at $precharge 0 [expr {$hub_x + 3.9}] $precharge_y]
 set switch_f [hausmag::place_at $switch_f 0 [expr {$hub_x + 6.0}] [expr {$vf_y + 3.0}]]
-set clamp [hausmag::place_at $clamp 0 [expr {$hub_x + 10.0}] [expr {$vst_y - 12.0}]]
+set clamp [hausmag::place_at $clamp 90 [expr {[lindex [dict get $mirror bbox] 2] + 4.0}] 1.0]
 set row_x [hausmag::snap [expr {[bar_x $switch_f EN] - ([bar_x $row TF] - [lindex [dict get $row bbox] 0])}]]
 set row_y [expr {[lindex [dict get $comparator bbox] 3] + 2.2}]
 set row [hausmag::place_at $row v $row_x $row_y]
@@ -285,8 +219,18 @@ vwire m3 $right $y $ibias_y
 stack $right $ibias_y m2 m3
 hwire m2 $ibias_y [left_of $comparator IBIAS] $right
 
-# Take VCLAMP over the PMOS bias to the clamp's bias, then up the hub's
-# left side to both switched cells
+# Tap CB for the clamp's bias, down from that line just right of the
+# clamp's bias, clear of its VCLAMP lane, and in on metal 2
+set x [expr {[lindex [dict get $clamp bbox] 2] + 0.6}]
+set cb_y [bar_y $clamp CB]
+stack $x $y m2 m3
+vwire m3 $x $cb_y $y
+stack $x $cb_y m2 m3
+hwire m2 $cb_y [bar_x $clamp CB] $x
+stack [bar_x $clamp CB] $cb_y m1 m2
+
+# Take VCLAMP over the PMOS bias, left to the hub's lane up to both
+# switched cells and right to the clamp's bias
 set x [bar_x $pbias VCLAMP]
 set y1 [expr {[lindex [port_of $pbias VCLAMP] 1] + 0.6}]
 set line_y [expr {([top_of $pbias] + [bottom_of $comparator]) / 2.0}]
@@ -295,7 +239,7 @@ set clamp_x [bar_x $clamp VCLAMP]
 stack $x $y1 m1 m3
 vwire m3 $x $y1 $line_y
 stack $x $line_y m2 m3
-hwire m2 $line_y $lane_x $x
+hwire m2 $line_y $lane_x $clamp_x
 stack $clamp_x $line_y m2 m3
 vwire m3 $clamp_x [bar_y $clamp VCLAMP] $line_y
 stack $clamp_x [bar_y $clamp VCLAMP] m1 m3
@@ -409,13 +353,21 @@ hwire m2 $y $x $vdd_x
 stack $vdd_x $y m2 m3
 set rail_y [bar_y $row VDD]
 vwire m3 $vdd_x $y $block_top 0.8
+
+# Tap that line for the clamp's bias, whose replica hangs from VDD
+set x [bar_x $clamp VDD]
+stack $x $y m2 m3
+vwire m3 $x [bar_y $clamp VDD] $y
+stack $x [bar_y $clamp VDD] m1 m3
 set y [bar_y $comparator VDD]
 set x [expr {[right_of $comparator VDD] - 0.3}]
 stack $x $y m1 m2
 hwire m2 $y $x $vdd_x
 stack $vdd_x $y m2 m3
 set vdd_pin [list [expr {$vdd_x - 0.4}] [expr {$block_top - 0.5}] [expr {$vdd_x + 0.4}] $block_top]
-set lane_vdd [expr {$lane_pre_b + 1.4}]
+# The lane lands on the digital row's VDD rail just inside its ring, and
+# on the I_f cell's VDD bar below
+set lane_vdd [expr {[lindex [dict get $row bbox] 0] + 1.08}]
 stack $lane_vdd $rail_y m1 m3
 set x [expr {[left_of $comparator VDD] + 0.3}]
 stack $x $y m1 m2
@@ -437,8 +389,8 @@ set mirror_top [top_of $mirror]
 foreach x {2.0 40.0 76.0} {
     strap $x [expr {$mirror_top - 0.5}] [expr {$x + 0.5}] [expr {$array_y + 0.5}]
 }
-set x [expr {[bar_x $clamp VSS] - 0.25}]
-strap $x [expr {$mirror_top - 0.5}] [expr {$x + 0.5}] [expr {[bottom_of $clamp] + 0.5}]
+set y [expr {[bottom_of $clamp] + 0.25}]
+strap [expr {[lindex [dict get $mirror bbox] 2] - 0.5}] $y [expr {[lindex [dict get $clamp bbox] 0] + 0.5}] [expr {$y + 0.5}]
 set array_right [lindex [dict get $array bbox] 2]
 foreach cell [list $switch_st $switch_f] {
     set y [expr {[bottom_of $cell] + 0.1}]

@@ -52,14 +52,14 @@ proc frame_lines {output} {
 }
 
 # Check one frame line against {tf tst pulses fall}
-proc frame_is {output frame expected} {
+proc frame_is {output frame expected {tf_tolerance 1e-4}} {
     set lines [frame_lines $output]
     if {![dict exists $lines $frame]} {
         return "no line for frame $frame"
     }
     lassign [dict get $lines $frame] tf tst pulses fall
     lassign $expected want_tf want_tst want_pulses want_fall
-    expr {[test::near $tf $want_tf 1e-4] && [test::near $tst $want_tst 1e-3]
+    expr {[test::near $tf $want_tf $tf_tolerance] && [test::near $tst $want_tst 1e-3]
         && $pulses == $want_pulses && [test::near $fall $want_fall 1e-3]
         ? 1 : "frame $frame: $tf $tst $pulses $fall"}
 }
@@ -70,6 +70,15 @@ proc refused {result} {
     expr {$code != 0 && [string match *frames.tcl:* $output]
         && ![regexp -line {^\s*\w+\s*=} $output] && ![regexp -line {^frame \d+:} $output]
         ? 1 : "exit $code: $output"}
+}
+
+# A log refused with a message that matches a pattern
+proc refused_for {result pattern} {
+    set check [refused $result]
+    if {$check ne "1"} {
+        return $check
+    }
+    expr {[regexp -- $pattern [lindex $result 1]] ? 1 : [lindex $result 1]}
 }
 
 # Ideal sweep: T_st = 16 T_f + 5 us; frame 1's TF falls at 198.5 us and CMP
@@ -258,6 +267,94 @@ test::case over_nopulse {
 }
 test::case over_oor_nopulse {
     agree [overrange over_oor_nopulse] {tst_error_ns 250 1e-3 missing_pulses 0 0}
+}
+
+# Read the error lines as a dict of frame to {error_ns tf}
+proc error_lines {output} {
+    set lines {}
+    foreach {- frame error tf} [regexp -all -inline -line \
+        {^frame (\d+): error_ns (\S+) after T_f (\S+) us$} $output] {
+        dict set lines $frame [list $error $tf]
+    }
+    return $lines
+}
+
+# Check the error lines against a list of frame, error_ns and T_f
+proc errors_are {output expected} {
+    set lines [error_lines $output]
+    set wrong {}
+    foreach {frame error tf} $expected {
+        if {![dict exists $lines $frame]} {
+            lappend wrong "no error line for frame $frame"
+            continue
+        }
+        lassign [dict get $lines $frame] got_error got_tf
+        if {![test::near $got_error $error 1e-3] || $got_tf != $tf} {
+            lappend wrong "frame $frame: $got_error after $got_tf"
+        }
+    }
+    if {[dict size $lines] != [llength $expected] / 3} {
+        lappend wrong "[dict size $lines] error lines"
+    }
+    expr {[llength $wrong] ? $wrong : 1}
+}
+
+# Three schedules in one log: T_f of 150 us, 185 us (TF falls 1 us before
+# the next frame) and 188 us (TF falls 2 us into the next PRE), each
+# followed by an 8 us frame whose T_st is compared with frame 1's 133 us.
+# The worst error comes after the first schedule, then after the last.
+set schedules {8 8 150 8 185 8 188 8}
+foreach {name shifts errors} {
+    over_worst_first {4.1 -3.9 2} {3 256.25 150 5 243.75 185 7 125 188}
+    over_worst_last {3.9 -2 -4.1} {3 243.75 150 5 125 185 7 256.25 188}
+} {
+    set result [frames overrange $name {*}$schedules]
+    test::case $name {agree $result {tst_error_ns 256.25 1e-3 missing_pulses 0 0}}
+    test::case ${name}_errors {errors_are [lindex $result 1] $errors}
+    test::case ${name}_frames {
+        set bad {}
+        foreach frame {2 3 4 5} expected [list {150 36 1 192.01} \
+            [list 8 [expr {133 + [lindex $shifts 0]}] 1 [expr {147 + [lindex $shifts 0]}]] \
+            {185 1 1 192.01} \
+            [list 8 [expr {133 + [lindex $shifts 1]}] 1 [expr {147 + [lindex $shifts 1]}]]] {
+            set check [frame_is [lindex $result 1] $frame $expected]
+            if {$check ne "1"} {lappend bad $check}
+        }
+        expr {[llength $bad] ? $bad : 1}
+    }
+}
+
+# In over_worst_last the 188 us pulse reads whole in frame 6, with no TST
+# pulse, and frame 7 reads its own 8 us. The spill is taken up to TF's half-supply crossing,
+# so the lower half of the 1 ns fall (0.125 ns) stays in frame 7.
+test::case over_spill_frames {
+    set output [lindex $result 1]
+    set shift [lindex $shifts 2]
+    set check [frame_is $output 6 {188 0 0 0} 1e-3]
+    expr {$check eq "1"
+        ? [frame_is $output 7 [list 8 [expr {133 + $shift}] 1 [expr {147 + $shift}]] 1e-3]
+        : $check}
+}
+test::case over_spill_note {
+    set notes [regexp -all -inline -line {^note: frame \d+: TF is still high.*$} [lindex $result 1]]
+    expr {[llength $notes] == 1 && [regexp {^note: frame 6: TF .* falls (\S+) us into} \
+        [lindex $notes 0] -> spill] && [test::near $spill 2 1e-3] ? 1 : $notes}
+}
+
+# Schedules that overrange refuses, each for its own reason: the 185 us
+# frame last, the 185 us frame followed by 4 us between two good
+# schedules, frame 1 out of range, and no out-of-range frame at all
+test::case over_oor_last {
+    refused_for [frames overrange over_oor_last 8 8 150 8 185] {out-of-range frame 4\M}
+}
+test::case over_oor_then4 {
+    refused_for [frames overrange over_oor_then4 8 8 150 8 185 4 188 8] {out-of-range frame 4, got '4'}
+}
+test::case over_oor_first {
+    refused_for [frames overrange over_oor_first 8 150 8] {frame 1 in range}
+}
+test::case over_none {
+    refused_for [frames overrange ideal {*}$sweep] {needs an out-of-range frame}
 }
 
 # Start and end within 1 ns are read; past it they are refused

@@ -39,8 +39,22 @@ test::case netlist_switch_ports {
 }
 test::case netlist_switch_devices {
     set devices [regexp -all -line {^XM\S+ .*sky130_fd_pr__nfet_01v8_lvt } $text]
+    set clamps [regexp -all -line {^XMclamp\d VDD VCLAMP SINK VSS sky130_fd_pr__nfet_01v8 L=1 W=1 } $text]
     set dummies [regexp -all -line {^XMdummy CAP EN_B CAP VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 } $text]
-    expr {$devices == 7 && $dummies == 1 ? 1 : "$devices devices, $dummies dummies"}
+    expr {$devices == 3 && $clamps == 4 && $dummies == 1 ? 1 : "$devices devices, $clamps clamps, $dummies dummies"}
+}
+
+# The clamp bias netlists with its ports in order: the regular threshold
+# replica, the low threshold diode and the two CB units
+set text [netlist hm_clamp_bias]
+test::case netlist_clamp_bias_ports {
+    regexp -line {^\.subckt hm_clamp_bias VCLAMP CB VDD VSS$} $text
+}
+test::case netlist_clamp_bias_devices {
+    set replica [regexp -all -line {^XMR[AB] \S+ VDD \S+ VSS sky130_fd_pr__nfet_01v8 L=12 W=0.42 } $text]
+    set diode [regexp -all -line {^XMFP VCLAMP VCLAMP R VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 } $text]
+    set sinks [regexp -all -line {^XMS\d R CB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 } $text]
+    expr {$replica == 2 && $diode == 1 && $sinks == 2 ? 1 : "$replica $diode $sinks"}
 }
 
 # The MIM array netlists with its ports in order, one line per unit and the dummies on VSS

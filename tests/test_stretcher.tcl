@@ -51,9 +51,10 @@ test::case sweep_swapped_reads_zero {
         && [test::figure $output missing_pulses] == 10 ? 1 : "$code $output"}
 }
 
-# Overrange on ideal parts: the sinks recover at once, so the second
-# T_st at 8 us equals the first to within the time step
-lassign [frame_run benches/overrange.sp ideal overrange {8 8 150 8}] code output
+# Overrange on ideal parts: the sinks recover at once, so the T_st at 8 us
+# after each of the three out-of-range frames equals frame 1's to within
+# the time step
+lassign [frame_run benches/overrange.sp ideal overrange {8 8 150 8 177 8 184 8}] code output
 test::case overrange_ideal {
     set error [test::figure $output tst_error_ns]
     expr {$code == 0 && [string is double -strict $error] && $error < 10 ? 1 : "$code $error"}

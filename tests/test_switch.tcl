@@ -100,14 +100,4 @@ foreach name {nomodel garbled} {
     test::case leak_$name {refused $result leak_pa}
 }
 
-# Clamp: 1 uA/V from 0.45 V below VCLAMP carries 50 nA at 0.85 - 0.5 = 0.35 V
-lassign [stand_in switch_clamp clamp] code output
-test::case clamp_level_by_hand {
-    set level [test::figure $output clamp_rest_v]
-    set other [test::figure $output clamp_rest_from_vdd_v]
-    expr {$code == 0 && [test::near $level 0.35 1e-3] && [test::near $other 0.35 1e-3]
-        && [test::near [test::figure $output clamp_normal_na] 0 1e-3] ? 1 : "$level $other"}
-}
-test::case clamp_garbled {refused [stand_in switch_clamp garbled] clamp_rest_v}
-
 test::done

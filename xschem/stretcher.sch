@@ -90,42 +90,11 @@ C {devices/lab_pin.sym} 1000 -560 0 0 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 940 -500 0 0 {name=l62 lab=VDD}
 C {devices/lab_pin.sym} 1000 -440 0 0 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 1060 -500 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -500 0 0 {name=MCT
-W=3
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1420 -530 0 1 {name=l65 lab=VCLAMP}
-C {devices/lab_pin.sym} 1380 -500 0 0 {name=l66 lab=VCLAMP}
-C {devices/lab_pin.sym} 1420 -470 0 1 {name=l67 lab=MID}
-C {devices/lab_pin.sym} 1420 -500 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -500 0 0 {name=MCB
-W=3
-L=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1620 -530 0 1 {name=l69 lab=MID}
-C {devices/lab_pin.sym} 1580 -500 0 0 {name=l70 lab=MID}
-C {devices/lab_pin.sym} 1620 -470 0 1 {name=l71 lab=VSS}
-C {devices/lab_pin.sym} 1620 -500 0 1 {name=l72 lab=VSS}
+C {hm_clamp_bias.sym} 1500 -500 0 0 {name=XCL}
+C {devices/lab_pin.sym} 1580 -520 0 1 {name=l65 lab=VCLAMP}
+C {devices/lab_pin.sym} 1420 -520 0 0 {name=l66 lab=CB}
+C {devices/lab_pin.sym} 1500 -580 0 0 {name=l67 lab=VDD}
+C {devices/lab_pin.sym} 1500 -420 0 0 {name=l68 lab=VSS}
 C {hm_switch.sym} 0 -200 0 0 {name=XSF}
 C {devices/lab_pin.sym} 80 -220 0 1 {name=l73 lab=VF}
 C {devices/lab_pin.sym} 80 -180 0 1 {name=l74 lab=SINKF}

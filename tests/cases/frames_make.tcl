@@ -253,6 +253,35 @@ set frames [overrange_frames 0]
 lset frames 1 [frame 4 69.0]
 write over_unequal [render $frames]
 
+# Three out-of-range frames, each followed by an 8 us frame with its T_st
+# shifted by the given us: 150 us, its TST ended by the next PRE; 185 us,
+# whose TF falls 1 us before the next frame; 188 us, whose TF falls 2 us
+# into the next frame's PRE, where TST gives no pulse
+proc overrange_schedules {shifts} {
+    set frames [list [frame 8 133.0] [frame 8 133.0]]
+    foreach out {
+        {tf 150 tst {{156.0 192.01}} cmp {}}
+        {tf 185 tst {{191.0 192.01}} cmp {}}
+        {tf 188 tst {} cmp {}}
+    } shift $shifts {
+        lappend frames $out [frame 8 [expr {133.0 + $shift}]]
+    }
+    return $frames
+}
+
+# Worst error after the first schedule (256.25 ns, then 243.75 and 125 ns),
+# then after the last (243.75, 125, then 256.25 ns)
+write over_worst_first [render [overrange_schedules {4.1 -3.9 2.0}]]
+write over_worst_last [render [overrange_schedules {3.9 -2.0 -4.1}]]
+
+# Schedules that overrange refuses: the 185 us frame last, or followed by
+# 4 us, and frame 1 out of range
+write over_oor_last [render [lrange [overrange_schedules {0 0 0}] 0 4]]
+set frames [overrange_schedules {0 0 0}]
+lset frames 5 [frame 4 69.0]
+write over_oor_then4 [render $frames]
+write over_oor_first [render [lreplace [overrange_frames 0] 1 1]]
+
 # Schedules that the fit or the log cannot serve
 write flat [render [list [frame 8 133.0] [frame 4 69.0] [frame 4 69.0]]]
 

@@ -24,12 +24,26 @@ foreach {name options w l clamp slices} {
         report ${name}_$part [expr {[count $found $key] == $expected}] $found
     }
     report ${name}_nothing_else [expr {[dict size $found] == 4}] $found
+    report ${name}_clamp_regular [expr {[model_count sw_$name $scratch nfet_01v8 VCLAMP] == $clamp
+        && [model_count sw_$name $scratch nfet_01v8_lvt VCLAMP] == 0
+        && [dict get $cell fingers clamp model] eq "nfet_01v8"}] [dict get $cell fingers clamp]
     report ${name}_reported [expr {[dict get $cell fingers dummy w] == $half
         && [dict get $cell fingers main count] == $slices
         && [dict get $cell fingers clamp count] == $clamp}] [dict get $cell fingers]
     report ${name}_ports [expr {[lsort [dict keys [dict get $cell ports]]] eq {CAP EN EN_B SINK VCLAMP VDD VSS}}] \
         [dict keys [dict get $cell ports]]
 }
+
+# A low threshold clamp, as the first build drew it, stands 0.3 um from the
+# dump switch instead of 1 um, so the cell is 0.7 um narrower
+set lvt [hausmag::switched_cell -cell sw_lvt -units 4 -cap_slices 1 -clamp_model nfet_01v8_lvt]
+set found [devices sw_lvt $scratch]
+set regular [hausmag::switched_cell -cell sw_regular -units 4 -cap_slices 1]
+set narrower [expr {([lindex [dict get $regular bbox] 2] - [lindex [dict get $regular bbox] 0])
+    - ([lindex [dict get $lvt bbox] 2] - [lindex [dict get $lvt bbox] 0])}]
+report lvt_clamp_fingers [expr {[model_count sw_lvt $scratch nfet_01v8_lvt VCLAMP] == 4
+    && [count $found {VCLAMP SINK VDD 1 1}] == 4}] $found
+report lvt_narrower [expr {abs($narrower - 0.7) < 1e-6}] $narrower
 
 # Refusals, none of which may leave a cell
 foreach {name phrase options} {
@@ -42,6 +56,7 @@ foreach {name phrase options} {
     units_fraction "whole number" {-units 1.5}
     unknown_option "unknown option" {-slices 4}
     ring_spacing "below the kit's diffusion to tap rule" {-spacing 0.2}
+    clamp_model "must be nfet_01v8 or nfet_01v8_lvt" {-clamp_model nokit}
 } {
     refused switch_$name switch_$name $phrase [list hausmag::switched_cell -cell switch_$name {*}$options]
 }

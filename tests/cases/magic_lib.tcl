@@ -73,12 +73,20 @@ proc devices {cell scratch} {
     close $handle
     set found [dict create]
     foreach line [split $text \n] {
-        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__[np]fet_01v8_lvt .* w=(\S+) l=(\S+)} \
+        if {![regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__[np]fet_01v8(?:_lvt)? .* w=(\S+) l=(\S+)} \
                 $line -> drain gate source body w l]} continue
         set ends [lsort [list $drain $source]]
         dict incr found [list $gate {*}$ends $w $l]
     }
     return $found
+}
+
+# Count the extracted devices of one model whose gate is on a net
+proc model_count {cell scratch model gate} {
+    set handle [open [file join $scratch $cell.spice]]
+    set text [read $handle]
+    close $handle
+    regexp -all -line "^X\\S+ \\S+ $gate \\S+ \\S+ sky130_fd_pr__$model " $text
 }
 
 proc count {found key} {

@@ -47,7 +47,7 @@ Each generator runs inside Magic with the sky130A tech loaded, takes `-key value
 | `hausmag::mirror` | a ratioed mirror of series stacks, one row per unit, dummies at both ends: nfet_01v8_lvt inside a ptap ring, or pfet_01v8_lvt inside an ntap ring | `-cell`, `-device`, `-w`, `-l`, `-series`, `-units {IBIAS 1 ST 1 F 4}`, `-diode`, `-gates`, `-source` (VSS for the nfet, VDD for the pfet), `-dummies`, `-spacing` |
 | `hausmag::pair` | an nfet_01v8_lvt input pair, one finger per row in the given order, with optional load fingers on B's gate, dummies at both ends, inside a ptap ring | `-cell`, `-w` (finger width of A, on the 0.01 um grid), `-l`, `-pattern` (A, B and L, such as ABBA or LLABBALL), `-ratio` (W_B / W_A, the drawn offset), `-load_w` (width of an L finger, at least 0.42 um on the 0.01 um grid), `-dummies`, `-spacing`, `-ring_width` |
 | `hausmag::cap_array` | a common-centroid array of cap_mim_m3_1 units with dummy units, inside a ptap ring | `-cell`, `-w` and `-l` (2 to 30 um, default 22.21), `-map` (rows of net names, first row on top, D for a dummy), `-source`, `-spacing`, `-ring_width` |
-| `hausmag::switched_cell` | the steering switches of one sink (main switch to CAP with half-size dummies, dump switch to VDD) and its drain clamp, inside a ptap ring | `-cell`, `-w` (at least 0.84 um), `-l`, `-cap_slices`, `-units`, `-spacing`, `-ring_width` |
+| `hausmag::switched_cell` | the steering switches of one sink (main switch to CAP with half-size dummies, dump switch to VDD) and its drain clamp, inside a ptap ring | `-cell`, `-w` (at least 0.84 um), `-l`, `-cap_slices`, `-units`, `-clamp_model` (nfet_01v8, the default, or nfet_01v8_lvt), `-spacing`, `-ring_width` |
 | `hausmag::precharge` | the precharge switches of C_f and C_st: one pfet_01v8_lvt per capacitor unit with an injection dummy on its drain, in the order D ST ST F ST ST D, inside an ntap ring | `-cell`, `-w` (at least 0.42 um, on the 0.01 um grid), `-l` (8 to 20 um, on the 0.01 um grid), `-dummy_l` (the dummy's length, 0.35 um to `-l`, on the 0.01 um grid, default half of `-l`), `-spacing`, `-ring_width` |
 
 The mirror places the rows common-centroid for the outputs (for the stretcher, D R F F S F F D from bottom to top), routes sources to the ring on local interconnect, and brings drains and gates to vertical metal 1 bars on the right, which carry the port labels. The pair is drawn the same way, with its source bar on the left and the bars GA, DA, DB, GB on the right. A load finger (L in the pattern) has its gate on GB and both its source and drain on S, so it adds gate area to B's input without carrying current. Its stubs run to the same bar ends as those of A and B, and a metal 1 strap over its channel ties the drain to the source. A dummy takes the width of the finger beside it.
@@ -58,7 +58,7 @@ B is the pair's in- device and the wider one, so the pair reads V(GA) - V(GB) = 
 
 The MIM array gives every unit the same top-plate strap on met4 and routes C_f's lead out through the gaps between units, with grounded met4 shields in the gaps below each unit. The bottom plates and both plates of the dummies go to VSS. The array uses met2 for the bottom-plate straps and one short met5 bridge where the ST bus crosses F.
 
-In the switched cell, `-cap_slices` sets how many main fingers (each with its dummy) sit on CAP, and the dump switch has the same total width, so the sink's drain stays put when the current is steered. `-units` sets the clamp's fingers (W = 1 um, L = 1 um each), so the clamp level is the same for every cell. The I_f cell is `-units 4 -cap_slices 1` and the I_st cell `-units 1 -cap_slices 4`, which gives V_st four times V_f's switch diffusion.
+In the switched cell, `-cap_slices` sets how many main fingers (each with its dummy) sit on CAP, and the dump switch has the same total width, so the sink's drain stays put when the current is steered. `-units` sets the clamp's fingers (W = 1 um, L = 1 um each), so the clamp level is the same for every cell. The fingers are regular threshold nfet_01v8 by default, since the clamp bias takes its level from the gap between the two thresholds (see Stretcher), and they then stand 1 um from the low threshold dump switch, which keeps its implant clear of their gates. The I_f cell is `-units 4 -cap_slices 1` and the I_st cell `-units 1 -cap_slices 4`, which gives V_st four times V_f's switch diffusion.
 
 `hausmag/common.tcl` also holds the helpers that assemble a block from the generators' results. `hausmag::place_at` places a generator's cell turned by one of Magic's orientations (0, 90, 180, 270, h, v, 90h, 90v) with the lower left corner of its bounding box at a point on the 5 nm grid, and returns the bounding box and ports in the parent's coordinates. `hausmag::via_stack` draws the vias and metal pads from one routing layer to another (li, m1, m2, m3 or m4) at a point.
 
@@ -69,7 +69,8 @@ In the switched cell, `-cap_slices` sets how many main fingers (each with its du
 | `hm_mirror` | the stretcher's mirror: diode, one I_st unit, four I_f units, two dummies; each unit seven devices of W = 2 um, L = 20 um in series | 3731 um² |
 | `hm_pair` | the comparator's input pair: A two fingers of W = 3.1 um, B two of 4.05 um (ratio 1.3065), L = 3.5 um, ABBA with a dummy at each end | 288 um² |
 | `hm_cap_array` | the stretcher's capacitors: 3 by 3 units of 22.21 um, C_f in the centre, C_st on the edges, dummies in the corners | 6346 um² |
-| `hm_switch` | the I_f switched cell: main switch W = 0.84 um, L = 0.35 um with a 0.42 um dummy, dump switch, four clamp fingers | 58 um² |
+| `hm_switch` | the I_f switched cell: main switch W = 0.84 um, L = 0.35 um with a 0.42 um dummy, dump switch, four nfet_01v8 clamp fingers | 62 um² |
+| `hm_clamp_bias` | the clamp bias: a replica of the main switch (two nfet_01v8 of W = 0.42 um, L = 12 um in series), a low threshold diode that lifts VCLAMP, and two CB units that sink its current, in a ptap ring (`layout/hm_clamp_bias.tcl`) | 289 um² |
 | `hm_precharge` | the precharge switches: one F unit and four ST units, each a switch of W = 0.75 um, L = 20 um with an injection dummy of L = 10 um, and an end row tied to VDD at each end | 463 um² |
 
 The areas are figures of `signoff run signoff/stretcher.toml`. Each unit of the mirror carries 280 um² of gate to meet the Monte Carlo margin.
@@ -210,9 +211,9 @@ Over all 21 corners the slowest are 13.11 ns and 6.3 ns, both at sf_1v14_m40c.
 | TF | input | high for T_f |
 | TST | output | high for T_st |
 
-IBIAS enters the diode of a mirror of the hm_mirror unit (seven nfet_01v8_lvt of W = 2 um, L = 20 um in series). Beside the four I_f units and the I_st unit it has two PB units, which feed a PMOS bias of pfet_01v8_lvt units (W = 0.42 um, L = 2 x 20 um) with its diode on PB. One PMOS unit sources 12.5 nA into the comparator's IBIAS, and one feeds the clamp's bias, two nfet_01v8_lvt diodes in series with the clamp fingers' L = 1 um but W = 3 um. VCLAMP then sits two gate voltages above ground, and the clamp level, where a finger carries its 12.5 nA, tracks the clamp device 2 n U_T ln 3 below a finger's own gate voltage at that current. A schematic study of the bias alone, not kept in the project, puts the level between 0.19 V (sf_1v14_85c) and 0.39 V (fs_1v26_m40c), 0.28 V at tt. The I_f cell is hm_switch and the I_st cell `hm_switch_st`, drawn with `-units 1 -cap_slices 4`.
+IBIAS enters the diode of a mirror of the hm_mirror unit (seven nfet_01v8_lvt of W = 2 um, L = 20 um in series). Beside the four I_f units and the I_st unit it has two PB units, which feed a PMOS bias of pfet_01v8_lvt units (W = 0.42 um, L = 2 x 20 um) with its diode on PB. One PMOS unit sources 12.5 nA into the comparator's IBIAS, and one feeds VCLAMP in the clamp bias, `hm_clamp_bias`. The clamp level must follow the sink's drain in normal operation, which is V(TF) less the main switch's gate voltage (architecture, Out-of-range T_f), so the bias starts from a replica of the main switch: two nfet_01v8 of W = 0.42 um and L = 12 um in series, gates and drain on VDD, whose source R sits below the sink's drain. A low threshold nfet_01v8_lvt of W = 1 um, L = 1 um, a clamp finger's size, stands on R as a diode fed 12.5 nA from the PMOS unit, and two nfet_01v8_lvt units of W = 2 um, L = 4 um on the comparator's CB sink 25 nA from R, which leaves the replica 12.5 nA. The clamp fingers are regular threshold nfet_01v8 of the same size at the same current, so the level sits below R by the gap between the two thresholds, and R sits below the sink's drain by U_T ln of the replica's current density over the main switch's, and by the gap between the regular replica and the low threshold main switch. Every term follows the drain over supply and temperature, and the margin between the drain and the level grows with U_T, as the clamp's leakage needs. `benches/clamp.sp` runs the extracted bias with the extracted I_f cell: at tt the level is 0.403 V, 0.257 V below the drain, and the clamp takes 0.0099% of I_f (table below). `tests/test_clamp.tcl` computes the level from three lone kit devices at tt, the replica at 12.5 nA, the diode on its source and one finger on the diode's gate: 0.4058 V, against 0.4027 V on the extracted cells (VCLAMP 0.9461 V against 0.9423 V). The I_f cell is hm_switch and the I_st cell `hm_switch_st`, drawn with `-units 1 -cap_slices 4`.
 
-`layout/stretcher.tcl` reads the cells that the other layout scripts build from their GDS and draws the mirror, the PMOS bias, the clamp's bias and the I_st cell itself. The mirror lies along the bottom with its bars at the right end (D R PB F F S F F PB D from bottom to top, so the F units stay centred on S). The MIM array stands above its left end, turned so that the leads of C_f and C_st face right into a hub. The hub holds the I_st cell level with C_st's lead, the precharge switches and the I_f cell level with C_f's lead, and the clamp's bias below them. The precharge switches lie just below V_f, and a lane from V_f drops to their F pad on their right edge, clear of their ST join. The trim capacitor of V_st, one cap_mim_m3_1 unit of 5.1 by 5.1 um, lies right of the I_st cell under V_st's line. Its top plate joins V_st's lane on metal 4, and its bottom plate reaches the comparator's ring on metal 2. The comparator stands right of the hub, mirrored so that in+ faces the hub level with C_f's lead, and V_f crosses the hub on one metal 2 line. V_st runs below the comparator and up its edge to in-. The PMOS bias sits between the mirror's bars and the comparator, and the digital row lies above the hub, turned over so that its outputs face down. Routes run on metal 2 across and metal 3 up and down. PRE also reaches the precharge switches' injection dummies on metal 4, which nothing else in the hub uses. VDD comes down a trunk on the right edge, and every ptap ring is tied to the mirror's ring, which carries VSS.
+`layout/stretcher.tcl` reads the cells that the other layout scripts build from their GDS and draws the mirror, the PMOS bias and the I_st cell itself. The mirror lies along the bottom with its bars at the right end (D R PB F F S F F PB D from bottom to top, so the F units stay centred on S). The MIM array stands above its left end, turned so that the leads of C_f and C_st face right into a hub. The hub holds the I_st cell level with C_st's lead, the precharge switches and the I_f cell level with C_f's lead. The clamp bias, 40 um long, stands upright right of the mirror and under the comparator, in the area that was empty, and takes VDD from the PMOS bias's supply line, CB from the comparator's bias line and VCLAMP from the line that feeds both switched cells. The precharge switches lie just below V_f, and a lane from V_f drops to their F pad on their right edge, clear of their ST join. The trim capacitor of V_st, one cap_mim_m3_1 unit of 5.1 by 5.1 um, lies right of the I_st cell under V_st's line. Its top plate joins V_st's lane on metal 4, and its bottom plate reaches the comparator's ring on metal 2. The comparator stands right of the hub, mirrored so that in+ faces the hub level with C_f's lead, and V_f crosses the hub on one metal 2 line. V_st runs below the comparator and up its edge to in-. The PMOS bias sits between the mirror's bars and the comparator, and the digital row lies above the hub, turned over so that its outputs face down. Routes run on metal 2 across and metal 3 up and down. PRE also reaches the precharge switches' injection dummies on metal 4, which nothing else in the hub uses. VDD comes down a trunk on the right edge, and every ptap ring is tied to the mirror's ring, which carries VSS.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -226,26 +227,30 @@ The stretcher's frame is 192 us. PRE is high from 0 to 12 us, and TF rises at 14
 
 ## Stretcher figures
 
-These rows come from `signoff run signoff/stretcher.toml` on the extracted stretcher at all 21 corners, except where a row names fewer.
+These rows come from `signoff run signoff/stretcher.toml` on the extracted stretcher at all 21 corners, except where a row names fewer. The run that made them took 15 min 20 s wall and 89.7 CPU-min on six cores (`taskset -c 2-7`), while other work shared the machine.
 
 | Row | Limit | Result |
 |---|---|---|
-| stretch_factor | 15.52 to 16.48 at every corner | 15.975 at ss_1v14_m40c to 16.052 at ff_1v26_m40c |
-| stretch_factor_tt | 15.52 to 16.48 at tt | 16.042 |
-| stretch_factor_hot | every one of 40 samples 15.52 to 16.48 at fs_1v26_85c, on tf_short | 15.741 to 16.236 |
+| stretch_factor | 15.52 to 16.48 at every corner | 15.976 at fs_1v14_85c to 16.052 at ff_1v26_m40c |
+| stretch_factor_tt | 15.52 to 16.48 at tt | 16.040 |
+| stretch_factor_hot | every one of 40 samples 15.52 to 16.48 at fs_1v26_85c, on tf_short | 15.762 to 16.178 |
 | inl | at most 250 ns | 12.5 ns at fs_1v14_85c |
-| supply_current | at most 1.5 uA at tt | 0.322 uA |
+| supply_current | at most 1.5 uA at tt | 0.335 uA |
 | area | at most 40000 um² | 23281 um² |
-| switch_overrange | at most 250 ns | 48.7 ns at sf_1v14_85c |
-| comparator_recovery | at least 1 us | 8.193 us at sf_1v14_m40c |
-| factor_spread | sigma/mean at most 1.333% with 40 samples at tt | 0.567% |
+| switch_overrange | at most 250 ns, the worst of three out-of-range schedules | 28.0 ns at fs_1v14_m40c |
+| switch_clamp_share | at most 0.1% | 0.036% at ss_1v14_85c |
+| switch_clamp_level | at least 0.3 V at the ten 85 C corners | 0.346 V at fs_1v14_85c |
+| comparator_recovery | at least 1 us | 8.202 us at sf_1v14_m40c |
+| factor_spread | sigma/mean at most 1.333% with 40 samples at tt | 0.616% |
 | tst_fall | at most 180 us | 163.3 us at ss_1v26_85c |
 | tst_pulses | no frame without exactly one TST pulse | 0 at every corner |
 | cmp_to_tst | at most 10 us | 0.025 us at ss_1v14_m40c |
 
-A second draw of 40 samples at tt (`signoff sim signoff/stretcher.toml tf_sweep --corner tt --samples 40 --seed 31337`) gives factor_spread 0.660%, with factors from 15.836 to 16.305, and recovery margins from 8.08 us up. Before the precharge switches were redrawn the same draw gave 0.609% and one sample (313370014) with a recovery margin of 0.923 us, below the 1 us of comparator_recovery.
+A second draw of 40 samples at tt (`signoff sim signoff/stretcher.toml tf_sweep --corner tt --samples 40 --seed 31337`, at d8396cf, before the clamp bias was redrawn) gives factor_spread 0.660%, with factors from 15.836 to 16.305, and recovery margins from 8.08 us up. Before the precharge switches were redrawn the same draw gave 0.609% and one sample (313370014) with a recovery margin of 0.923 us, below the 1 us of comparator_recovery.
 
-The clamp's bias was first drawn with W = 1 um, the fingers' own size, and the factor then read 14.59 at fs_1v14_m40c and 15.21 at ss_1v14_m40c. While a sink carries its current onto the capacitor, the main switch works as a cascode and holds the sink's drain at VDD less its gate voltage, about 0.52 V for the I_f cell at 1.14 V and -40 C. The clamp level sat only 60 mV below that, and by the exponential law of weak inversion (e to the power of -60 mV / 26 mV) the four clamp fingers supplied roughly a tenth of I_f from VDD. The I_st cell's four main switches carry a sixteenth of the I_f switch's current each, so its drain sat 70 mV higher and it lost far less. Widening the bias devices lowers the level in steps of n U_T ln W. On the extracted stretcher, from `signoff sim signoff/stretcher.toml tf_sweep overrange --samples 0` at six corners (tt, the two cold corners at 1.14 V and three fs and sf corners at 85 C), and for 1 um from a whole signoff run:
+### Clamp bias
+
+The first clamp bias was two nfet_01v8_lvt diodes in series from VSS, fed 12.5 nA, with the fingers (nfet_01v8_lvt) on their top. It was first drawn with W = 1 um, the fingers' own size, and the factor then read 14.59 at fs_1v14_m40c and 15.21 at ss_1v14_m40c. While a sink carries its current onto the capacitor, the main switch works as a cascode and holds the sink's drain at VDD less its gate voltage, about 0.52 V for the I_f cell at 1.14 V and -40 C. The clamp level sat only 60 mV below that, and by the exponential law of weak inversion (e to the power of -60 mV / 26 mV) the four clamp fingers supplied roughly a tenth of I_f from VDD. The I_st cell's four main switches carry a sixteenth of the I_f switch's current each, so its drain sat 70 mV higher and it lost far less. Widening the bias devices lowers the level in steps of n U_T ln W. On the extracted stretcher, from `signoff sim signoff/stretcher.toml tf_sweep overrange --samples 0` at six corners (tt, the two cold corners at 1.14 V and three fs and sf corners at 85 C), and for 1 um from a whole signoff run:
 
 | Bias W | fs_1v14_m40c | ss_1v14_m40c | Worst overrange error |
 |---|---|---|---|
@@ -254,9 +259,56 @@ The clamp's bias was first drawn with W = 1 um, the fingers' own size, and the f
 | 3 um | 15.811 | 15.838 | 184.2 ns at sf_1v26_85c |
 | 4 um | 15.839 | 15.849 | 203.5 ns at sf_1v26_85c |
 
-A lower level leaves the I_f sink less drain voltage when V_f collapses, so the overrange error grows. The stretcher uses 3 um. These figures were taken with the first precharge switches and PRE of 4 us.
+A lower level leaves the I_f sink less drain voltage when V_f collapses, so the overrange error grows. The stretcher used 3 um. These figures were taken with the first precharge switches and PRE of 4 us.
+
+A level taken from VSS moves against the drain over temperature: two gate voltages fall as the devices warm while the drain, VDD less the main switch's gate voltage, rises. With the 3 um bias, the level read 0.19 V at the hot sf corners, and a TF that fell 1 us before the next PRE left 263 ns of error at sf_1v26_85c (review of the built stretcher, R1). In a schematic study of the bias and one cell alone at 20 corners (not kept in the project), the same bias let the clamp take 0.39% of I_f at fs_1v14_m40c and 0.14% at ss_1v14_m40c, where the drain sat only 0.13 V above the level. The bias was therefore redrawn from a replica of the main switch (see Stretcher). In the same schematic study:
+
+| Bias | Margin, drain less level | Level, hot | Largest clamp share |
+|---|---|---|---|
+| two lvt diodes of W = 3 um from VSS (the first build) | 0.13 to 0.61 V | 0.19 to 0.25 V | 0.39% at fs_1v14_m40c |
+| replica lvt 0.84/0.35 at 12.5 nA as VCLAMP, lvt fingers | 0.27 to 0.45 V | 0.28 to 0.51 V, and 0.08 V cold at fs_1v14_m40c | 0.018% |
+| replica regular 0.84/0.35, lvt diode, regular fingers | 0.12 to 0.17 V | 0.48 to 0.65 V | 2.6% at ss_1v14_85c |
+| replica lvt 0.42/20 at 25 nA, lvt diode, regular fingers | 0.15 to 0.22 V | 0.42 to 0.58 V | 0.31% at fs_1v14_85c |
+| replica regular 2 x 0.42/12 at 12.5 nA, lvt diode, regular fingers (built) | 0.22 to 0.29 V | 0.35 to 0.52 V | 0.032% |
+
+The replica's threshold gap and its current density set the margin; a longer replica lowers the level and raises the margin by U_T ln of the length ratio. 2 x 12 um keeps the level above 0.3 V when hot with 48 mV to spare in the study (46 mV on the extracted cells), and 2 x 16 um would have left 33 mV.
+
+On the extracted cells, `benches/clamp.sp` gives, from `signoff run signoff/stretcher.toml` (rows switch_clamp_share at every corner and switch_clamp_level at the 85 C corners):
+
+| Corner | Level | Drain | Clamp's share of I_f | Corner | Level | Drain | Clamp's share of I_f |
+|---|---|---|---|---|---|---|---|
+| tt | 0.403 V | 0.660 V | 0.0099% | | | | |
+| tt_1v14_m40c | 0.323 V | 0.553 V | 0.0034% | tt_1v14_85c | 0.379 V | 0.649 V | 0.0263% |
+| tt_1v26_m40c | 0.418 V | 0.660 V | 0.0020% | tt_1v26_85c | 0.474 V | 0.756 V | 0.0180% |
+| ss_1v14_m40c | 0.307 V | 0.524 V | 0.0066% | ss_1v14_85c | 0.361 V | 0.620 V | 0.0364% |
+| ss_1v26_m40c | 0.402 V | 0.631 V | 0.0038% | ss_1v26_85c | 0.455 V | 0.727 V | 0.0253% |
+| ff_1v14_m40c | 0.339 V | 0.582 V | 0.0018% | ff_1v14_85c | 0.398 V | 0.677 V | 0.0198% |
+| ff_1v26_m40c | 0.434 V | 0.690 V | 0.0010% | ff_1v26_85c | 0.493 V | 0.785 V | 0.0131% |
+| sf_1v14_m40c | 0.356 V | 0.596 V | 0.0022% | sf_1v14_85c | 0.413 V | 0.687 V | 0.0236% |
+| sf_1v26_m40c | 0.452 V | 0.703 V | 0.0013% | sf_1v26_85c | 0.508 V | 0.796 V | 0.0153% |
+| fs_1v14_m40c | 0.289 V | 0.511 V | 0.0052% | fs_1v14_85c | 0.346 V | 0.608 V | 0.0331% |
+| fs_1v26_m40c | 0.384 V | 0.617 V | 0.0030% | fs_1v26_85c | 0.440 V | 0.715 V | 0.0229% |
+
+The drain is the I_f cell's sink node with its capacitor node at VDD - 0.4 V, and the level its sink node at rest with the clamp carrying all of I_f.
+
+### Out-of-range frames
+
+`benches/overrange.sp` runs T_f = 8, 8, 150, 8, 177, 8, 184 and 8 us: after the 150 us frame the next PRE ends TST, the 177 us TF falls 1 us before the next PRE, and the 184 us TF falls 6 us into it, where PRE holds the flip-flop in reset. switch_overrange reads the worst of the three following 8 us frames against frame 1. From `signoff run signoff/stretcher.toml`, the worst of each schedule is 15.2 ns after 150 us, 27.1 ns after 177 us and 28.0 ns after 184 us, all at fs_1v14_m40c. With the first clamp bias the same three schedules read, on copies of the sign-off's extracted decks at d8396cf at eight corners (not kept in the project), up to 48.7, 78.8 and 80.9 ns, all at ff_1v26_85c.
 
 At 1.14 V and -40 C the comparator's tail (100 nA) is also larger than its folding current (75 nA a side). While TF is high, B takes the whole tail, its folding node collapses onto the tail, and the tail follows V_f down, from 0.61 V to 0.43 V at fs_1v14_m40c, so the held V_st falls 24 mV through the gates of B and the load fingers. A trial comparator with nine folding units a side (112.5 nA) held the tail within 22 mV and V_st within 2.5 mV, yet the factor at the two cold corners did not change, so that change was not taken: it costs 93 nA and brings the trip spread from 1.82 to 2.51 mV (limit 3 mV).
+
+Through an out-of-range frame the comparator's tail collapses: V_f rests at the clamp level, B takes the whole tail, and the tail node falls from its idle 0.60 to 0.84 V to between 0.03 V (ss_1v14_m40c) and 0.23 V (sf_1v26_85c). After the next PRE, V_st stands at most 6.8 mV above VDD (ss_1v14_m40c, the 184 us schedule). To see whether the collapse moves the next frame, the T_st error of each 8 us frame after an out-of-range one was split, on copies of the sign-off's extracted overrange decks at eight corners (tt, fs_1v14_m40c, ss_1v14_m40c, ff_1v14_m40c, fs_1v26_85c, ff_1v26_85c, sf_1v14_85c and sf_1v26_85c) with V_f, V_st and the tail written out, into the part that I_f's change explains (V_f's fall over TF against frame 1's), the part that I_st's change explains (V_st's slope against frame 1's), and the rest, which holds the comparator's share. These study decks are not kept in the project.
+
+| Corner | Schedule | Error | I_f | I_st | Rest | Tail's lowest |
+|---|---|---|---|---|---|---|
+| fs_1v14_m40c | 184 us | +28.0 ns | +38.9 ns | -18.6 ns | +7.7 ns | 0.035 V |
+| ss_1v14_m40c | 184 us | -1.9 ns | +30.9 ns | -12.9 ns | -20.0 ns | 0.029 V |
+| ff_1v14_m40c | 184 us | +27.6 ns | +38.8 ns | -17.0 ns | +5.8 ns | 0.037 V |
+| fs_1v26_85c | 150 us | +11.7 ns | +14.7 ns | -15.7 ns | +12.7 ns | 0.132 V |
+| ff_1v26_85c | 184 us | +20.9 ns | +30.5 ns | -19.1 ns | +9.6 ns | 0.214 V |
+| sf_1v26_85c | 184 us | +20.3 ns | +30.3 ns | -17.1 ns | +7.0 ns | 0.226 V |
+
+The shared mirror gate lifts both sinks, so the I_st part takes back about half of the I_f part. The rest stays within -20.0 to +12.7 ns over all three schedules at the eight corners, against the 250 ns limit, so the tail's collapse does not move the next frame by more than that, and the folding current was not changed.
 
 The factor's shift was split at tt and at fs_1v26_85c by taking parts out of the extracted stretcher's netlist, one at a time, in copies of the tf_sweep deck that signoff wrote: every extracted capacitor on V_f and V_st, the trim capacitor, or the precharge switches' leakage (their gates driven to VDD + 0.5 V while PRE is low). Those decks are not kept in the project. The comparator's own share comes from its frame bench, and it holds its input gates and its inner wiring, which the wiring's share holds too.
 
@@ -293,12 +345,12 @@ These come from `signoff run signoff/stretcher.toml` on the extracted layout, an
 | pair_offset_spread | sigma at most 2.5 mV with 40 samples | 1.858 mV with 40 samples, 1.701 mV with 300 |
 | cap_ratio | C_st / C_f from 3.988 to 4.012 at every corner | 3.99916 at every corner |
 | cap_spread | sigma/mean at most 0.03% with 40 samples | 0.0236% with 40 samples, 0.0227% with 300 |
-| switch_injection | spread of the opening step at most 2 mV over VDD - 0.4 V to VDD | 0.0593 mV at sf_1v14_85c |
+| switch_injection | spread of the opening step at most 2 mV over VDD - 0.4 V to VDD | 0.0591 mV at sf_1v14_85c |
 | switch_leakage | at most 5 pA at ff_1v26_85c | 2.04 pA |
 
 The sizing script predicts 0.593% for the ratio's sigma/mean from gm/Id = 16.3 /V and the kit's mismatch coefficient, which the 300-sample run matches. The kit's MIM mismatch gives 0.0235% for the capacitor ratio by formula, and the pair's threshold mismatch 1.56 mV. The 300-sample run of the pair reads above that formula, which counts threshold mismatch alone.
 
-The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.9 fF for B (the case pair_cgg_ratio of `tclsh tests/run.tcl tests/test_pair.tcl` prints them). V_st must therefore carry about 218 fF of dummy gate beside B to keep the node loading at 1:4, and the comparator's pair carries it as load fingers (see Comparator). hm_switch carries 2.07 fF on CAP with the cell off (`signoff sim signoff/stretcher.toml switch_leakage --corner tt`). With VCLAMP = 0.85 V the sink's drain rests at 0.418 V when CAP collapses (`signoff sim signoff/stretcher.toml switch_clamp --corner tt`). The clamp's tracking bias is part of the stretcher (see Stretcher). `benches/overrange_mirror.sp` keeps the earlier study of the mirror alone, without the clamp: 654 to 802 ns of error over the corners.
+The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.9 fF for B (the case pair_cgg_ratio of `tclsh tests/run.tcl tests/test_pair.tcl` prints them). V_st must therefore carry about 218 fF of dummy gate beside B to keep the node loading at 1:4, and the comparator's pair carries it as load fingers (see Comparator). hm_switch carries 2.07 fF on CAP with the cell off (`signoff sim signoff/stretcher.toml switch_leakage --corner tt`). The clamp's level comes from `hm_clamp_bias` (see Stretcher), and `signoff sim signoff/stretcher.toml clamp --corner tt` prints it with the I_f cell. `benches/overrange_mirror.sp` keeps the earlier study of the mirror alone, without the clamp: 654 to 802 ns of error over the corners.
 
 ## Planted faults
 
@@ -310,10 +362,10 @@ The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.
 
 ```
 tclsh benches/frames.tcl sweep frames.dat 8 0.5 1 2 3 4 5 6 7 8
-tclsh benches/frames.tcl overrange frames.dat 8 8 150 8
+tclsh benches/frames.tcl overrange frames.dat 8 8 150 8 177 8 184 8
 ```
 
-Frame k runs from k times 192 us to (k + 1) times 192 us. The script integrates v(tf) / v(vdd) over the whole frame as T_f and v(tst) / v(vdd) from 4 us to the frame end as T_st (the flip-flop is held in reset while PRE is high, so a TST pulse that starts inside the 12 us of PRE is counted too), by the trapezoid rule on the log's own points, and takes every crossing at half of the supply read at that time. A measured T_f more than 50 ns from the schedule means that the log belongs to another schedule, and the run fails. It prints one line per frame, such as `frame 3: tf_us 2.0000 tst_us 37.0000 pulses 1 fall_us 45.0000`, with the number of TST pulses in the window and the last TST fall from the frame's start, and then its figures as `name = number`:
+Frame k runs from k times 192 us to (k + 1) times 192 us. The script integrates v(tf) / v(vdd) over the whole frame as T_f and v(tst) / v(vdd) from 4 us to the frame end as T_st (the flip-flop is held in reset while PRE is high, so a TST pulse that starts inside the 12 us of PRE is counted too), by the trapezoid rule on the log's own points, and takes every crossing at half of the supply read at that time. A TF pulse still high at its frame's end belongs to the frame in which it rose: the time it stays above half of the supply in the next frame is added to its own frame's T_f, taken off the next one's, and named in a note. In overrange, frame 1 is the reference and must be in range (T_f up to 8 us); every frame after it with a longer T_f must be followed by a frame of frame 1's T_f, whose T_st is compared with frame 1's. A measured T_f more than 50 ns from the schedule means that the log belongs to another schedule, and the run fails. It prints one line per frame, such as `frame 3: tf_us 2.0000 tst_us 37.0000 pulses 1 fall_us 45.0000`, with the number of TST pulses in the window and the last TST fall from the frame's start, and then its figures as `name = number`:
 
 | Figure | Mode | Meaning |
 |---|---|---|
@@ -323,7 +375,7 @@ Frame k runs from k times 192 us to (k + 1) times 192 us. The script integrates 
 | missing_pulses | both | frames without exactly one TST pulse, all of them in a sweep and those with T_f up to 8 us in overrange |
 | recovery_margin_us | sweep | time from CMP's last fall to frame 1's TF fall, negative by the time CMP still needs to fall |
 | cmp_to_tst_us | sweep | largest delay from a CMP rise to the next TST fall, or 1e6 with a note when no frame has both; a TST fall up to 0.1 us before the CMP rise counts as its reset, with no delay |
-| tst_error_ns | overrange | the last frame's T_st less frame 1's, in magnitude, over the factor of 16 |
+| tst_error_ns | overrange | the largest, over the out-of-range frames, of the next frame's T_st less frame 1's, in magnitude, over the factor of 16; each is also printed as `frame N: error_ns E after T_f T us` |
 
 The NOR gate that resets the flip-flop trips below half of the supply. At sf_1v26_85c, with the precharge switches of L = 20 um, TST fell 2 ns before CMP reached half of the supply in every frame, and cmp_to_tst_us read 1e6 until such a fall was taken as the reset.
 
@@ -334,7 +386,7 @@ Frame 0 of a sweep is a completed conversion that prepares frame 1, so it counts
 - time that decreases, or a supply that is not positive
 - a log that starts more than 1 ns after 0 or ends more than 1 ns before the last scheduled frame ends
 - a T_f that is not a positive number, or that the log does not match, TF pulses after the last scheduled frame included
-- fewer than 3 frames for sweep or 2 for overrange, a sweep whose fitted frames share one T_f, and an overrange whose last T_f differs from frame 1's
+- fewer than 3 frames for sweep or 2 for overrange, a sweep whose fitted frames share one T_f, and an overrange whose frame 1 is out of range, which has no out-of-range frame after frame 1, or which has one that is not followed by a frame of frame 1's T_f
 
 ngspice can write two rows at one time stamp at a breakpoint, so equal consecutive times are read. A zero-width step adds nothing to an integral, and a value read at that time comes from the later row. The frame benches print twelve digits, because at wrdata's default of eight, time points less than 10 ps apart print as one time.
 
