@@ -470,7 +470,11 @@ proc frames::main {argv} {
     }
 }
 
-if {[catch {frames::main $argv} message]} {
-    puts stderr "frames.tcl: $message"
-    exit 1
+# Run main only when tclsh was started with this script, so that other
+# benches can source its procs
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {frames::main $argv} message]} {
+        puts stderr "frames.tcl: $message"
+        exit 1
+    }
 }

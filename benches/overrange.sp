@@ -43,5 +43,7 @@ set wr_singlescale
 set wr_vecnames
 tran 100n 1536u 0 100n
 wrdata frames.dat v(vdd) v(tf) v(tst) v(xdut.cmp)
+* V_f, V_st and the comparator's tail node, for benches/overrange_split.tcl
+wrdata nodes.dat v(vdd) v(xdut.vf) v(xdut.vst) v(xdut.xcmp.s)
 .endc
 .end

@@ -102,3 +102,49 @@ proc test::done {} {
     variable failed
     exit [expr {$failed > 0}]
 }
+
+# Run a case generator into a fresh folder and compare what it writes with
+# the committed files of the same names; return {code names committed
+# stale}, where stale lists the written files that differ or are missing
+proc test::generated {generator folder patterns} {
+    variable root
+    set folder [file join $root build tests $folder]
+    file delete -force $folder
+    file mkdir $folder
+    lassign [test::run tclsh $generator $folder] code output
+    set names [lsort [lmap path [glob -nocomplain -directory $folder {*}$patterns] {file tail $path}]]
+    set committed [lsort [lmap pattern $patterns {
+        lmap path [glob -nocomplain [file join $root tests cases $pattern]] {file tail $path}
+    }]]
+    set committed [lsort [concat {*}$committed]]
+    set stale {}
+    foreach name $names {
+        set handle [open [file join $folder $name] rb]
+        set fresh [read $handle]
+        close $handle
+        if {[catch {open [file join $root tests cases $name] rb} handle]} {
+            lappend stale $name
+            continue
+        }
+        if {[read $handle] ne $fresh} {lappend stale $name}
+        close $handle
+    }
+    list $code $names $committed $stale
+}
+
+# Compare a run's figures with hand values, given as name value tolerance;
+# return the ones that differ, or the exit code and output of a failed run
+proc test::misfits {result checks} {
+    lassign $result code output
+    if {$code != 0} {
+        return [list "exit $code: $output"]
+    }
+    set wrong {}
+    foreach {name value tolerance} $checks {
+        set got [test::figure $output $name]
+        if {![test::near $got $value $tolerance]} {
+            lappend wrong "$name $got against $value"
+        }
+    }
+    return $wrong
+}

@@ -27,17 +27,7 @@ proc overrange {name} {
 
 # Compare figures with hand values, given as name value tolerance
 proc agree {result checks} {
-    lassign $result code output
-    if {$code != 0} {
-        return "exit $code: $output"
-    }
-    set wrong {}
-    foreach {name value tolerance} $checks {
-        set got [test::figure $output $name]
-        if {![test::near $got $value $tolerance]} {
-            lappend wrong "$name $got against $value"
-        }
-    }
+    set wrong [test::misfits $result $checks]
     expr {[llength $wrong] ? $wrong : 1}
 }
 
@@ -118,24 +108,8 @@ test::case sweep_ngspice_wrdata {
 
 # Logs equal what the generator writes now
 test::case logs_current {
-    set folder [file join $test::root build tests frames_make]
-    file delete -force $folder
-    file mkdir $folder
-    lassign [test::run tclsh tests/cases/frames_make.tcl $folder] code output
-    set names [lsort [lmap path [glob -nocomplain -directory $folder frames_*] {file tail $path}]]
-    set committed [lsort [lmap path [glob -nocomplain tests/cases/frames_*.dat tests/cases/frames_*.sp] {file tail $path}]]
-    set stale {}
-    foreach name $names {
-        set handle [open [file join $folder $name] rb]
-        set fresh [read $handle]
-        close $handle
-        if {[catch {open tests/cases/$name rb} handle]} {
-            lappend stale $name
-            continue
-        }
-        if {[read $handle] ne $fresh} {lappend stale $name}
-        close $handle
-    }
+    lassign [test::generated tests/cases/frames_make.tcl frames_make {frames_*.dat frames_*.sp}] \
+        code names committed stale
     expr {$code == 0 && [llength $names] > 40 && $names eq $committed && ![llength $stale]
         ? 1 : "exit $code, differing: $stale"}
 }

@@ -297,18 +297,18 @@ The drain is the I_f cell's sink node with its capacitor node at VDD - 0.4 V, an
 
 At 1.14 V and -40 C the comparator's tail (100 nA) is also larger than its folding current (75 nA a side). While TF is high, B takes the whole tail, its folding node collapses onto the tail, and the tail follows V_f down, from 0.61 V to 0.43 V at fs_1v14_m40c, so the held V_st falls 24 mV through the gates of B and the load fingers. A trial comparator with nine folding units a side (112.5 nA) held the tail within 22 mV and V_st within 2.5 mV, yet the factor at the two cold corners did not change, so that change was not taken: it costs 93 nA and brings the trip spread from 1.82 to 2.51 mV (limit 3 mV).
 
-Through an out-of-range frame the comparator's tail collapses: V_f rests at the clamp level, B takes the whole tail, and the tail node falls from its idle 0.60 to 0.84 V to between 0.03 V (ss_1v14_m40c) and 0.23 V (sf_1v26_85c). After the next PRE, V_st stands at most 6.8 mV above VDD (ss_1v14_m40c, the 184 us schedule). To see whether the collapse moves the next frame, the T_st error of each 8 us frame after an out-of-range one was split, on copies of the sign-off's extracted overrange decks at eight corners (tt, fs_1v14_m40c, ss_1v14_m40c, ff_1v14_m40c, fs_1v26_85c, ff_1v26_85c, sf_1v14_85c and sf_1v26_85c) with V_f, V_st and the tail written out, into the part that I_f's change explains (V_f's fall over TF against frame 1's), the part that I_st's change explains (V_st's slope against frame 1's), and the rest, which holds the comparator's share. These study decks are not kept in the project.
+Through an out-of-range frame the comparator's tail collapses (figures from `make overrange-split`, below): V_f rests at the clamp level, B takes the whole tail, and the tail node falls from its idle 0.60 to 0.84 V to between 0.03 V (ss_1v14_m40c) and 0.23 V (sf_1v26_85c). After the next PRE, V_st stands at most 6.8 mV above VDD (ss_1v14_m40c, the 184 us schedule). To see whether the collapse moves the next frame, `make overrange-split` runs the overrange bench at eight corners (tt, fs_1v14_m40c, ss_1v14_m40c, ff_1v14_m40c, fs_1v26_85c, ff_1v26_85c, sf_1v14_85c and sf_1v26_85c) and `benches/overrange_split.tcl` splits the T_st error of each 8 us frame after an out-of-range one into the part that I_f's change explains (V_f's fall over TF against frame 1's), the part that I_st's change explains (V_st's slope against frame 1's), and the rest, which holds the comparator's share. The bench writes V_f, V_st and the tail node to `nodes.dat` for it. Its report, `doc/overrange_split.md`, holds all 24 rows; some of them:
 
 | Corner | Schedule | Error | I_f | I_st | Rest | Tail's lowest |
 |---|---|---|---|---|---|---|
-| fs_1v14_m40c | 184 us | +28.0 ns | +38.9 ns | -18.6 ns | +7.7 ns | 0.035 V |
-| ss_1v14_m40c | 184 us | -1.9 ns | +30.9 ns | -12.9 ns | -20.0 ns | 0.029 V |
-| ff_1v14_m40c | 184 us | +27.6 ns | +38.8 ns | -17.0 ns | +5.8 ns | 0.037 V |
-| fs_1v26_85c | 150 us | +11.7 ns | +14.7 ns | -15.7 ns | +12.7 ns | 0.132 V |
-| ff_1v26_85c | 184 us | +20.9 ns | +30.5 ns | -19.1 ns | +9.6 ns | 0.214 V |
-| sf_1v26_85c | 184 us | +20.3 ns | +30.3 ns | -17.1 ns | +7.0 ns | 0.226 V |
+| fs_1v14_m40c | 184 us | +27.98 ns | +38.77 ns | -18.57 ns | +7.78 ns | 0.035 V |
+| ss_1v14_m40c | 184 us | -2.42 ns | +30.33 ns | -12.89 ns | -19.86 ns | 0.029 V |
+| ff_1v14_m40c | 184 us | +27.67 ns | +38.92 ns | -17.05 ns | +5.80 ns | 0.037 V |
+| fs_1v26_85c | 150 us | +11.70 ns | +14.69 ns | -15.68 ns | +12.69 ns | 0.132 V |
+| ff_1v26_85c | 184 us | +20.93 ns | +30.57 ns | -19.14 ns | +9.50 ns | 0.213 V |
+| sf_1v26_85c | 184 us | +20.37 ns | +30.37 ns | -17.06 ns | +7.06 ns | 0.226 V |
 
-The shared mirror gate lifts both sinks, so the I_st part takes back about half of the I_f part. The rest stays within -20.0 to +12.7 ns over all three schedules at the eight corners, against the 250 ns limit, so the tail's collapse does not move the next frame by more than that, and the folding current was not changed.
+The shared mirror gate lifts both sinks, so the I_st part takes back about half of the I_f part. The rest stays within -19.9 to +12.7 ns over all three schedules at the eight corners, against the 250 ns limit, so the tail's collapse does not move the next frame by more than that, and the folding current was not changed. At tt the split agrees with a first reading by a separate study script, not kept in the project, to 0.1 ns (the target prints the comparison and fails past 0.15 ns, the study's rounding included). The target took 79 s on six cores.
 
 The factor's shift was split at tt and at fs_1v26_85c by taking parts out of the extracted stretcher's netlist, one at a time, in copies of the tf_sweep deck that signoff wrote: every extracted capacitor on V_f and V_st, the trim capacitor, or the precharge switches' leakage (their gates driven to VDD + 0.5 V while PRE is low). Those decks are not kept in the project. The comparator's own share comes from its frame bench, and it holds its input gates and its inner wiring, which the wiring's share holds too.
 
@@ -390,7 +390,7 @@ Frame 0 of a sweep is a completed conversion that prepares frame 1, so it counts
 
 ngspice can write two rows at one time stamp at a breakpoint, so equal consecutive times are read. A zero-width step adds nothing to an integral, and a value read at that time comes from the later row. The frame benches print twelve digits, because at wrdata's default of eight, time points less than 10 ps apart print as one time.
 
-`tclsh tests/run.tcl tests/test_frames.tcl` checks it on the logs that `tests/cases/frames_make.tcl` writes, and on one that ngspice writes itself.
+`tclsh tests/run.tcl tests/test_frames.tcl` checks it on the logs that `tests/cases/frames_make.tcl` writes, and on one that ngspice writes itself. `benches/overrange_split.tcl` sources it as a library, reads the overrange bench's `nodes.dat` beside `frames.dat`, and splits each out-of-range schedule's error (see Out-of-range frames); `tclsh tests/run.tcl tests/test_overrange_split.tcl` checks it on the logs that `tests/cases/overrange_split_make.tcl` writes.
 
 ## Tests
 
