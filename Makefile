@@ -34,7 +34,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RING_GDS = $(sort $(LAYOUTS) $(wildcard build/gds/*.gds))
 
-.PHONY: all layouts netlists sizing figures ringcheck test clean overrange-split
+.PHONY: all layouts netlists sizing figures ringcheck test clean overrange-split check-devices
 
 all: layouts netlists sizing figures
 
@@ -62,6 +62,18 @@ ringcheck-%: build/gds/%.gds
 	fi
 	@$(PYTHON_EXE) checks/ring_check.py $< $(RINGED_$*) > $(RING_REPORTS)/$*.txt 2>&1; \
 		status=$$?; cat $(RING_REPORTS)/$*.txt; exit $$status
+
+# Check the device set of both netlists of every cell that the
+# configuration names, extracting the layouts first; stale extractions are
+# removed so that a failed extraction cannot leave one to be read
+check-devices: layouts netlists
+	@cells=$$(tclsh checks/config_cells.tcl $(CONFIG)) || exit 1; \
+	cells=$$(echo $$cells); \
+	for cell in $$cells; do rm -f build/extracted/$$cell.spice; done; \
+	echo "signoff extract $(CONFIG) $$cells"; \
+	signoff extract $(CONFIG) $$cells || exit 1; \
+	tclsh checks/device_set.tcl $$(for cell in $$cells; do echo --schematic build/xschem/$$cell.spice; done) \
+		$$(for cell in $$cells; do echo build/xschem/$$cell.spice build/extracted/$$cell.spice; done)
 
 sizing:
 	@echo "== sizing of equation (4)"

@@ -1,0 +1,3 @@
+# The included part of devices_config.toml
+[[cell]]
+name = "devices_included"

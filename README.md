@@ -395,3 +395,5 @@ ngspice can write two rows at one time stamp at a breakpoint, so equal consecuti
 ## Tests
 
 `tclsh tests/run.tcl` runs every `tests/test_*.tcl` and ends with `N passed, N failed`. A case named in `tests/misses` is reported as a listed miss and does not fail the run.
+
+`tests/test_devices.tcl` checks the device set of every cell that `signoff/stretcher.toml` names, so you must run `make` first. It extracts the cells with `signoff extract` and runs `checks/device_set.tcl` on the schematic netlist (`build/xschem/CELL.spice`) and on the extracted one (`build/extracted/CELL.spice`) of each. The checker refuses every kit device other than nfet_01v8_lvt and pfet_01v8_lvt with L of at least 0.35 um, nfet_03v3_nvt with L from 0.5 to 0.9 um and cap_mim_m3_1, every standard cell outside sky130_fd_sc_hd, a missing netlist and any line that it cannot read, and it prints each refusal with its file and line. Instances of the project's own subcircuits are followed into the netlists checked. Magic's netlist is flat, so the transistors of the standard cells appear in it as kit devices outside the set. They pass only as far as the standard cells of the schematic given with `--schematic` account for them by model, W and L. `make check-devices` extracts the layouts and runs the checker on both netlists of every configured cell, and it exits non-zero on any refusal. Until the clamps are redrawn (review R4), hm_switch, hm_clamp_bias and the stretcher fail on their nfet_01v8, and their cases are listed in `tests/misses`.
