@@ -113,14 +113,16 @@ SPLIT_JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 empty :=
 comma := ,
 # The tt split of a second reading, a study script not kept in the project,
-# run on copies of signoff's extracted overrange decks at c7e2d44 (README,
-# Out-of-range frames). The tt rows must repeat it, given as T_f (us) followed by
-# E, P_f, P_st, R (ns), the tail's lowest and idle level (V) and V_st over
-# VDD (mV). The ns figures must agree to 0.15 ns (0.1 ns plus the study's
-# rounding), the levels to 1 mV and the overshoot to 0.1 mV.
-SPLIT_STUDY := 150 12.8 16.7 -10.7 6.9 0.078 0.722 5.0 \
-	177 21.4 31.1 -16.5 6.7 0.081 0.722 5.3 \
-	184 22.0 32.0 -16.8 6.9 0.082 0.722 5.5
+# run on signoff's tt overrange run of the redrawn clamp and digital row
+# (README, Out-of-range frames). The tt rows must repeat it, given as T_f
+# (us) followed by E, P_f, P_st, R (ns), the tail's lowest and idle level
+# (V) and V_st over VDD (mV). The ns figures must agree to 0.15 ns (0.1 ns
+# plus the study's rounding), the levels to 1 mV and the overshoot to 0.1 mV.
+SPLIT_STUDY := 150 12.4 15.9 -10.5 6.9 0.084 0.722 4.9 \
+	177 20.5 29.7 -16.0 6.8 0.087 0.722 5.3 \
+	184 21.0 30.4 -16.2 6.8 0.087 0.722 5.3 \
+	189.5 20.9 30.4 -16.2 6.7 0.087 0.722 5.3 \
+	189.8 20.9 30.4 -16.2 6.7 0.087 0.722 5.3
 
 # Split the overrange error at each corner, write the report and check tt
 # against the study

@@ -2,7 +2,8 @@ Clamp level of the switched cells, from the clamp bias
 * Xbias sets VCLAMP from a replica of the main switch. It is fed as in the
 * stretcher: 12.5 nA into VCLAMP, as from a unit of the PMOS bias, and CB
 * from a diode of the comparator's tail unit (nfet_01v8_lvt, W = 2 um,
-* L = 4 um) at 12.5 nA. Every cell carries I_f = 50 nA.
+* L = 4 um) at 12.5 nA, which the four units of CB copy to 50 nA. Every
+* cell carries I_f = 50 nA.
 * Xrest has its capacitor node on its sink node, as after a long T_f, when
 * V_f rests at the clamp level and the clamp carries all of I_f.
 * Xnormal holds its capacitor node at VDD - 0.4 V, the lowest node voltage

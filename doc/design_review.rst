@@ -107,7 +107,7 @@ The built stretcher was probed once more with new Monte Carlo seeds and with dec
      - precharge_leakage reads -0.671% at fs_1v26_85c and -0.193% at ff_1v26_85c, and ``benches/precharge_charge.sp``, the charge on ideal node trajectories, reads -0.678% at fs_1v26_85c (``tests/test_precharge.tcl``). stretch_factor_hot reads 15.741 to 16.236 in ``signoff run signoff/stretcher.toml``. With 40 samples of the full sweep at fs_1v26_85c the factor's sigma/mean is 0.626% (15.744 to 16.239), and at ff_1v26_85c 0.535% (15.809 to 16.226), none outside the band. The attempts and their figures are in the README (Precharge switches).
    * - R1
      - Frames of T_f = 8, 8, 185 and 8 us at sf_1v26_85c give 263 ns of error against 250 ns. The clamp holds the I_f sink's drain near 0.19 V when hot.
-     - The clamp bias is a replica of the main switch: two regular threshold nfet_01v8 of W = 0.42 um, L = 12 um in series from VDD, a low threshold diode that lifts VCLAMP above the replica's source, and regular threshold clamp fingers, so that the level follows V(TF) less the main switch's gate voltage. The overrange bench runs three out-of-range schedules.
+     - The clamp bias is a replica of the main switch: two regular threshold nfet_01v8 of W = 0.42 um, L = 12 um in series from VDD, a low threshold diode that lifts VCLAMP above the replica's source, and regular threshold clamp fingers, so that the level follows V(TF) less the main switch's gate voltage. The overrange bench runs three out-of-range schedules. The regular threshold devices were replaced under R4, and the figures in the next column are those of that first replica.
      - switch_overrange reads 15.2 ns after 150 us, 27.1 ns after 177 us (TF falls 1 us before the next PRE) and 28.0 ns after 184 us (TF falls inside it), all at fs_1v14_m40c. ``benches/clamp.sp`` prints the level at every corner, at least 0.346 V when hot (fs_1v14_85c), and the clamp's share of I_f, at most 0.036% (ss_1v14_85c); ``tests/test_clamp.tcl`` compares the level at tt with a calculation from three lone devices (0.4027 V against 0.4058 V).
    * - R2
      - A 2.5 kHz square wave drifts against the 192 us frame, so a ripple bench would mix edge phase with the order of T_f.
@@ -117,6 +117,28 @@ The built stretcher was probed once more with new Monte Carlo seeds and with dec
      - The comparator decides with a bandwidth near 100 kHz, so white sources sized to the in-band rms of its .noise row would read its share low, and the diode's noise would be counted twice.
      - Each source carries its density's shape, and the diode enters once.
      - Not built yet (``stretcher:spec:jitter``).
+
+Review after the repairs
+------------------------
+
+After the pending list, the hot-corner factor and the clamp were repaired, the built block was probed again. R4 and R5 broke the specification, and both are fixed. The figures come from the commands named in each row, on the extracted stretcher or its extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 32 26
+
+   * - \#
+     - Failing case
+     - Fix
+     - Covered by
+   * - R4
+     - The clamp fingers of both switched cells and the replica in hm_clamp_bias were nfet_01v8, a regular threshold device that the specification does not name, and the clamp level rested on the gap between the regular and the low threshold. No check read the models of the drawn cells.
+     - Every device of the clamp and its bias is nfet_01v8_lvt. The replica is two of W = 0.42 um, L = 20 um in series at 37.5 nA, sixteen clamp-size fingers stand on its source as a diode at 12.5 nA in all, and four CB units sink 50 nA, so the level comes from current density alone: the replica's density over the main switch's, and n U_T ln 16 between a diode finger and a clamp finger. ``hausmag::switched_cell`` refuses any ``-clamp_model`` other than nfet_01v8_lvt.
+     - ``tests/test_devices.tcl`` and ``make check-devices`` run ``checks/device_set.tcl`` on the schematic and the extracted netlist of every configured cell, and the fault ``clamp_regular_device_set`` (``tests/faults/clamp_regular.patch``, one nfet_01v8 in the clamp bias's schematic) must fail it. ``tests/cases/hausmag_switch.tcl`` checks the lvt clamp fingers and the refusal of nfet_01v8, and ``tests/test_netlist.tcl`` requires nfet_01v8_lvt throughout. ``signoff sim signoff/stretcher.toml clamp``: switch_clamp_share at most 0.0335% (fs_1v14_m40c), switch_clamp_level at least 0.323 V when hot (ss_1v14_85c). The margin, drain less level, is 0.179 V (fs_1v14_m40c) to 0.310 V (sf_1v26_85c): below the architecture's 0.25 V at the ten -40 C corners (README, Clamp bias). With 40 mismatch samples at fs_1v14_m40c two exceed a share of 0.1%, which no row judges.
+   * - R5
+     - The I_f cell's EN was TF itself, so a TF still high while the next PRE is high drew 50 nA from C_f through the weak precharge switch. Frames whose TF falls 0.5 and 0.2 us before PRE ends left the next 8 us frame up to 864 ns in error (sf_1v14_85c).
+     - The digital row gives EN_F = NOR(TF_B, PRE) and its inverse EN_F_B, which drive the I_f cell's EN and EN_B. TF drives only the row. The overrange bench adds T_f = 189.5 and 189.8 us, whose TFs fall 0.5 and 0.2 us before the next PRE ends.
+     - switch_overrange over five schedules at all 21 corners (``signoff sim signoff/stretcher.toml overrange``): 23.8 ns at fs_1v14_85c, and after the 189.5 and 189.8 us frames 23.84 and 23.83 ns there, against 250 ns. Row digital_row_logic judges EN_F and EN_F_B through a TF that overlaps PRE, and ``tests/test_digital_row.tcl`` fails a stand-in whose EN_F ignores PRE.
 
 Tests of the primitives
 -----------------------

@@ -3,7 +3,7 @@
 proc hausmag::switched_cell {args} {
     set o [options hausmag::switched_cell {
         cell "" w 0.84 l 0.35 cap_slices 1 units 4 spacing 0.3 ring_width 0.5
-        clamp_model nfet_01v8
+        clamp_model nfet_01v8_lvt
     } $args]
     dict with o {}
 
@@ -22,8 +22,10 @@ proc hausmag::switched_cell {args} {
             error "$me: $name $value um is not a multiple of 0.01 um, so its half would leave the 5 nm grid"
         }
     }
-    if {$clamp_model ni {nfet_01v8 nfet_01v8_lvt}} {
-        error "$me: -clamp_model must be nfet_01v8 or nfet_01v8_lvt, got '$clamp_model'"
+    # The clamp is drawn from the specification's devices alone, and of
+    # those only nfet_01v8_lvt sits in this cell's thin oxide row
+    if {$clamp_model ne "nfet_01v8_lvt"} {
+        error "$me: -clamp_model must be nfet_01v8_lvt, the one device of the specification that the row can hold, got '$clamp_model'"
     }
     foreach {name value} [list cap_slices $cap_slices units $units] {
         if {![string is integer -strict $value] || $value < 1} {
@@ -56,20 +58,17 @@ proc hausmag::switched_device {w l nf} {
 }
 
 # Plan the row from left to right: the clamp, the dump switch, then one
-# slice (main finger and its dummy) per capacitor slice. A regular
-# threshold clamp stands 1 um from the low threshold dump switch, which
-# keeps the low threshold implant clear of its gates.
-proc hausmag::switched_plan {w l slices units clamp_model} {
+# slice (main finger and its dummy) per capacitor slice
+proc hausmag::switched_plan {w l slices units} {
     set clamp [switched_device 1.0 1.0 $units]
     set dump [switched_device $w $l $slices]
     set main [switched_device $w $l 1]
     set dummy [switched_device [expr {$w / 2.0}] $l 1]
     set gap 0.3
-    set clamp_gap [expr {$clamp_model eq "nfet_01v8_lvt" ? $gap : 1.0}]
 
     set row {}
     set x 0.0
-    foreach {kind device after} [list clamp $clamp $clamp_gap dump $dump $gap] {
+    foreach {kind device after} [list clamp $clamp $gap dump $dump $gap] {
         set x [expr {$x + [dict get $device half]}]
         lappend row [list $kind $x]
         set x [expr {$x + [dict get $device half] + $after}]
@@ -122,7 +121,7 @@ proc hausmag::switched_strip_nets {kind nf} {
 
 proc hausmag::switched_draw {o} {
     dict with o {}
-    set plan [switched_plan $w $l $cap_slices $units $clamp_model]
+    set plan [switched_plan $w $l $cap_slices $units]
     set devices [dict get $plan devices]
     set gate_nets {clamp VCLAMP dump EN_B main EN dummy EN_B}
 

@@ -11,23 +11,26 @@ set cell hm_digital_row
 set library sky130_fd_sc_hd
 
 # List the kit cells from left to right, each as instance, cell and width in
-# um. The tap sits between the NOR gate and the flip-flop, so the reach from
-# its n-well contact stays well inside the kit's 15 um.
+# um. The tap sits just left of the flip-flop, near the middle of the row, so
+# its n-well contact reaches every cell well within the kit's 15 um.
 set row {
-    xpre   inv_1         1.38
-    xreset nor2_1        1.38
-    xtap   tapvpwrvgnd_1 0.46
-    xflop  dfrtn_1       9.2
-    xtst   inv_1         1.38
-    xtf    inv_1         1.38
+    xpre    inv_1         1.38
+    xreset  nor2_1        1.38
+    xtf     inv_1         1.38
+    xen_f   nor2_1        1.38
+    xen_f_b inv_1         1.38
+    xtap    tapvpwrvgnd_1 0.46
+    xflop   dfrtn_1       9.2
+    xtst    inv_1         1.38
 }
 set row_height 2.72
 
 # Give each kit cell's contacts in um from its origin, on the kit's pin
-# shapes. An inverter's Y is taken in its upper column, above the A contact.
+# shapes. The outputs are taken at 1.8 um, low enough for the reset line to
+# pass above them, and an inverter's Y can also be taken level with its A.
 set pins {
-    inv_1   {A {0.445 1.19} Y {0.905 1.9}}
-    nor2_1  {A {1.15 1.19} B {0.23 1.19} Y {0.235 2.225}}
+    inv_1   {A {0.445 1.19} Y {0.905 1.8} Y_lower {0.935 1.19}}
+    nor2_1  {A {1.15 1.19} B {0.23 1.19} Y {0.26 1.8}}
     dfrtn_1 {CLK_N {0.24 1.18} Q {8.965 0.51}}
 }
 
@@ -90,10 +93,25 @@ box_um li [expr {$flop_x + 1.355}] 2.44 [expr {$flop_x + 1.68}] 2.64
 
 # Drop contacts on every pin that is routed
 foreach {instance name} {
-    xpre A xpre Y xreset A xreset B xreset Y xflop CLK_N xflop Q
-    xtst A xtst Y xtf A xtf Y
+    xpre A xpre Y xreset A xreset B xreset Y xtf A xtf Y_lower
+    xen_f A xen_f B xen_f Y xen_f_b A xen_f_b Y xflop CLK_N xflop Q
+    xtst A xtst Y
 } {
     mcon_at {*}[pin $instance $name]
+}
+
+# Paint metal 2 for a net and keep its box for the pad check
+set metal2 {}
+proc m2_box {net x1 y1 x2 y2} {
+    global metal2
+    box_um m2 $x1 $y1 $x2 $y2
+    lappend metal2 $net [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+proc via_m2 {net x y} {
+    hausmag::via_stack $x $y m1 m2
+    set half $hausmag::stack_pad(m2,down)
+    m2_box $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Join PRE from the inverter to the NOR gate's B on metal 1
@@ -101,11 +119,32 @@ lassign [pin xpre A] pre_x pre_y
 lassign [pin xreset B] b_x
 box_um m1 [expr {$pre_x - 0.145}] [expr {$pre_y - 0.115}] [expr {$b_x + 0.145}] [expr {$pre_y + 0.115}]
 
+# Carry PRE on to the enable gate's A on a metal 1 track just above the
+# ground rail, below every contact of the cells that it passes
+lassign {0.38 0.6} low_y1 low_y2
+lassign [pin xen_f A] en_pre_x
+foreach x [list $pre_x $en_pre_x] {
+    box_um m1 [expr {$x - 0.145}] $low_y1 [expr {$x + 0.145}] [expr {$pre_y + 0.115}]
+}
+box_um m1 [expr {$pre_x - 0.145}] $low_y1 [expr {$en_pre_x + 0.145}] $low_y2
+
+# Join TF_B from its inverter's lower column to the enable gate's B
+lassign [pin xtf Y_lower] tf_b_x tf_b_y
+lassign [pin xen_f B] en_tf_b_x
+box_um m1 [expr {$tf_b_x - 0.145}] [expr {$tf_b_y - 0.115}] [expr {$en_tf_b_x + 0.145}] [expr {$tf_b_y + 0.115}]
+
+# Join EN_F from the enable gate over its A to the inverter of EN_F_B
+lassign [pin xen_f Y] en_f_x en_f_y
+lassign [pin xen_f_b A] en_f_b_a_x en_f_b_a_y
+box_um m1 [expr {$en_f_x - 0.145}] [expr {$en_f_y - 0.115}] [expr {$en_f_b_a_x + 0.145}] [expr {$en_f_y + 0.115}]
+box_um m1 [expr {$en_f_b_a_x - 0.145}] [expr {$en_f_b_a_y - 0.115}] [expr {$en_f_b_a_x + 0.145}] [expr {$en_f_y + 0.115}]
+
 # Run the reset line on metal 1 above the flip-flop's inner straps, in the
 # 0.495 um between them and the power rail, then down onto RESET_B's own
 # metal 1. The line keeps exactly 0.14 um to both.
-lassign [pin xreset Y] reset_x
+lassign [pin xreset Y] reset_x reset_y
 set reset_x2 [expr {$flop_x + 7.335}]
+box_um m1 [expr {$reset_x - 0.145}] [expr {$reset_y - 0.115}] [expr {$reset_x + 0.145}] 2.34
 box_um m1 [expr {$reset_x - 0.145}] 2.125 $reset_x2 2.34
 box_um m1 [expr {$flop_x + 7.045}] 1.2 $reset_x2 2.34
 
@@ -115,48 +154,41 @@ lassign [pin xtst A] tst_a_x tst_a_y
 box_um m1 [expr {$q_x - 0.145}] [expr {$q_y - 0.115}] [expr {$q_x + 0.145}] [expr {$tst_a_y + 0.115}]
 box_um m1 [expr {$q_x - 0.145}] [expr {$tst_a_y - 0.115}] [expr {$tst_a_x + 0.145}] [expr {$tst_a_y + 0.115}]
 
-# Carry TF on metal 2 from CLK_N across the flip-flop to the TF inverter,
-# below the outputs' via landings
-lassign [pin xflop CLK_N] clk_x clk_y
+# Carry TF on metal 2 from its inverter over the enable cells and the tap
+# to CLK_N
 lassign [pin xtf A] tf_a_x tf_a_y
-hausmag::via_stack $clk_x $clk_y m1 m2
-hausmag::via_stack $tf_a_x $tf_a_y m1 m2
-box_um m2 $clk_x [expr {$tf_a_y - 0.15}] $tf_a_x [expr {$tf_a_y + 0.15}]
-
-# Move the output vias off the inverters' columns to spread the pads
-lassign [pin xtst Y] tst_b_x tst_b_y
-lassign [pin xtf Y] tf_b_x tf_b_y
-set tst_b_via [list [expr {$tst_b_x - 0.3}] $tst_b_y]
-set tf_b_via [list [expr {$tf_b_x + 0.4}] $tf_b_y]
-box_um m1 [lindex $tst_b_via 0] [expr {$tst_b_y - 0.115}] $tst_b_x [expr {$tst_b_y + 0.115}]
-box_um m1 $tf_b_x [expr {$tf_b_y - 0.115}] [lindex $tf_b_via 0] [expr {$tf_b_y + 0.115}]
+lassign [pin xflop CLK_N] clk_x clk_y
+via_m2 TF $tf_a_x $tf_a_y
+via_m2 TF $clk_x $clk_y
+m2_box TF $tf_a_x [expr {$tf_a_y - 0.15}] $clk_x [expr {$tf_a_y + 0.15}]
 
 # List each pad's net, its via on the row, and the side that it leaves by
 set top_pad_y [lindex $ring_inner 3]
 set bottom_pad_y [lindex $ring_inner 1]
 set pads [list \
-    PRE   [pin xpre A]                          bottom \
-    TF    [list [expr {$flop_x + 4.0}] $clk_y]  top \
-    CMP   [pin xreset A]                        bottom \
-    TST   [list $q_x 0.62]                      bottom \
-    PRE_B [pin xpre Y]                          top \
-    TF_B  $tf_b_via                             top \
-    TST_B $tst_b_via                            top]
+    PRE    [pin xpre A]              bottom \
+    CMP    [pin xreset A]            bottom \
+    TF     [list $clk_x $clk_y]      bottom \
+    TST    [list $q_x 0.62]          bottom \
+    PRE_B  [pin xpre Y]              top \
+    EN_F   [pin xen_f Y]             top \
+    EN_F_B [pin xen_f_b Y]           top \
+    TST_B  [pin xtst Y]              top]
 
 # Bring each net up to metal 2 and run it straight over the ring to its pad
 set half [expr {$pad_side / 2.0}]
 set port_boxes [dict create]
 foreach {net via side} $pads {
     lassign $via vx vy
-    if {$net ne "TF"} {hausmag::via_stack $vx $vy m1 m2}
+    if {$net ne "TF"} {via_m2 $net $vx $vy}
     if {$side eq "top"} {
         set pad [list [expr {$vx - $half}] $top_pad_y [expr {$vx + $half}] [expr {$top_pad_y + $pad_side}]]
-        box_um m2 [expr {$vx - 0.15}] $vy [expr {$vx + 0.15}] $top_pad_y
+        m2_box $net [expr {$vx - 0.15}] $vy [expr {$vx + 0.15}] $top_pad_y
     } else {
         set pad [list [expr {$vx - $half}] [expr {$bottom_pad_y - $pad_side}] [expr {$vx + $half}] $bottom_pad_y]
-        box_um m2 [expr {$vx - 0.15}] $bottom_pad_y [expr {$vx + 0.15}] $vy
+        m2_box $net [expr {$vx - 0.15}] $bottom_pad_y [expr {$vx + 0.15}] $vy
     }
-    box_um m2 {*}$pad
+    m2_box $net {*}$pad
     dict set port_boxes $net $pad
 }
 
@@ -167,20 +199,24 @@ box_um m1 0 2.48 $row_width 2.96
 dict set port_boxes VDD [list 0 2.48 $row_width 2.96]
 dict set port_boxes VSS $ring_bottom
 
-# Check that no two pads sit closer than a pad's width
-set placed {}
-foreach {net - side} $pads {
-    lassign [dict get $port_boxes $net] px1 - px2 -
-    foreach {other ox1 ox2 other_side} $placed {
-        if {$side eq $other_side && $px1 < $ox2 + $pad_side && $ox1 < $px2 + $pad_side} {
-            error "$cell: pads $net and $other are closer than $pad_side um"
+# Check that every pad keeps its clearance from the other nets' metal 2
+set clearance 1.35
+foreach {net - -} $pads {
+    lassign [dict get $port_boxes $net] px1 py1 px2 py2
+    foreach {other shape} $metal2 {
+        if {$other eq $net} continue
+        lassign $shape ox1 oy1 ox2 oy2
+        set dx [expr {max(0.0, max($ox1 - $px2, $px1 - $ox2))}]
+        set dy [expr {max(0.0, max($oy1 - $py2, $py1 - $oy2))}]
+        if {hypot($dx, $dy) < $clearance - 1e-6} {
+            error [format "$cell: pad $net is %.3f um from metal 2 of $other, under $clearance um" \
+                [expr {hypot($dx, $dy)}]]
         }
     }
-    lappend placed $net $px1 $px2 $side
 }
 
 # Label the ports in their order
-set ports {VDD VSS PRE TF CMP TST PRE_B TF_B TST_B}
+set ports {VDD VSS PRE TF CMP TST PRE_B EN_F EN_F_B TST_B}
 foreach net $ports {
     set layer [expr {$net in {VDD VSS} ? "m1" : "m2"}]
     hausmag::port_box $net $layer {*}[dict get $port_boxes $net]
@@ -194,7 +230,7 @@ lassign $bbox bx1 by1 bx2 by2
 puts [format "$cell bbox: $bbox, %.2f by %.2f um" [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
 foreach net $ports {
     lassign [dict get $port_boxes $net] px1 py1 px2 py2
-    puts [format "$cell port %-5s centre (%.3f, %.3f) from the lower left corner" $net \
+    puts [format "$cell port %-6s centre (%.3f, %.3f) from the lower left corner" $net \
         [expr {($px1 + $px2) / 2.0 - $bx1}] [expr {($py1 + $py2) / 2.0 - $by1}]]
 }
 

@@ -98,7 +98,7 @@ set precharge_y [hausmag::snap [expr {$vf_y - 0.5 - [part_height $precharge]}]]
 set precharge [hausmag::place_at $precharge 0 [expr {$hub_x + 3.9}] $precharge_y]
 set switch_f [hausmag::place_at $switch_f 0 [expr {$hub_x + 6.0}] [expr {$vf_y + 3.0}]]
 set clamp [hausmag::place_at $clamp 90 [expr {[lindex [dict get $mirror bbox] 2] + 4.0}] 1.0]
-set row_x [hausmag::snap [expr {[bar_x $switch_f EN] - ([bar_x $row TF] - [lindex [dict get $row bbox] 0])}]]
+set row_x [hausmag::snap [expr {[bar_x $switch_f EN] - ([bar_x $row EN_F] - [lindex [dict get $row bbox] 0])}]]
 set row_y [expr {[lindex [dict get $comparator bbox] 3] + 2.2}]
 set row [hausmag::place_at $row v $row_x $row_y]
 
@@ -210,7 +210,8 @@ stack $x $y2 m1 m3
 # Feed the comparator's bias from the PMOS bias, around the comparator's edge
 set right [expr {[lindex [dict get $comparator bbox] 2] + 1.0}]
 set x [bar_x $pbias CB]
-set y [expr {[lindex [port_of $pbias CB] 3] - 0.45}]
+set cb_line_y [expr {[lindex [port_of $pbias CB] 3] - 0.45}]
+set y $cb_line_y
 set ibias_y [bar_y $comparator IBIAS]
 stack $x $y m1 m2
 hwire m2 $y $x $right
@@ -253,18 +254,22 @@ hwire m2 $top_y $lane_x $x
 stack $x $top_y m1 m2
 
 # Drive the switched cells from the digital row. TF comes down from the
-# top edge through the row to the I_f cell's EN, and the other lines jog
-# on metal 2 in the gap above the comparator.
+# top edge to the row alone, EN_F goes straight down from the row to the
+# I_f cell's EN, and the other lines jog on metal 2 in the gap above the
+# comparator.
 set row_bottom [bottom_of $row]
 set jog_tst_b [expr {$row_bottom - 1.8}]
-set jog_tf_b [expr {$row_bottom - 1.2}]
+set jog_en_f_b [expr {$row_bottom - 1.2}]
 set jog_tst [expr {$row_bottom - 0.6}]
 set block_top [expr {[top_of $row] + 2.0}]
 set x [bar_x $row TF]
-vwire m3 $x $block_top [bar_y $switch_f EN]
+vwire m3 $x $block_top [bar_y $row TF]
 stack $x [bar_y $row TF] m2 m3
-stack $x [bar_y $switch_f EN] m1 m3
 set tf_pin [list [expr {$x - 0.2}] [expr {$block_top - 0.5}] [expr {$x + 0.2}] $block_top]
+set x [bar_x $row EN_F]
+vwire m3 $x [bar_y $row EN_F] [bar_y $switch_f EN]
+stack $x [bar_y $row EN_F] m2 m3
+stack $x [bar_y $switch_f EN] m1 m3
 
 proc drop {from_x from_y jog_y lane_x to_y to_x {to_layer m1}} {
     vwire m3 $from_x $from_y $jog_y
@@ -281,8 +286,8 @@ proc drop {from_x from_y jog_y lane_x to_y to_x {to_layer m1}} {
         if {$to_layer eq "m1"} {stack $to_x $to_y m1 m2}
     }
 }
-set tf_b_x [expr {[left_of $switch_f EN_B] + 0.3}]
-drop [bar_x $row TF_B] [bar_y $row TF_B] $jog_tf_b $tf_b_x [bar_y $switch_f EN_B] ""
+set en_f_b_x [expr {[right_of $switch_f EN_B] - 0.3}]
+drop [bar_x $row EN_F_B] [bar_y $row EN_F_B] $jog_en_f_b $en_f_b_x [bar_y $switch_f EN_B] ""
 set lane_tst_b [expr {$vst_x - 1.6}]
 set lane_tst [expr {$vst_x - 0.8}]
 drop [bar_x $row TST_B] [bar_y $row TST_B] $jog_tst_b $lane_tst_b [bar_y $switch_st EN_B] \
@@ -317,7 +322,7 @@ hwire m4 $y $x [expr {$pre_x + 0.2}] 0.4
 vwire m4 $pre_x $pre_y [expr {$y + 0.2}]
 stack $pre_x $pre_y m2 m4
 set lane_pre_b [expr {[left_of $switch_f VSS] - 0.45}]
-drop [bar_x $row PRE_B] [bar_y $row PRE_B] $jog_tf_b $lane_pre_b [bar_y $precharge PRE_B] \
+drop [bar_x $row PRE_B] [bar_y $row PRE_B] $jog_en_f_b $lane_pre_b [bar_y $precharge PRE_B] \
     [expr {[left_of $precharge PRE_B] + 0.6}] m2
 
 # CMP goes round the comparator's right side and over the row to its pad
@@ -344,10 +349,12 @@ set ibias_pin [list [expr {$edge - 0.5}] [expr {$ibias_y - 0.15}] $edge [expr {$
 
 # Feed VDD: a trunk up the right edge joins the PMOS bias and the
 # comparator, and a lane from the comparator's top edge down the hub serves
-# the digital row, the switched cells and the precharge switches' ring
+# the digital row, the switched cells and the precharge switches' ring. The
+# PMOS bias joins the trunk from its ring's right side, above the clamp's
+# bias and below the CB line.
 set vdd_x [expr {$right + 2.0}]
-set y [expr {[bottom_of $pbias] + 0.25}]
-set x [expr {[right_of $pbias VDD] - 0.3}]
+set y [hausmag::snap [expr {([top_of $clamp] + $cb_line_y) / 2.0}]]
+set x [expr {[right_of $pbias VDD] - 0.25}]
 stack $x $y m1 m2
 hwire m2 $y $x $vdd_x
 stack $vdd_x $y m2 m3
@@ -401,8 +408,9 @@ strap [expr {$x - 2.0}] [expr {$mirror_top - 0.5}] [expr {$x + 0.5}] $mirror_top
 strap $x [expr {$mirror_top - 0.5}] [expr {$x + 0.5}] [expr {[bottom_of $comparator] + 0.6}]
 strap [expr {$x - 0.5}] [expr {[bottom_of $comparator] + 0.1}] [expr {$x + 2.5}] [expr {[bottom_of $comparator] + 0.6}]
 
-# Join the digital row's ring to the I_f cell's ring with a lane on metal 3
-set x [expr {[left_of $switch_f VSS] + 3.9}]
+# Join the digital row's ring to the I_f cell's ring with a lane on metal 3,
+# midway between the row's PRE_B and EN_F pads
+set x [hausmag::snap [expr {([right_of $row PRE_B] + [left_of $row EN_F]) / 2.0}]]
 set y1 [expr {[top_of $switch_f] - 0.25}]
 set y2 [expr {$row_bottom + 0.35}]
 stack $x $y1 m1 m3

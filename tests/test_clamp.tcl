@@ -81,11 +81,12 @@ foreach name {nobias garbled} {
 }
 
 # Calculate the level at tt from three lone kit devices, each at the current
-# it carries in the cells at rest: the replica at the 25 nA of the two CB
-# units less FP's 12.5 nA gives R, FP at 12.5 nA with its source at R gives
-# VCLAMP, and one clamp finger at a quarter of I_f with its gate at VCLAMP
-# gives the level at its source. Unit-gain sources copy R and VCLAMP to the
-# next device, so each device carries its own current alone.
+# it carries in the cells at rest: the replica at the 50 nA of the four CB
+# units less FP's 12.5 nA gives R, one of FP's sixteen fingers at a
+# sixteenth of 12.5 nA with its source at R gives VCLAMP, and one clamp
+# finger at a quarter of I_f with its gate at VCLAMP gives the level at its
+# source. Unit-gain sources copy R and VCLAMP to the next device, so each
+# device carries its own current alone.
 set folder [file join $test::root build tests clamp_devices]
 file delete -force $folder
 file mkdir $folder
@@ -93,14 +94,14 @@ set handle [open $folder/deck.sp w]
 puts $handle [join [list \
     "Clamp level from three lone kit devices" \
     ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
-    "XRA VDD VDD N1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=12" \
-    "XRB N1 VDD R 0 sky130_fd_pr__nfet_01v8 w=0.42 l=12" \
-    "Ireplica R 0 12.5n" \
+    "XRA VDD VDD N1 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20" \
+    "XRB N1 VDD R 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20" \
+    "Ireplica R 0 37.5n" \
     "Esource SOURCE 0 R 0 1" \
     "XFP VCLAMP VCLAMP SOURCE 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1" \
-    "Ifp VDD VCLAMP 12.5n" \
+    "Ifp VDD VCLAMP 0.78125n" \
     "Egate GATE 0 VCLAMP 0 1" \
-    "XFINGER VDD GATE LEVEL 0 sky130_fd_pr__nfet_01v8 w=1 l=1" \
+    "XFINGER VDD GATE LEVEL 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=1" \
     "Ifinger LEVEL 0 12.5n" \
     "Vdd VDD 0 1.2" \
     ".options gmin=1e-15" \

@@ -32,6 +32,21 @@ test::case frame_cells_ok {
 }
 test::case frame_cells_set_delay {between $output tst_rise_ns 0.2 10}
 test::case frame_cells_reset_delay {between $output reset_ns 0.1 10}
+test::case frame_cells_en_f_ok {
+    expr {[test::figure $output en_f_ok] == 1 ? 1 : "en_f_ok = '[test::figure $output en_f_ok]'"}
+}
+test::case frame_cells_en_f_end {between $output en_f_end_ns 0.05 10}
+test::case frame_cells_en_f_fall {between $output en_f_fall_ns 0.05 10}
+
+# EN_F from TF alone: it stays high while TF overlaps PRE, and TST still
+# holds its logic, so only the EN_F judgement fails
+lassign [frame en_tf] code output
+test::case frame_en_tf {
+    set ok [test::figure $output ok]
+    set high [test::figure $output en_f_off_high]
+    expr {$code == 0 && $ok ne "" && $ok == 0 && [test::figure $output tst_ok] == 1 && $high > 0.9
+        ? 1 : "exit $code, ok = '$ok', en_f_off_high = '$high'"}
+}
 
 # RESET_B tied high: TST is never reset, whatever state it starts in
 lassign [frame reset_high] code output

@@ -38,23 +38,24 @@ test::case netlist_switch_ports {
     regexp -line {^\.subckt hm_switch CAP SINK EN EN_B VCLAMP VDD VSS$} $text
 }
 test::case netlist_switch_devices {
-    set devices [regexp -all -line {^XM\S+ .*sky130_fd_pr__nfet_01v8_lvt } $text]
-    set clamps [regexp -all -line {^XMclamp\d VDD VCLAMP SINK VSS sky130_fd_pr__nfet_01v8 L=1 W=1 } $text]
+    set devices [regexp -all -line {^XM(?!clamp)\S+ .*sky130_fd_pr__nfet_01v8_lvt } $text]
+    set clamps [regexp -all -line {^XMclamp\d VDD VCLAMP SINK VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 } $text]
     set dummies [regexp -all -line {^XMdummy CAP EN_B CAP VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 } $text]
     expr {$devices == 3 && $clamps == 4 && $dummies == 1 ? 1 : "$devices devices, $clamps clamps, $dummies dummies"}
 }
 
-# The clamp bias netlists with its ports in order: the regular threshold
-# replica, the low threshold diode and the two CB units
+# The clamp bias netlists with its ports in order: the long replica, the
+# sixteen diode fingers and the four CB units, all of the low threshold device
 set text [netlist hm_clamp_bias]
 test::case netlist_clamp_bias_ports {
     regexp -line {^\.subckt hm_clamp_bias VCLAMP CB VDD VSS$} $text
 }
 test::case netlist_clamp_bias_devices {
-    set replica [regexp -all -line {^XMR[AB] \S+ VDD \S+ VSS sky130_fd_pr__nfet_01v8 L=12 W=0.42 } $text]
-    set diode [regexp -all -line {^XMFP VCLAMP VCLAMP R VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 } $text]
+    set replica [regexp -all -line {^XMR[AB] \S+ VDD \S+ VSS sky130_fd_pr__nfet_01v8_lvt L=20 W=0.42 } $text]
+    set diode [regexp -all -line {^XMFP\S* VCLAMP VCLAMP R VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=1 } $text]
     set sinks [regexp -all -line {^XMS\d R CB VSS VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=2 } $text]
-    expr {$replica == 2 && $diode == 1 && $sinks == 2 ? 1 : "$replica $diode $sinks"}
+    set other [regexp -all -line {^X\S+ .*sky130_fd_pr__(?!nfet_01v8_lvt )} $text]
+    expr {$replica == 2 && $diode == 16 && $sinks == 4 && $other == 0 ? 1 : "$replica $diode $sinks $other"}
 }
 
 # The MIM array netlists with its ports in order, one line per unit and the dummies on VSS

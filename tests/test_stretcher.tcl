@@ -52,9 +52,9 @@ test::case sweep_swapped_reads_zero {
 }
 
 # Overrange on ideal parts: the sinks recover at once, so the T_st at 8 us
-# after each of the three out-of-range frames equals frame 1's to within
+# after each of the five out-of-range frames equals frame 1's to within
 # the time step
-lassign [frame_run benches/overrange.sp ideal overrange {8 8 150 8 177 8 184 8}] code output
+lassign [frame_run benches/overrange.sp ideal overrange {8 8 150 8 177 8 184 8 189.5 8 189.8 8}] code output
 test::case overrange_ideal {
     set error [test::figure $output tst_error_ns]
     expr {$code == 0 && [string is double -strict $error] && $error < 10 ? 1 : "$code $error"}

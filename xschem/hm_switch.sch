@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 700 -430 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 660 -400 0 0 {name=l10 lab=EN_B}
 C {devices/lab_pin.sym} 700 -370 0 1 {name=l11 lab=SINK}
 C {devices/lab_pin.sym} 700 -400 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 920 -400 0 0 {name=Mclamp1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 -400 0 0 {name=Mclamp1
 W=1
 L=1
 nf=1
@@ -76,14 +76,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 940 -430 0 1 {name=l13 lab=VDD}
 C {devices/lab_pin.sym} 900 -400 0 0 {name=l14 lab=VCLAMP}
 C {devices/lab_pin.sym} 940 -370 0 1 {name=l15 lab=SINK}
 C {devices/lab_pin.sym} 940 -400 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 -400 0 0 {name=Mclamp2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1160 -400 0 0 {name=Mclamp2
 W=1
 L=1
 nf=1
@@ -94,14 +94,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1180 -430 0 1 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 1140 -400 0 0 {name=l18 lab=VCLAMP}
 C {devices/lab_pin.sym} 1180 -370 0 1 {name=l19 lab=SINK}
 C {devices/lab_pin.sym} 1180 -400 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=Mclamp3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -400 0 0 {name=Mclamp3
 W=1
 L=1
 nf=1
@@ -112,14 +112,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1420 -430 0 1 {name=l21 lab=VDD}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l22 lab=VCLAMP}
 C {devices/lab_pin.sym} 1420 -370 0 1 {name=l23 lab=SINK}
 C {devices/lab_pin.sym} 1420 -400 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 -400 0 0 {name=Mclamp4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1640 -400 0 0 {name=Mclamp4
 W=1
 L=1
 nf=1
@@ -130,7 +130,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1660 -430 0 1 {name=l25 lab=VDD}

@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 2660 -430 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 2620 -400 0 0 {name=l46 lab=EN_B}
 C {devices/lab_pin.sym} 2660 -370 0 1 {name=l47 lab=SINK}
 C {devices/lab_pin.sym} 2660 -400 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 -400 0 0 {name=Mclamp
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2880 -400 0 0 {name=Mclamp
 W=1
 L=1
 nf=1
@@ -238,7 +238,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2900 -430 0 1 {name=l49 lab=VDD}

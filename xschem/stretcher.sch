@@ -98,8 +98,8 @@ C {devices/lab_pin.sym} 1500 -420 0 0 {name=l68 lab=VSS}
 C {hm_switch.sym} 0 -200 0 0 {name=XSF}
 C {devices/lab_pin.sym} 80 -220 0 1 {name=l73 lab=VF}
 C {devices/lab_pin.sym} 80 -180 0 1 {name=l74 lab=SINKF}
-C {devices/lab_pin.sym} -80 -230 0 0 {name=l75 lab=TF}
-C {devices/lab_pin.sym} -80 -200 0 0 {name=l76 lab=TF_B}
+C {devices/lab_pin.sym} -80 -230 0 0 {name=l75 lab=EN_F}
+C {devices/lab_pin.sym} -80 -200 0 0 {name=l76 lab=EN_F_B}
 C {devices/lab_pin.sym} -80 -170 0 0 {name=l77 lab=VCLAMP}
 C {devices/lab_pin.sym} 0 -280 0 0 {name=l78 lab=VDD}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l79 lab=VSS}
@@ -129,15 +129,16 @@ C {devices/lab_pin.sym} 1220 -300 0 1 {name=l97 lab=CB}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l98 lab=VDD}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l99 lab=VSS}
 C {hm_digital_row.sym} 1500 -200 0 0 {name=XDR}
-C {devices/lab_pin.sym} 1500 -300 0 0 {name=l100 lab=VDD}
-C {devices/lab_pin.sym} 1500 -100 0 0 {name=l101 lab=VSS}
+C {devices/lab_pin.sym} 1500 -320 0 0 {name=l100 lab=VDD}
+C {devices/lab_pin.sym} 1500 -80 0 0 {name=l101 lab=VSS}
 C {devices/lab_pin.sym} 1420 -240 0 0 {name=l102 lab=PRE}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l103 lab=TF}
 C {devices/lab_pin.sym} 1420 -160 0 0 {name=l104 lab=CMP}
-C {devices/lab_pin.sym} 1580 -260 0 1 {name=l105 lab=TST}
-C {devices/lab_pin.sym} 1580 -220 0 1 {name=l106 lab=PRE_B}
-C {devices/lab_pin.sym} 1580 -180 0 1 {name=l107 lab=TF_B}
-C {devices/lab_pin.sym} 1580 -140 0 1 {name=l108 lab=TST_B}
+C {devices/lab_pin.sym} 1580 -280 0 1 {name=l105 lab=TST}
+C {devices/lab_pin.sym} 1580 -240 0 1 {name=l106 lab=PRE_B}
+C {devices/lab_pin.sym} 1580 -200 0 1 {name=l107 lab=EN_F}
+C {devices/lab_pin.sym} 1580 -160 0 1 {name=l108 lab=EN_F_B}
+C {devices/lab_pin.sym} 1580 -120 0 1 {name=l110 lab=TST_B}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -40 0 0 {name=CT
 model=cap_mim_m3_1
 W=5.1

@@ -24,9 +24,9 @@ foreach {name options w l clamp slices} {
         report ${name}_$part [expr {[count $found $key] == $expected}] $found
     }
     report ${name}_nothing_else [expr {[dict size $found] == 4}] $found
-    report ${name}_clamp_regular [expr {[model_count sw_$name $scratch nfet_01v8 VCLAMP] == $clamp
-        && [model_count sw_$name $scratch nfet_01v8_lvt VCLAMP] == 0
-        && [dict get $cell fingers clamp model] eq "nfet_01v8"}] [dict get $cell fingers clamp]
+    report ${name}_clamp_lvt [expr {[model_count sw_$name $scratch nfet_01v8_lvt VCLAMP] == $clamp
+        && [model_count sw_$name $scratch nfet_01v8 VCLAMP] == 0
+        && [dict get $cell fingers clamp model] eq "nfet_01v8_lvt"}] [dict get $cell fingers clamp]
     report ${name}_reported [expr {[dict get $cell fingers dummy w] == $half
         && [dict get $cell fingers main count] == $slices
         && [dict get $cell fingers clamp count] == $clamp}] [dict get $cell fingers]
@@ -34,16 +34,12 @@ foreach {name options w l clamp slices} {
         [dict keys [dict get $cell ports]]
 }
 
-# A low threshold clamp, as the first build drew it, stands 0.3 um from the
-# dump switch instead of 1 um, so the cell is 0.7 um narrower
-set lvt [hausmag::switched_cell -cell sw_lvt -units 4 -cap_slices 1 -clamp_model nfet_01v8_lvt]
-set found [devices sw_lvt $scratch]
-set regular [hausmag::switched_cell -cell sw_regular -units 4 -cap_slices 1]
-set narrower [expr {([lindex [dict get $regular bbox] 2] - [lindex [dict get $regular bbox] 0])
-    - ([lindex [dict get $lvt bbox] 2] - [lindex [dict get $lvt bbox] 0])}]
-report lvt_clamp_fingers [expr {[model_count sw_lvt $scratch nfet_01v8_lvt VCLAMP] == 4
-    && [count $found {VCLAMP SINK VDD 1 1}] == 4}] $found
-report lvt_narrower [expr {abs($narrower - 0.7) < 1e-6}] $narrower
+# The clamp model named outright draws the same cell as the default
+set named [hausmag::switched_cell -cell sw_named -units 4 -cap_slices 1 -clamp_model nfet_01v8_lvt]
+set default [hausmag::switched_cell -cell sw_default -units 4 -cap_slices 1]
+devices sw_named $scratch
+report named_clamp_same [expr {[dict get $named bbox] eq [dict get $default bbox]
+    && [model_count sw_named $scratch nfet_01v8_lvt VCLAMP] == 4}] [dict get $named bbox]
 
 # Refusals, none of which may leave a cell
 foreach {name phrase options} {
@@ -56,7 +52,8 @@ foreach {name phrase options} {
     units_fraction "whole number" {-units 1.5}
     unknown_option "unknown option" {-slices 4}
     ring_spacing "below the kit's diffusion to tap rule" {-spacing 0.2}
-    clamp_model "must be nfet_01v8 or nfet_01v8_lvt" {-clamp_model nokit}
+    clamp_model "must be nfet_01v8_lvt" {-clamp_model nokit}
+    clamp_regular "must be nfet_01v8_lvt" {-clamp_model nfet_01v8}
 } {
     refused switch_$name switch_$name $phrase [list hausmag::switched_cell -cell switch_$name {*}$options]
 }

@@ -47,7 +47,7 @@ Each generator runs inside Magic with the sky130A tech loaded, takes `-key value
 | `hausmag::mirror` | a ratioed mirror of series stacks, one row per unit, dummies at both ends: nfet_01v8_lvt inside a ptap ring, or pfet_01v8_lvt inside an ntap ring | `-cell`, `-device`, `-w`, `-l`, `-series`, `-units {IBIAS 1 ST 1 F 4}`, `-diode`, `-gates`, `-source` (VSS for the nfet, VDD for the pfet), `-dummies`, `-spacing` |
 | `hausmag::pair` | an nfet_01v8_lvt input pair, one finger per row in the given order, with optional load fingers on B's gate, dummies at both ends, inside a ptap ring | `-cell`, `-w` (finger width of A, on the 0.01 um grid), `-l`, `-pattern` (A, B and L, such as ABBA or LLABBALL), `-ratio` (W_B / W_A, the drawn offset), `-load_w` (width of an L finger, at least 0.42 um on the 0.01 um grid), `-dummies`, `-spacing`, `-ring_width` |
 | `hausmag::cap_array` | a common-centroid array of cap_mim_m3_1 units with dummy units, inside a ptap ring | `-cell`, `-w` and `-l` (2 to 30 um, default 22.21), `-map` (rows of net names, first row on top, D for a dummy), `-source`, `-spacing`, `-ring_width` |
-| `hausmag::switched_cell` | the steering switches of one sink (main switch to CAP with half-size dummies, dump switch to VDD) and its drain clamp, inside a ptap ring | `-cell`, `-w` (at least 0.84 um), `-l`, `-cap_slices`, `-units`, `-clamp_model` (nfet_01v8, the default, or nfet_01v8_lvt), `-spacing`, `-ring_width` |
+| `hausmag::switched_cell` | the steering switches of one sink (main switch to CAP with half-size dummies, dump switch to VDD) and its drain clamp, inside a ptap ring | `-cell`, `-w` (at least 0.84 um), `-l`, `-cap_slices`, `-units`, `-clamp_model` (only nfet_01v8_lvt, the default), `-spacing`, `-ring_width` |
 | `hausmag::precharge` | the precharge switches of C_f and C_st: one pfet_01v8_lvt per capacitor unit with an injection dummy on its drain, in the order D ST ST F ST ST D, inside an ntap ring | `-cell`, `-w` (at least 0.42 um, on the 0.01 um grid), `-l` (8 to 20 um, on the 0.01 um grid), `-dummy_l` (the dummy's length, 0.35 um to `-l`, on the 0.01 um grid, default half of `-l`), `-spacing`, `-ring_width` |
 
 The mirror places the rows common-centroid for the outputs (for the stretcher, D R F F S F F D from bottom to top), routes sources to the ring on local interconnect, and brings drains and gates to vertical metal 1 bars on the right, which carry the port labels. The pair is drawn the same way, with its source bar on the left and the bars GA, DA, DB, GB on the right. A load finger (L in the pattern) has its gate on GB and both its source and drain on S, so it adds gate area to B's input without carrying current. Its stubs run to the same bar ends as those of A and B, and a metal 1 strap over its channel ties the drain to the source. A dummy takes the width of the finger beside it.
@@ -58,7 +58,7 @@ B is the pair's in- device and the wider one, so the pair reads V(GA) - V(GB) = 
 
 The MIM array gives every unit the same top-plate strap on met4 and routes C_f's lead out through the gaps between units, with grounded met4 shields in the gaps below each unit. The bottom plates and both plates of the dummies go to VSS. The array uses met2 for the bottom-plate straps and one short met5 bridge where the ST bus crosses F.
 
-In the switched cell, `-cap_slices` sets how many main fingers (each with its dummy) sit on CAP, and the dump switch has the same total width, so the sink's drain stays put when the current is steered. `-units` sets the clamp's fingers (W = 1 um, L = 1 um each), so the clamp level is the same for every cell. The fingers are regular threshold nfet_01v8 by default, since the clamp bias takes its level from the gap between the two thresholds (see Stretcher), and they then stand 1 um from the low threshold dump switch, which keeps its implant clear of their gates. The I_f cell is `-units 4 -cap_slices 1` and the I_st cell `-units 1 -cap_slices 4`, which gives V_st four times V_f's switch diffusion.
+In the switched cell, `-cap_slices` sets how many main fingers (each with its dummy) sit on CAP, and the dump switch has the same total width, so the sink's drain stays put when the current is steered. `-units` sets the clamp's fingers (W = 1 um, L = 1 um each), so the clamp level is the same for every cell. The fingers are nfet_01v8_lvt like the rest of the cell, and `-clamp_model` refuses any other model: the clamp bias takes its level from current density alone (see Stretcher), so the cell needs no second threshold and no implant gap beside the dump switch. The I_f cell is `-units 4 -cap_slices 1` and the I_st cell `-units 1 -cap_slices 4`, which gives V_st four times V_f's switch diffusion.
 
 `hausmag/common.tcl` also holds the helpers that assemble a block from the generators' results. `hausmag::place_at` places a generator's cell turned by one of Magic's orientations (0, 90, 180, 270, h, v, 90h, 90v) with the lower left corner of its bounding box at a point on the 5 nm grid, and returns the bounding box and ports in the parent's coordinates. `hausmag::via_stack` draws the vias and metal pads from one routing layer to another (li, m1, m2, m3 or m4) at a point.
 
@@ -69,8 +69,8 @@ In the switched cell, `-cap_slices` sets how many main fingers (each with its du
 | `hm_mirror` | the stretcher's mirror: diode, one I_st unit, four I_f units, two dummies; each unit seven devices of W = 2 um, L = 20 um in series | 3731 um² |
 | `hm_pair` | the comparator's input pair: A two fingers of W = 3.1 um, B two of 4.05 um (ratio 1.3065), L = 3.5 um, ABBA with a dummy at each end | 288 um² |
 | `hm_cap_array` | the stretcher's capacitors: 3 by 3 units of 22.21 um, C_f in the centre, C_st on the edges, dummies in the corners | 6346 um² |
-| `hm_switch` | the I_f switched cell: main switch W = 0.84 um, L = 0.35 um with a 0.42 um dummy, dump switch, four nfet_01v8 clamp fingers | 62 um² |
-| `hm_clamp_bias` | the clamp bias: a replica of the main switch (two nfet_01v8 of W = 0.42 um, L = 12 um in series), a low threshold diode that lifts VCLAMP, and two CB units that sink its current, in a ptap ring (`layout/hm_clamp_bias.tcl`) | 289 um² |
+| `hm_switch` | the I_f switched cell: main switch W = 0.84 um, L = 0.35 um with a 0.42 um dummy, dump switch, four clamp fingers of W = 1 um, L = 1 um, all nfet_01v8_lvt | 58 um² |
+| `hm_clamp_bias` | the clamp bias, all nfet_01v8_lvt: a replica of the main switch (two of W = 0.42 um, L = 20 um in series), sixteen fingers of the clamp's size as a diode that lifts VCLAMP, and four CB units of W = 2 um, L = 4 um that sink 50 nA, in a ptap ring (`layout/hm_clamp_bias.tcl`) | 438 um² |
 | `hm_precharge` | the precharge switches: one F unit and four ST units, each a switch of W = 0.75 um, L = 20 um with an injection dummy of L = 10 um, and an end row tied to VDD at each end | 463 um² |
 
 The areas are figures of `signoff run signoff/stretcher.toml`. Each unit of the mirror carries 280 um² of gate to meet the Monte Carlo margin.
@@ -170,9 +170,11 @@ For scale, full shot noise of 12.5 nA is 63 fA/√Hz.
 
 ## Digital row
 
-`layout/hm_digital_row.tcl` lays out the logic of `xschem/hm_digital_row.sch` as one row of sky130_fd_sc_hd cells, loaded from the kit under `$PDK_ROOT` and abutted on the hd site. From left to right the row holds the PRE inverter, the NOR gate of CMP and PRE that drives RESET_B, a tap, the flip-flop dfrtn_1 and the inverters of TST and TF. The tap sits between the NOR gate and the flip-flop, so its n-well contact reaches every cell well within the kit's 15 um. D is tied to the power rail on local interconnect. The wiring runs on local interconnect and metal 1, and RESET_B passes over the flip-flop between its inner straps and its power rail. TF crosses the flip-flop on metal 2.
+`layout/hm_digital_row.tcl` lays out the logic of `xschem/hm_digital_row.sch` as one row of sky130_fd_sc_hd cells, loaded from the kit under `$PDK_ROOT` and abutted on the hd site. From left to right the row holds the PRE inverter, the NOR gate of CMP and PRE that drives RESET_B, the TF inverter, the NOR gate of TF_B and PRE that gives EN_F, the inverter of EN_F_B, a tap, the flip-flop dfrtn_1 and the inverter of TST. The tap sits just left of the flip-flop, near the middle of the row, so its n-well contact reaches every cell well within the kit's 15 um. D is tied to the power rail on local interconnect. The wiring runs on local interconnect and metal 1: PRE reaches the enable gate on a metal 1 track just above the ground rail, and RESET_B passes over the flip-flop between its inner straps and its power rail. TF crosses the enable cells and the tap to CLK_N on metal 2.
 
-A ptap ring encloses the row, and its bottom side is joined to the ground rail on metal 1. The ring's p+ implant keeps the kit's 0.38 um from the cells' p+ implant above the row. Each signal leaves the row on metal 2 and ends in a pad of 0.6 by 0.6 um over the ring's top or bottom side. Every pad keeps at least 1.35 um from other metal 2, and the cell has no metal 3, so the level above can drop a via2 on each pad. The cell is 17.02 by 4.95 um in Magic. In GDS the ring's implant adds 0.125 um on the left and right, and `signoff run` reports 85.5 um².
+EN_F = NOR(TF_B, PRE) enables the I_f cell, and EN_F_B, its inverse, drives the cell's dump switch and dummies. EN_F is TF while PRE is low and low while PRE is high, so the I_f sink never draws on C_f while it is precharged, however late TF falls (review R5). TF itself now drives only the row.
+
+A ptap ring encloses the row, and its bottom side is joined to the ground rail on metal 1. The ring's p+ implant keeps the kit's 0.38 um from the cells' p+ implant above the row. Each signal leaves the row on metal 2 and ends in a pad of 0.6 by 0.6 um over the ring's top or bottom side. The script checks that every pad keeps at least 1.35 um from the other nets' metal 2, and the cell has no metal 3, so the level above can drop a via2 on each pad. The cell is 19.78 by 4.95 um in Magic. In GDS the ring's implant adds 0.125 um on the left and right, and `signoff run` reports 99.1 um².
 
 The pad centres below are given from the cell's lower left corner, which is (-0.92, -0.93) in the cell's own coordinates, where the row starts at the origin.
 
@@ -180,23 +182,24 @@ The pad centres below are given from the cell's lower left corner, which is (-0.
 |---|---|---|---|
 | PRE | bottom | metal 2 | (1.365, 0.300) |
 | CMP | bottom | metal 2 | (3.450, 0.300) |
-| TST | bottom | metal 2 | (13.105, 0.300) |
+| TF | bottom | metal 2 | (8.520, 0.300) |
+| TST | bottom | metal 2 | (17.245, 0.300) |
 | PRE_B | top | metal 2 | (1.825, 4.650) |
-| TF | top | metal 2 | (8.140, 4.650) |
-| TST_B | top | metal 2 | (13.945, 4.650) |
-| TF_B | top | metal 2 | (16.025, 4.650) |
+| EN_F | top | metal 2 | (5.320, 4.650) |
+| EN_F_B | top | metal 2 | (7.345, 4.650) |
+| TST_B | top | metal 2 | (18.385, 4.650) |
 | VDD | inside the ring | metal 1 | the cells' power rail, 0.48 um high, at y = 3.650 |
 | VSS | bottom | metal 1 | the ring's bottom side, 0.41 um high, at y = 0.395 |
 
-`benches/digital_row.sp` drives the extracted row through one frame (PRE high from 0 to 4 us, TF high from 6 to 14 us, a CMP pulse at 100 us) with 5 fF on each output. Row digital_row_logic requires TST to stay low from the end of PRE to the TF fall, high from the TF fall to CMP, and low after CMP. `signoff sim signoff/stretcher.toml digital_row --corner tt` prints the delays as well:
+`benches/digital_row.sp` drives the extracted row through one frame (PRE high from 0 to 4 us, TF high from 6 to 14 us, a CMP pulse at 100 us) and then a TF that rises at 104 us, is still high when PRE rises at 107 us, and falls at 109 us inside PRE. Each output drives 5 fF. Row digital_row_logic requires TST to stay low from the end of PRE to the TF fall, high from the TF fall to CMP, and low after CMP, and EN_F to be high (EN_F_B low) while TF is high with PRE low and low (EN_F_B high) while PRE is high or TF low, 0.5 us after each edge left out. `signoff sim signoff/stretcher.toml digital_row` prints the delays as well. EN_F's fall is timed from the half-way point of the TF fall and of the 1 ns PRE rise:
 
-| Corner | TF fall to TST rise | CMP rise to TST fall |
-|---|---|---|
-| tt | 2.02 ns | 1.1 ns |
-| ss_1v14_m40c | 11.63 ns | 4.7 ns |
-| ff_1v26_85c | 1.09 ns | 0.7 ns |
+| Corner | TF fall to TST rise | CMP rise to TST fall | TF fall to EN_F fall | PRE rise to EN_F fall |
+|---|---|---|---|---|
+| tt | 1.97 ns | 1.1 ns | 0.63 ns | 0.3 ns |
+| ss_1v14_m40c | 10.96 ns | 4.2 ns | 1.81 ns | 0.4 ns |
+| ff_1v26_85c | 1.05 ns | 0.7 ns | 0.39 ns | 0.3 ns |
 
-Over all 21 corners the slowest are 13.11 ns and 6.3 ns, both at sf_1v14_m40c.
+Over all 21 corners the slowest TST edges are 16.62 ns and 6.1 ns, and the slowest EN_F fall after TF 1.94 ns, all at sf_1v14_m40c. `tests/test_digital_row.tcl` runs the bench on stand-ins of the kit's cells: the row as drawn passes, and a row whose enable gate ignores PRE, so that EN_F is TF as the I_f cell's EN was before, fails on EN_F alone.
 
 ## Stretcher
 
@@ -211,9 +214,9 @@ Over all 21 corners the slowest are 13.11 ns and 6.3 ns, both at sf_1v14_m40c.
 | TF | input | high for T_f |
 | TST | output | high for T_st |
 
-IBIAS enters the diode of a mirror of the hm_mirror unit (seven nfet_01v8_lvt of W = 2 um, L = 20 um in series). Beside the four I_f units and the I_st unit it has two PB units, which feed a PMOS bias of pfet_01v8_lvt units (W = 0.42 um, L = 2 x 20 um) with its diode on PB. One PMOS unit sources 12.5 nA into the comparator's IBIAS, and one feeds VCLAMP in the clamp bias, `hm_clamp_bias`. The clamp level must follow the sink's drain in normal operation, which is V(TF) less the main switch's gate voltage (architecture, Out-of-range T_f), so the bias starts from a replica of the main switch: two nfet_01v8 of W = 0.42 um and L = 12 um in series, gates and drain on VDD, whose source R sits below the sink's drain. A low threshold nfet_01v8_lvt of W = 1 um, L = 1 um, a clamp finger's size, stands on R as a diode fed 12.5 nA from the PMOS unit, and two nfet_01v8_lvt units of W = 2 um, L = 4 um on the comparator's CB sink 25 nA from R, which leaves the replica 12.5 nA. The clamp fingers are regular threshold nfet_01v8 of the same size at the same current, so the level sits below R by the gap between the two thresholds, and R sits below the sink's drain by U_T ln of the replica's current density over the main switch's, and by the gap between the regular replica and the low threshold main switch. Every term follows the drain over supply and temperature, and the margin between the drain and the level grows with U_T, as the clamp's leakage needs. `benches/clamp.sp` runs the extracted bias with the extracted I_f cell: at tt the level is 0.403 V, 0.257 V below the drain, and the clamp takes 0.0099% of I_f (table below). `tests/test_clamp.tcl` computes the level from three lone kit devices at tt, the replica at 12.5 nA, the diode on its source and one finger on the diode's gate: 0.4058 V, against 0.4027 V on the extracted cells (VCLAMP 0.9461 V against 0.9423 V). The I_f cell is hm_switch and the I_st cell `hm_switch_st`, drawn with `-units 1 -cap_slices 4`.
+IBIAS enters the diode of a mirror of the hm_mirror unit (seven nfet_01v8_lvt of W = 2 um, L = 20 um in series). Beside the four I_f units and the I_st unit it has two PB units, which feed a PMOS bias of pfet_01v8_lvt units (W = 0.42 um, L = 2 x 20 um) with its diode on PB. One PMOS unit sources 12.5 nA into the comparator's IBIAS, and one feeds VCLAMP in the clamp bias, `hm_clamp_bias`. The clamp level must follow the sink's drain in normal operation, which is V(TF) less the main switch's gate voltage (architecture, Out-of-range T_f), so the bias starts from a replica of the main switch: two nfet_01v8_lvt of W = 0.42 um and L = 20 um in series, gates and drain on VDD, whose source R sits below the sink's drain. Sixteen nfet_01v8_lvt fingers of a clamp finger's size (W = 1 um, L = 1 um) stand on R as a diode fed 12.5 nA from the PMOS unit, and four nfet_01v8_lvt units of W = 2 um, L = 4 um on the comparator's CB sink 50 nA from R, which leaves the replica 37.5 nA. Every device of the clamp and its bias is nfet_01v8_lvt, so no threshold gap between device types enters (review R4). R sits below the sink's drain because the replica, 0.42 um wide and 40 um long at 37.5 nA, runs at about 170 times the main switch's current per square (0.84 / 0.35 um at 50 nA). A clamp finger at rest carries 12.5 nA alone, sixteen times a diode finger's current, so the level sits below VCLAMP's diode drop by n U_T ln 16, about 70 mV at -40 C and 100 mV at 85 C. Every term follows the drain over supply and temperature, and the margin between the drain and the level grows with U_T, as the clamp's leakage needs. `benches/clamp.sp` runs the extracted bias with the extracted I_f cell: at tt the level is 0.410 V, 0.250 V below the drain, and the clamp takes 0.0138% of I_f (table below). `tests/test_clamp.tcl` computes the level from three lone kit devices at tt, the replica at 37.5 nA, one diode finger at 0.78125 nA on its source and one clamp finger at 12.5 nA on the diode's gate: 0.4132 V, against 0.4096 V on the extracted cells (VCLAMP 0.8449 V against 0.8407 V). The I_f cell is hm_switch and the I_st cell `hm_switch_st`, drawn with `-units 1 -cap_slices 4`.
 
-`layout/stretcher.tcl` reads the cells that the other layout scripts build from their GDS and draws the mirror, the PMOS bias and the I_st cell itself. The mirror lies along the bottom with its bars at the right end (D R PB F F S F F PB D from bottom to top, so the F units stay centred on S). The MIM array stands above its left end, turned so that the leads of C_f and C_st face right into a hub. The hub holds the I_st cell level with C_st's lead, the precharge switches and the I_f cell level with C_f's lead. The clamp bias, 40 um long, stands upright right of the mirror and under the comparator, in the area that was empty, and takes VDD from the PMOS bias's supply line, CB from the comparator's bias line and VCLAMP from the line that feeds both switched cells. The precharge switches lie just below V_f, and a lane from V_f drops to their F pad on their right edge, clear of their ST join. The trim capacitor of V_st, one cap_mim_m3_1 unit of 5.1 by 5.1 um, lies right of the I_st cell under V_st's line. Its top plate joins V_st's lane on metal 4, and its bottom plate reaches the comparator's ring on metal 2. The comparator stands right of the hub, mirrored so that in+ faces the hub level with C_f's lead, and V_f crosses the hub on one metal 2 line. V_st runs below the comparator and up its edge to in-. The PMOS bias sits between the mirror's bars and the comparator, and the digital row lies above the hub, turned over so that its outputs face down. Routes run on metal 2 across and metal 3 up and down. PRE also reaches the precharge switches' injection dummies on metal 4, which nothing else in the hub uses. VDD comes down a trunk on the right edge, and every ptap ring is tied to the mirror's ring, which carries VSS.
+`layout/stretcher.tcl` reads the cells that the other layout scripts build from their GDS and draws the mirror, the PMOS bias and the I_st cell itself. The mirror lies along the bottom with its bars at the right end (D R PB F F S F F PB D from bottom to top, so the F units stay centred on S). The MIM array stands above its left end, turned so that the leads of C_f and C_st face right into a hub. The hub holds the I_st cell level with C_st's lead, the precharge switches and the I_f cell level with C_f's lead. The clamp bias, 40 um long, stands upright right of the mirror and under the comparator, in the area that was empty, and takes VDD from the PMOS bias's supply line, CB from the comparator's bias line and VCLAMP from the line that feeds both switched cells. The precharge switches lie just below V_f, and a lane from V_f drops to their F pad on their right edge, clear of their ST join. The trim capacitor of V_st, one cap_mim_m3_1 unit of 5.1 by 5.1 um, lies right of the I_st cell under V_st's line. Its top plate joins V_st's lane on metal 4, and its bottom plate reaches the comparator's ring on metal 2. The comparator stands right of the hub, mirrored so that in+ faces the hub level with C_f's lead, and V_f crosses the hub on one metal 2 line. V_st runs below the comparator and up its edge to in-. The PMOS bias sits between the mirror's bars and the comparator, and the digital row lies above the hub, turned over so that its outputs face down. The row stands with EN_F right over the I_f cell's EN, so that EN_F drops straight onto it on metal 3, while EN_F_B, PRE_B and TST_B jog on metal 2 in the gap above the comparator, and TF comes down from the top edge to the row alone. Routes run on metal 2 across and metal 3 up and down. PRE also reaches the precharge switches' injection dummies on metal 4, which nothing else in the hub uses. VDD comes down a trunk on the right edge, and every ptap ring is tied to the mirror's ring, which carries VSS.
 
 | Port | Edge | Layer |
 |---|---|---|
@@ -227,22 +230,22 @@ The stretcher's frame is 192 us. PRE is high from 0 to 12 us, and TF rises at 14
 
 ## Stretcher figures
 
-These rows come from `signoff run signoff/stretcher.toml` on the extracted stretcher at all 21 corners, except where a row names fewer. The run that made them took 15 min 20 s wall and 89.7 CPU-min on six cores (`taskset -c 2-7`), while other work shared the machine.
+These rows come from `signoff run signoff/stretcher.toml` on the extracted stretcher at all 21 corners, except where a row names fewer. The run that made them, with the redrawn clamp and the EN_F gate of the digital row, took 17 min 55 s wall and 104.1 CPU-min on six cores (`taskset -c 2-7`), while other work shared the machine. In that run the new fault clamp_regular_device_set failed, as its first patch changed the schematic alone and `signoff extract` refuses a layout that does not match; the patch now changes the layout too, and `signoff run signoff/stretcher.toml --only faults` then caught all three faults (Planted faults).
 
 | Row | Limit | Result |
 |---|---|---|
-| stretch_factor | 15.52 to 16.48 at every corner | 15.976 at fs_1v14_85c to 16.052 at ff_1v26_m40c |
+| stretch_factor | 15.52 to 16.48 at every corner | 15.978 to 16.050 at ff_1v26_m40c |
 | stretch_factor_tt | 15.52 to 16.48 at tt | 16.040 |
-| stretch_factor_hot | every one of 40 samples 15.52 to 16.48 at fs_1v26_85c, on tf_short | 15.762 to 16.178 |
+| stretch_factor_hot | every one of 40 samples 15.52 to 16.48 at fs_1v26_85c, on tf_short | 15.704 to 16.205 |
 | inl | at most 250 ns | 12.5 ns at fs_1v14_85c |
-| supply_current | at most 1.5 uA at tt | 0.335 uA |
+| supply_current | at most 1.5 uA at tt | 0.361 uA |
 | area | at most 40000 um² | 23281 um² |
-| switch_overrange | at most 250 ns, the worst of three out-of-range schedules | 28.0 ns at fs_1v14_m40c |
-| switch_clamp_share | at most 0.1% | 0.036% at ss_1v14_85c |
-| switch_clamp_level | at least 0.3 V at the ten 85 C corners | 0.346 V at fs_1v14_85c |
-| comparator_recovery | at least 1 us | 8.202 us at sf_1v14_m40c |
-| factor_spread | sigma/mean at most 1.333% with 40 samples at tt | 0.616% |
-| tst_fall | at most 180 us | 163.3 us at ss_1v26_85c |
+| switch_overrange | at most 250 ns, the worst of five out-of-range schedules | 23.8 ns at fs_1v14_85c |
+| switch_clamp_share | at most 0.1% | 0.0335% at fs_1v14_m40c |
+| switch_clamp_level | at least 0.3 V at the ten 85 C corners | 0.323 V at ss_1v14_85c |
+| comparator_recovery | at least 1 us | 8.209 us at sf_1v14_m40c |
+| factor_spread | sigma/mean at most 1.333% with 40 samples at tt | 0.684% |
+| tst_fall | at most 180 us | 163.4 us at ss_1v26_85c |
 | tst_pulses | no frame without exactly one TST pulse | 0 at every corner |
 | cmp_to_tst | at most 10 us | 0.025 us at ss_1v14_m40c |
 
@@ -269,46 +272,50 @@ A level taken from VSS moves against the drain over temperature: two gate voltag
 | replica lvt 0.84/0.35 at 12.5 nA as VCLAMP, lvt fingers | 0.27 to 0.45 V | 0.28 to 0.51 V, and 0.08 V cold at fs_1v14_m40c | 0.018% |
 | replica regular 0.84/0.35, lvt diode, regular fingers | 0.12 to 0.17 V | 0.48 to 0.65 V | 2.6% at ss_1v14_85c |
 | replica lvt 0.42/20 at 25 nA, lvt diode, regular fingers | 0.15 to 0.22 V | 0.42 to 0.58 V | 0.31% at fs_1v14_85c |
-| replica regular 2 x 0.42/12 at 12.5 nA, lvt diode, regular fingers (built) | 0.22 to 0.29 V | 0.35 to 0.52 V | 0.032% |
+| replica regular 2 x 0.42/12 at 12.5 nA, lvt diode, regular fingers (built until review R4) | 0.22 to 0.29 V | 0.35 to 0.52 V | 0.032% |
 
 The replica's threshold gap and its current density set the margin; a longer replica lowers the level and raises the margin by U_T ln of the length ratio. 2 x 12 um keeps the level above 0.3 V when hot with 48 mV to spare in the study (46 mV on the extracted cells), and 2 x 16 um would have left 33 mV.
 
-On the extracted cells, `benches/clamp.sp` gives, from `signoff run signoff/stretcher.toml` (rows switch_clamp_share at every corner and switch_clamp_level at the 85 C corners):
+That bias used regular threshold nfet_01v8 for its replica and for the clamp fingers, a device that the specification does not name, and its level rested on the gap between the regular and the low threshold (review R4). It was redrawn from nfet_01v8_lvt alone, with the gap taken from current density: the replica grew from 2 x 12 um to 2 x 20 um at 37.5 nA, so that its gate voltage stands further above the main switch's, and the diode on R became sixteen clamp-size fingers at 12.5 nA in all, so that the level sits n U_T ln 16 below VCLAMP's diode drop. The bias now draws 50 nA from VDD where it drew 25 nA, and supply_current reads 0.361 uA at tt in the run of Stretcher figures, against 0.335 uA before, within the 1.5 uA limit. The studies of the sizes tried on the way were run on a machine whose work folder was lost and are not cited here; the figures below are of the drawn cells only.
 
-| Corner | Level | Drain | Clamp's share of I_f | Corner | Level | Drain | Clamp's share of I_f |
-|---|---|---|---|---|---|---|---|
-| tt | 0.403 V | 0.660 V | 0.0099% | | | | |
-| tt_1v14_m40c | 0.323 V | 0.553 V | 0.0034% | tt_1v14_85c | 0.379 V | 0.649 V | 0.0263% |
-| tt_1v26_m40c | 0.418 V | 0.660 V | 0.0020% | tt_1v26_85c | 0.474 V | 0.756 V | 0.0180% |
-| ss_1v14_m40c | 0.307 V | 0.524 V | 0.0066% | ss_1v14_85c | 0.361 V | 0.620 V | 0.0364% |
-| ss_1v26_m40c | 0.402 V | 0.631 V | 0.0038% | ss_1v26_85c | 0.455 V | 0.727 V | 0.0253% |
-| ff_1v14_m40c | 0.339 V | 0.582 V | 0.0018% | ff_1v14_85c | 0.398 V | 0.677 V | 0.0198% |
-| ff_1v26_m40c | 0.434 V | 0.690 V | 0.0010% | ff_1v26_85c | 0.493 V | 0.785 V | 0.0131% |
-| sf_1v14_m40c | 0.356 V | 0.596 V | 0.0022% | sf_1v14_85c | 0.413 V | 0.687 V | 0.0236% |
-| sf_1v26_m40c | 0.452 V | 0.703 V | 0.0013% | sf_1v26_85c | 0.508 V | 0.796 V | 0.0153% |
-| fs_1v14_m40c | 0.289 V | 0.511 V | 0.0052% | fs_1v14_85c | 0.346 V | 0.608 V | 0.0331% |
-| fs_1v26_m40c | 0.384 V | 0.617 V | 0.0030% | fs_1v26_85c | 0.440 V | 0.715 V | 0.0229% |
+On the extracted cells, `benches/clamp.sp` gives, from `signoff sim signoff/stretcher.toml clamp` at all 21 corners (rows switch_clamp_share at every corner and switch_clamp_level at the 85 C corners; the full sign-off run reads the same bench):
 
-The drain is the I_f cell's sink node with its capacitor node at VDD - 0.4 V, and the level its sink node at rest with the clamp carrying all of I_f.
+| Corner | Level | Drain | Margin | Clamp's share of I_f | Corner | Level | Drain | Margin | Clamp's share of I_f |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.410 V | 0.660 V | 0.250 V | 0.0138% | | | | | |
+| tt_1v14_m40c | 0.359 V | 0.553 V | 0.194 V | 0.0171% | tt_1v14_85c | 0.356 V | 0.649 V | 0.293 V | 0.0147% |
+| tt_1v26_m40c | 0.461 V | 0.660 V | 0.199 V | 0.0135% | tt_1v26_85c | 0.457 V | 0.756 V | 0.299 V | 0.0123% |
+| ss_1v14_m40c | 0.330 V | 0.524 V | 0.194 V | 0.0170% | ss_1v14_85c | 0.323 V | 0.620 V | 0.297 V | 0.0131% |
+| ss_1v26_m40c | 0.432 V | 0.631 V | 0.199 V | 0.0135% | ss_1v26_85c | 0.424 V | 0.727 V | 0.302 V | 0.0111% |
+| ff_1v14_m40c | 0.387 V | 0.582 V | 0.195 V | 0.0162% | ff_1v14_85c | 0.387 V | 0.677 V | 0.290 V | 0.0165% |
+| ff_1v26_m40c | 0.490 V | 0.690 V | 0.200 V | 0.0128% | ff_1v26_85c | 0.488 V | 0.785 V | 0.296 V | 0.0134% |
+| sf_1v14_m40c | 0.388 V | 0.596 V | 0.208 V | 0.0087% | sf_1v14_85c | 0.385 V | 0.687 V | 0.302 V | 0.0112% |
+| sf_1v26_m40c | 0.490 V | 0.703 V | 0.213 V | 0.0069% | sf_1v26_85c | 0.486 V | 0.796 V | 0.310 V | 0.0089% |
+| fs_1v14_m40c | 0.331 V | 0.511 V | 0.179 V | 0.0335% | fs_1v14_85c | 0.327 V | 0.608 V | 0.281 V | 0.0217% |
+| fs_1v26_m40c | 0.433 V | 0.617 V | 0.184 V | 0.0266% | fs_1v26_85c | 0.429 V | 0.715 V | 0.286 V | 0.0184% |
+
+The drain is the I_f cell's sink node with its capacitor node at VDD - 0.4 V, the level its sink node at rest with the clamp carrying all of I_f, and the margin the drain less the level. The largest share is 0.0335% at fs_1v14_m40c, against 0.1%, and the lowest hot level 0.323 V at ss_1v14_85c, against 0.3 V. The margin runs from 0.179 V (fs_1v14_m40c) to 0.310 V (sf_1v26_85c). It meets the architecture's 0.25 V at all ten 85 C corners and at tt (0.2502 V), and misses it at all ten -40 C corners, where it is 0.179 to 0.213 V: n U_T ln 16 is some 30 mV smaller there. The margin is there to keep the clamp off in normal operation, and the share that it leaves is at most a third of the 0.1% row at every corner. A longer replica or a larger density ratio would raise the cold margin, but it raises the hot margin too, by half as much again, and the lowest hot level has only 23 mV to spare above 0.3 V, so the cold corners stay below 0.25 V with this bias.
+
+Under mismatch the share spreads more. With 40 samples at fs_1v14_m40c (`signoff sim signoff/stretcher.toml clamp --corner fs_1v14_m40c --samples 40`) it reads 0.0140% to 0.1511% (sigma 0.026%), and two of the 40 samples exceed 0.1%: 0.1002% (sample 19) and 0.1511% (sample 39), with margins down to 0.154 V. At ss_1v14_85c (`signoff sim signoff/stretcher.toml clamp --corner ss_1v14_85c --samples 40`) the hot level reads 0.3106 to 0.3406 V, none below 0.3 V, and the share at most 0.0355%. The rows switch_clamp_share and switch_clamp_level are judged at the 21 corners without mismatch, and these samples are in no row; a share above 0.1% in a sample is a weakness of this bias, named here and in the closing note of the repair.
 
 ### Out-of-range frames
 
-`benches/overrange.sp` runs T_f = 8, 8, 150, 8, 177, 8, 184 and 8 us: after the 150 us frame the next PRE ends TST, the 177 us TF falls 1 us before the next PRE, and the 184 us TF falls 6 us into it, where PRE holds the flip-flop in reset. switch_overrange reads the worst of the three following 8 us frames against frame 1. From `signoff run signoff/stretcher.toml`, the worst of each schedule is 15.2 ns after 150 us, 27.1 ns after 177 us and 28.0 ns after 184 us, all at fs_1v14_m40c. With the first clamp bias the same three schedules read, on copies of the sign-off's extracted decks at d8396cf at eight corners (not kept in the project), up to 48.7, 78.8 and 80.9 ns, all at ff_1v26_85c.
+`benches/overrange.sp` runs T_f = 8, 8, 150, 8, 177, 8, 184, 8, 189.5, 8, 189.8 and 8 us: after the 150 us frame the next PRE ends TST, the 177 us TF falls 1 us before the next PRE, the 184 us TF falls 6 us into it, where PRE holds the flip-flop in reset, and the 189.5 and 189.8 us TFs fall 0.5 and 0.2 us before that PRE ends, so TF and PRE are both high while C_f is precharged (review R5). switch_overrange reads the worst of the five following 8 us frames against frame 1. From `signoff sim signoff/stretcher.toml overrange` at all 21 corners (4 min 20 s wall on six cores), the worst of each schedule is 14.8 ns after 150 us (ss_1v14_85c), 23.3 ns after 177 us, 23.8 ns after 184 us, 23.8 ns after 189.5 us and 23.8 ns after 189.8 us (all four at fs_1v14_85c), against 250 ns. Before EN_F was gated by PRE, the review measured 653 and 864 ns after the 189.5 and 189.8 us frames at sf_1v14_85c; now the two late schedules read within 0.13 ns of the 184 us one at every corner, since the I_f sink is off from PRE's rise whatever TF does. With the first clamp bias the first three schedules read, on copies of the sign-off's extracted decks at d8396cf at eight corners (not kept in the project), up to 48.7, 78.8 and 80.9 ns, all at ff_1v26_85c; with the regular threshold replica that followed, 15.2, 27.1 and 28.0 ns, all at fs_1v14_m40c.
 
 At 1.14 V and -40 C the comparator's tail (100 nA) is also larger than its folding current (75 nA a side). While TF is high, B takes the whole tail, its folding node collapses onto the tail, and the tail follows V_f down, from 0.61 V to 0.43 V at fs_1v14_m40c, so the held V_st falls 24 mV through the gates of B and the load fingers. A trial comparator with nine folding units a side (112.5 nA) held the tail within 22 mV and V_st within 2.5 mV, yet the factor at the two cold corners did not change, so that change was not taken: it costs 93 nA and brings the trip spread from 1.82 to 2.51 mV (limit 3 mV).
 
-Through an out-of-range frame the comparator's tail collapses (figures from `make overrange-split`, below): V_f rests at the clamp level, B takes the whole tail, and the tail node falls from its idle 0.60 to 0.84 V to between 0.03 V (ss_1v14_m40c) and 0.23 V (sf_1v26_85c). After the next PRE, V_st stands at most 6.8 mV above VDD (ss_1v14_m40c, the 184 us schedule). To see whether the collapse moves the next frame, `make overrange-split` runs the overrange bench at eight corners (tt, fs_1v14_m40c, ss_1v14_m40c, ff_1v14_m40c, fs_1v26_85c, ff_1v26_85c, sf_1v14_85c and sf_1v26_85c) and `benches/overrange_split.tcl` splits the T_st error of each 8 us frame after an out-of-range one into the part that I_f's change explains (V_f's fall over TF against frame 1's), the part that I_st's change explains (V_st's slope against frame 1's), and the rest, which holds the comparator's share. The bench writes V_f, V_st and the tail node to `nodes.dat` for it. Its report, `doc/overrange_split.md`, holds all 24 rows; some of them:
+Through an out-of-range frame the comparator's tail collapses (figures from `make overrange-split`, below): V_f rests at the clamp level, B takes the whole tail, and the tail node falls from its idle 0.60 to 0.84 V to between 0.03 V (ss_1v14_m40c) and 0.21 V (ff_1v26_85c). The held V_st follows it down through the gates of B and the load fingers, 87 mV at tt by the next PRE. During that PRE, V_st and then V_f stand above VDD, by at most 6.75 mV on V_st at sf_1v14_85c over the eight corners of the split (5.34 mV at tt, 6.89 mV at ss_1v14_85c in `signoff sim signoff/stretcher.toml overrange`). The cell bench of the precharge switches, which has no comparator, reads -0.14 mV on F. The cause is the comparator's input gates. As PRE lifts V_f by some 0.8 V, the tail climbs back, more slowly than V_f, through about 104 um² of inverted gate on V_st (B's two fingers of 4.05 by 3.5 um and four load fingers of 5.44 by 3.5 um) and 43 um² on V_f, and pushes both nodes up against the weak precharge switches, whose time constant is a few microseconds. This was checked in copies of the tt and ss_1v14_85c overrange decks that signoff wrote, cut to T_f = 8 and 189.5 us (not kept in the project). There the comparator's eight input gates were fed from ideal copies of V_f and V_st, so that no gate charge returned to the nodes. Past the first 0.5 us of PRE, V_st then stood at most 0.13 mV above VDD at tt (0.12 mV at ss_1v14_85c) and V_f 0.75 mV (0.67 mV), against 5.33 and 4.76 mV (6.89 and 6.01 mV) with the gates drawn. By the end of PRE the excess has decayed to 0.40 mV on V_st at tt and 1.85 mV at ss_1v14_85c, common to both nodes to within 0.13 mV, and the next frame's error stays within the figures above. To see whether the collapse moves the next frame, `make overrange-split` runs the overrange bench at eight corners (tt, fs_1v14_m40c, ss_1v14_m40c, ff_1v14_m40c, fs_1v26_85c, ff_1v26_85c, sf_1v14_85c and sf_1v26_85c) and `benches/overrange_split.tcl` splits the T_st error of each 8 us frame after an out-of-range one into the part that I_f's change explains (V_f's fall over TF against frame 1's), the part that I_st's change explains (V_st's slope against frame 1's), and the rest, which holds the comparator's share. The bench writes V_f, V_st and the tail node to `nodes.dat` for it. Its report, `doc/overrange_split.md`, holds all 40 rows; some of them:
 
 | Corner | Schedule | Error | I_f | I_st | Rest | Tail's lowest |
 |---|---|---|---|---|---|---|
-| fs_1v14_m40c | 184 us | +27.98 ns | +38.77 ns | -18.57 ns | +7.78 ns | 0.035 V |
-| ss_1v14_m40c | 184 us | -2.42 ns | +30.33 ns | -12.89 ns | -19.86 ns | 0.029 V |
-| ff_1v14_m40c | 184 us | +27.67 ns | +38.92 ns | -17.05 ns | +5.80 ns | 0.037 V |
-| fs_1v26_85c | 150 us | +11.70 ns | +14.69 ns | -15.68 ns | +12.69 ns | 0.132 V |
-| ff_1v26_85c | 184 us | +20.93 ns | +30.57 ns | -19.14 ns | +9.50 ns | 0.213 V |
-| sf_1v26_85c | 184 us | +20.37 ns | +30.37 ns | -17.06 ns | +7.06 ns | 0.226 V |
+| tt | 189.8 us | +20.91 ns | +30.38 ns | -16.22 ns | +6.75 ns | 0.087 V |
+| fs_1v14_m40c | 184 us | +21.15 ns | +28.22 ns | -14.65 ns | +7.58 ns | 0.036 V |
+| ss_1v14_m40c | 184 us | +4.36 ns | +26.50 ns | -11.37 ns | -10.77 ns | 0.030 V |
+| fs_1v26_85c | 150 us | +12.27 ns | +15.35 ns | -16.33 ns | +13.24 ns | 0.124 V |
+| ff_1v26_85c | 184 us | +21.09 ns | +30.70 ns | -19.33 ns | +9.72 ns | 0.211 V |
+| sf_1v14_85c | 189.5 us | +21.95 ns | +35.21 ns | -19.45 ns | +6.19 ns | 0.126 V |
 
-The shared mirror gate lifts both sinks, so the I_st part takes back about half of the I_f part. The rest stays within -19.9 to +12.7 ns over all three schedules at the eight corners, against the 250 ns limit, so the tail's collapse does not move the next frame by more than that, and the folding current was not changed. At tt the split agrees with a first reading by a separate study script, not kept in the project, to 0.1 ns (the target prints the comparison and fails past 0.15 ns, the study's rounding included). The target took 79 s on six cores.
+The shared mirror gate lifts both sinks, so the I_st part takes back about half of the I_f part. The rest stays within -10.8 to +13.2 ns over all five schedules at the eight corners, against the 250 ns limit, so the tail's collapse does not move the next frame by more than that, and the folding current was not changed. At tt the split agrees with a second reading by a separate study script, not kept in the project, which finds the edges and levels in the same logs on its own, to 0.05 ns (the target prints the comparison and fails past 0.15 ns, the study's rounding included). The target took 2 min 3 s on six cores.
 
 The factor's shift was split at tt and at fs_1v26_85c by taking parts out of the extracted stretcher's netlist, one at a time, in copies of the tf_sweep deck that signoff wrote: every extracted capacitor on V_f and V_st, the trim capacitor, or the precharge switches' leakage (their gates driven to VDD + 0.5 V while PRE is low). Those decks are not kept in the project. The comparator's own share comes from its frame bench, and it holds its input gates and its inner wiring, which the wiring's share holds too.
 
@@ -356,6 +363,8 @@ The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.
 
 `tests/faults/ring_spacing.patch` draws every guard ring 0.15 um closer to its devices than its checked spacing. Both the ring check (`[[fault]]` ring_spacing_ring_check) and signoff's drc (`[[fault]]` ring_spacing_drc) catch it. In the patched copy, `signoff run signoff/stretcher.toml` finds 48 errors of rule difftap.3 (diffusion to tap spacing) in hm_comparator.
 
+`tests/faults/clamp_regular.patch` draws the clamp bias's upper replica device as nfet_01v8 in the schematic and the layout together, so the cell still extracts and matches. `[[fault]]` clamp_regular_device_set requires `make check-devices` in the patched copy to print that nfet_01v8 is outside the device set; the checker refuses it four times there, in the schematic and the extracted netlist of hm_clamp_bias and of the stretcher. `signoff run signoff/stretcher.toml --only faults` caught all three faults in 43 s.
+
 ## Frame post-processing
 
 `benches/frames.tcl` reads the log that a frame bench writes with ngspice's `wrdata` under `wr_singlescale` and `wr_vecnames`: a header of five names starting with `time`, then one row per time point with the time in s and v(vdd), v(tf), v(tst) and v(xdut.cmp) in V. You give it the mode, the log and the scheduled T_f of each frame in us:
@@ -396,4 +405,4 @@ ngspice can write two rows at one time stamp at a breakpoint, so equal consecuti
 
 `tclsh tests/run.tcl` runs every `tests/test_*.tcl` and ends with `N passed, N failed`. A case named in `tests/misses` is reported as a listed miss and does not fail the run.
 
-`tests/test_devices.tcl` checks the device set of every cell that `signoff/stretcher.toml` names, so you must run `make` first. It extracts the cells with `signoff extract` and runs `checks/device_set.tcl` on the schematic netlist (`build/xschem/CELL.spice`) and on the extracted one (`build/extracted/CELL.spice`) of each. The checker refuses every kit device other than nfet_01v8_lvt and pfet_01v8_lvt with L of at least 0.35 um, nfet_03v3_nvt with L from 0.5 to 0.9 um and cap_mim_m3_1, every standard cell outside sky130_fd_sc_hd, a missing netlist and any line that it cannot read, and it prints each refusal with its file and line. Instances of the project's own subcircuits are followed into the netlists checked. Magic's netlist is flat, so the transistors of the standard cells appear in it as kit devices outside the set. They pass only as far as the standard cells of the schematic given with `--schematic` account for them by model, W and L. `make check-devices` extracts the layouts and runs the checker on both netlists of every configured cell, and it exits non-zero on any refusal. Until the clamps are redrawn (review R4), hm_switch, hm_clamp_bias and the stretcher fail on their nfet_01v8, and their cases are listed in `tests/misses`.
+`tests/test_devices.tcl` checks the device set of every cell that `signoff/stretcher.toml` names, so you must run `make` first. It extracts the cells with `signoff extract` and runs `checks/device_set.tcl` on the schematic netlist (`build/xschem/CELL.spice`) and on the extracted one (`build/extracted/CELL.spice`) of each. The checker refuses every kit device other than nfet_01v8_lvt and pfet_01v8_lvt with L of at least 0.35 um, nfet_03v3_nvt with L from 0.5 to 0.9 um and cap_mim_m3_1, every standard cell outside sky130_fd_sc_hd, a missing netlist and any line that it cannot read, and it prints each refusal with its file and line. Instances of the project's own subcircuits are followed into the netlists checked. Magic's netlist is flat, so the transistors of the standard cells appear in it as kit devices outside the set. They pass only as far as the standard cells of the schematic given with `--schematic` account for them by model, W and L. `make check-devices` extracts the layouts and runs the checker on both netlists of every configured cell, and it exits non-zero on any refusal. Every configured cell passes. The fault `clamp_regular_device_set` of `signoff run` applies `tests/faults/clamp_regular.patch`, a deliberate test bug that draws the clamp bias's upper replica device as nfet_01v8 in the schematic, to a copy of the project and requires `make check-devices` there to print that nfet_01v8 is outside the device set.
