@@ -46,7 +46,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - CI on two cores needed 110 to 125 core-minutes, or 55 to 62 minutes of wall time before the build. With ngspice's default largest step, tf_sweep alone took about 190 core-minutes.
      - serious
      - Every transient sets its largest step (100 ns, with one comparison run at 10 ns), and all frames of a run share one ngspice process. The jitter row runs at tt and five 85 C corners, with the reason written in the locked limits. Signoff is held to 80 core-minutes.
-     - ``make test``, which ``.ci/run`` calls, prints the wall and CPU time of the signoff run into the CI log. The rule of an explicit largest step applies to every transient bench (the mirror bench is DC only). tf_sweep (ten frames), overrange (eight) and supply (two) each run in one ngspice process with a largest step of 100 ns. Once at tt, signoff's tf_sweep deck, rerun by hand with ngspice and a largest step of 10 ns, read a factor of 15.8628 against 15.8679 at 100 ns (0.03% apart), an INL of 0.66 ns against 0.94 ns and a recovery margin of 2.0425 us against 2.0432 us. It took 4 min 41 s against 34 s. A whole ``signoff run`` of 6ea34de took 7 min 23 s of wall time and 56 core-minutes on eight cores, and 28 min 9 s on two cores inside ``.ci/run`` (``taskset -c 2,3``, f9d16ca), whose whole run took 33 min 14 s. With the short sweep's 40 samples at fs_1v26_85c added (a9ad7d3), ``signoff run`` took 8 min 32 s of wall time and 66 core-minutes on eight cores, and 29 min 13 s and 58 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 33 min 36 s. With the overrange bench's eight frames and the clamp bench (c7e2d44), ``signoff run`` took 38 min 41 s and 77 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 44 min 40 s; on six cores, shared with other work, it took 15 min 20 s and 89.7 core-minutes.
+     - ``make test``, which ``.ci/run`` calls, prints the wall and CPU time of the signoff run into the CI log. The rule of an explicit largest step applies to every transient bench (the mirror bench is DC only). tf_sweep (ten frames), overrange (eight) and supply (two) each run in one ngspice process with a largest step of 100 ns. Once at tt, signoff's tf_sweep deck, rerun by hand with ngspice and a largest step of 10 ns, read a factor of 15.8628 against 15.8679 at 100 ns (0.03% apart), an INL of 0.66 ns against 0.94 ns and a recovery margin of 2.0425 us against 2.0432 us. It took 4 min 41 s against 34 s. A whole ``signoff run`` of 6ea34de took 7 min 23 s of wall time and 56 core-minutes on eight cores, and 28 min 9 s on two cores inside ``.ci/run`` (``taskset -c 2,3``, f9d16ca), whose whole run took 33 min 14 s. With the short sweep's 40 samples at fs_1v26_85c added (a9ad7d3), ``signoff run`` took 8 min 32 s of wall time and 66 core-minutes on eight cores, and 29 min 13 s and 58 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 33 min 36 s. With the overrange bench's eight frames and the clamp bench (c7e2d44), ``signoff run`` took 38 min 41 s and 77 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 44 min 40 s; on six cores, shared with other work, it took 15 min 20 s and 89.7 core-minutes. With the overrange bench's twelve frames, the redrawn clamp bias and the device-set fault (bf70d30), ``signoff run`` took 47 min 49 s and 94.1 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 55 min 5 s; on six cores, shared with other work, it took 17 min 55 s and 104.1 core-minutes. That is over the 80 core-minutes that this fix set for signoff, and it leaves CI 4 min 55 s under its 60 minutes on two cores, so the next bench that CI runs needs time taken from another.
    * - 8
      - At T_f = 8 us TST fell at 155 to 165 us, and the next PRE at 160 us cut it. The clip lowered the fitted factor, raised INL by 38 ns per us and made the jitter bench measure the PRE edge.
      - serious

@@ -230,7 +230,7 @@ The stretcher's frame is 192 us. PRE is high from 0 to 12 us, and TF rises at 14
 
 ## Stretcher figures
 
-These rows come from `signoff run signoff/stretcher.toml` on the extracted stretcher at all 21 corners, except where a row names fewer. The run that made them, with the redrawn clamp and the EN_F gate of the digital row, took 17 min 55 s wall and 104.1 CPU-min on six cores (`taskset -c 2-7`), while other work shared the machine. In that run the new fault clamp_regular_device_set failed, as its first patch changed the schematic alone and `signoff extract` refuses a layout that does not match; the patch now changes the layout too, and `signoff run signoff/stretcher.toml --only faults` then caught all three faults (Planted faults).
+These rows come from `signoff run signoff/stretcher.toml` on the extracted stretcher at all 21 corners, except where a row names fewer. The run that made them, with the redrawn clamp and the EN_F gate of the digital row, took 17 min 55 s wall and 104.1 CPU-min on six cores (`taskset -c 2-7`), while other work shared the machine. In that run the new fault clamp_regular_device_set failed, as its first patch changed the schematic alone and `signoff extract` refuses a layout that does not match; the patch now changes the layout too, and `signoff run signoff/stretcher.toml --only faults` then caught all three faults (Planted faults). Inside `.ci/run` on two cores (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, at bf70d30) the signoff run took 47 min 49 s and 94.1 CPU-min, and the whole CI run 55 min 5 s.
 
 | Row | Limit | Result |
 |---|---|---|
