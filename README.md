@@ -294,7 +294,7 @@ On the extracted cells, `benches/clamp.sp` gives, from `signoff sim signoff/stre
 | fs_1v14_m40c | 0.331 V | 0.511 V | 0.179 V | 0.0335% | fs_1v14_85c | 0.327 V | 0.608 V | 0.281 V | 0.0217% |
 | fs_1v26_m40c | 0.433 V | 0.617 V | 0.184 V | 0.0266% | fs_1v26_85c | 0.429 V | 0.715 V | 0.286 V | 0.0184% |
 
-The drain is the I_f cell's sink node with its capacitor node at VDD - 0.4 V, the level its sink node at rest with the clamp carrying all of I_f, and the margin the drain less the level. The largest share is 0.0335% at fs_1v14_m40c, against 0.1%, and the lowest hot level 0.323 V at ss_1v14_85c, against 0.3 V. The margin runs from 0.179 V (fs_1v14_m40c) to 0.310 V (sf_1v26_85c). It meets the architecture's 0.25 V at all ten 85 C corners and at tt (0.2502 V), and misses it at all ten -40 C corners, where it is 0.179 to 0.213 V: n U_T ln 16 is some 30 mV smaller there. The margin is there to keep the clamp off in normal operation, and the share that it leaves is at most a third of the 0.1% row at every corner. A longer replica or a larger density ratio would raise the cold margin, but it raises the hot margin too, by half as much again, and the lowest hot level has only 23 mV to spare above 0.3 V, so the cold corners stay below 0.25 V with this bias.
+The drain is the I_f cell's sink node with its capacitor node at VDD - 0.4 V, the level its sink node at rest with the clamp carrying all of I_f, and the margin the drain less the level. The largest share is 0.0335% at fs_1v14_m40c, against 0.1%, and the lowest hot level 0.323 V at ss_1v14_85c, against 0.3 V. The margin runs from 0.179 V (fs_1v14_m40c) to 0.310 V (sf_1v26_85c). It meets the architecture's 0.25 V at all ten 85 C corners and at tt (0.2502 V), and misses it at all ten -40 C corners, where it is 0.179 to 0.213 V. Both density terms, the replica's some 170 times over the main switch's and the 16 between a clamp finger and a diode finger, scale with U_T, so together they are about 100 mV smaller at -40 C than at 85 C. The margin is there to keep the clamp off in normal operation, and the share that it leaves is at most a third of the 0.1% row at every corner. A longer replica or a larger density ratio would raise the cold margin, but it raises the hot margin too, by half as much again, and the lowest hot level has only 23 mV to spare above 0.3 V, so the cold corners stay below 0.25 V with this bias.
 
 Under mismatch the share spreads more. With 40 samples at fs_1v14_m40c (`signoff sim signoff/stretcher.toml clamp --corner fs_1v14_m40c --samples 40`) it reads 0.0140% to 0.1511% (sigma 0.026%), and two of the 40 samples exceed 0.1%: 0.1002% (sample 19) and 0.1511% (sample 39), with margins down to 0.154 V. At ss_1v14_85c (`signoff sim signoff/stretcher.toml clamp --corner ss_1v14_85c --samples 40`) the hot level reads 0.3106 to 0.3406 V, none below 0.3 V, and the share at most 0.0355%. The rows switch_clamp_share and switch_clamp_level are judged at the 21 corners without mismatch, and these samples are in no row; a share above 0.1% in a sample is a weakness of this bias, named here and in the closing note of the repair.
 
@@ -304,7 +304,7 @@ Under mismatch the share spreads more. With 40 samples at fs_1v14_m40c (`signoff
 
 At 1.14 V and -40 C the comparator's tail (100 nA) is also larger than its folding current (75 nA a side). While TF is high, B takes the whole tail, its folding node collapses onto the tail, and the tail follows V_f down, from 0.61 V to 0.43 V at fs_1v14_m40c, so the held V_st falls 24 mV through the gates of B and the load fingers. A trial comparator with nine folding units a side (112.5 nA) held the tail within 22 mV and V_st within 2.5 mV, yet the factor at the two cold corners did not change, so that change was not taken: it costs 93 nA and brings the trip spread from 1.82 to 2.51 mV (limit 3 mV).
 
-Through an out-of-range frame the comparator's tail collapses (figures from `make overrange-split`, below): V_f rests at the clamp level, B takes the whole tail, and the tail node falls from its idle 0.60 to 0.84 V to between 0.03 V (ss_1v14_m40c) and 0.21 V (ff_1v26_85c). The held V_st follows it down through the gates of B and the load fingers, 87 mV at tt by the next PRE. During that PRE, V_st and then V_f stand above VDD, by at most 6.75 mV on V_st at sf_1v14_85c over the eight corners of the split (5.34 mV at tt, 6.89 mV at ss_1v14_85c in `signoff sim signoff/stretcher.toml overrange`). The cell bench of the precharge switches, which has no comparator, reads -0.14 mV on F. The cause is the comparator's input gates. As PRE lifts V_f by some 0.8 V, the tail climbs back, more slowly than V_f, through about 104 um² of inverted gate on V_st (B's two fingers of 4.05 by 3.5 um and four load fingers of 5.44 by 3.5 um) and 43 um² on V_f, and pushes both nodes up against the weak precharge switches, whose time constant is a few microseconds. This was checked in copies of the tt and ss_1v14_85c overrange decks that signoff wrote, cut to T_f = 8 and 189.5 us (not kept in the project). There the comparator's eight input gates were fed from ideal copies of V_f and V_st, so that no gate charge returned to the nodes. Past the first 0.5 us of PRE, V_st then stood at most 0.13 mV above VDD at tt (0.12 mV at ss_1v14_85c) and V_f 0.75 mV (0.67 mV), against 5.33 and 4.76 mV (6.89 and 6.01 mV) with the gates drawn. By the end of PRE the excess has decayed to 0.40 mV on V_st at tt and 1.85 mV at ss_1v14_85c, common to both nodes to within 0.13 mV, and the next frame's error stays within the figures above. To see whether the collapse moves the next frame, `make overrange-split` runs the overrange bench at eight corners (tt, fs_1v14_m40c, ss_1v14_m40c, ff_1v14_m40c, fs_1v26_85c, ff_1v26_85c, sf_1v14_85c and sf_1v26_85c) and `benches/overrange_split.tcl` splits the T_st error of each 8 us frame after an out-of-range one into the part that I_f's change explains (V_f's fall over TF against frame 1's), the part that I_st's change explains (V_st's slope against frame 1's), and the rest, which holds the comparator's share. The bench writes V_f, V_st and the tail node to `nodes.dat` for it. Its report, `doc/overrange_split.md`, holds all 40 rows; some of them:
+Through an out-of-range frame the comparator's tail collapses (figures from `make overrange-split`, below): V_f rests at the clamp level, B takes the whole tail, and the tail node falls from its idle 0.60 to 0.84 V to between 0.03 V (ss_1v14_m40c) and 0.21 V (ff_1v26_85c). The held V_st follows it down through the gates of B and the load fingers, 87 mV at tt by the next PRE. During that PRE, V_st and then V_f stand above VDD, by at most 6.75 mV on V_st at sf_1v14_85c over the eight corners of the split (5.34 mV at tt, 6.89 mV at ss_1v14_85c in `signoff sim signoff/stretcher.toml overrange`). The cell bench of the precharge switches, which has no comparator, reads -0.14 mV on F. The cause is the comparator's input gates. As PRE lifts V_f by some 0.8 V, the tail climbs back, more slowly than V_f. It couples into V_st through about 104 um² of inverted gate (B's two fingers of 4.05 by 3.5 um and four load fingers of 5.44 by 3.5 um) and into V_f through 22 um² (A's two fingers of 3.1 by 3.5 um), and pushes both nodes up against the weak precharge switches, whose time constant is a few microseconds. This was checked in copies of the tt and ss_1v14_85c overrange decks that signoff wrote, cut to T_f = 8 and 189.5 us (not kept in the project). There the comparator's eight input gates were fed from ideal copies of V_f and V_st, so that no gate charge returned to the nodes. Past the first 0.5 us of PRE, V_st then stood at most 0.13 mV above VDD at tt (0.12 mV at ss_1v14_85c) and V_f 0.75 mV (0.67 mV), against 5.33 and 4.76 mV (6.89 and 6.01 mV) with the gates drawn. By the end of PRE the excess has decayed to 0.40 mV on V_st at tt and 1.85 mV at ss_1v14_85c, common to both nodes to within 0.13 mV, and the next frame's error stays within the figures above. To see whether the collapse moves the next frame, `make overrange-split` runs the overrange bench at eight corners (tt, fs_1v14_m40c, ss_1v14_m40c, ff_1v14_m40c, fs_1v26_85c, ff_1v26_85c, sf_1v14_85c and sf_1v26_85c) and `benches/overrange_split.tcl` splits the T_st error of each 8 us frame after an out-of-range one into the part that I_f's change explains (V_f's fall over TF against frame 1's), the part that I_st's change explains (V_st's slope against frame 1's), and the rest, which holds the comparator's share. The bench writes V_f, V_st and the tail node to `nodes.dat` for it. Its report, `doc/overrange_split.md`, holds all 40 rows; some of them:
 
 | Corner | Schedule | Error | I_f | I_st | Rest | Tail's lowest |
 |---|---|---|---|---|---|---|
