@@ -1,0 +1,17 @@
+* Ideal stand-in of the stretcher for the model: ideal capacitors and sinks,
+* a behavioural comparator, and TST through a resistor so that the model's
+* operating point can hold it. C_st carries an extra 0.2 pF, so the factor
+* is 50n 4.2p / (1p 12.5n) = 16.8 by hand.
+.subckt stretcher VDD VSS IBIAS PRE TF TST
+Cf VF VSS 1p
+Cst VST VSS 4p
+Cextra VST VSS 0.2p
+Rbias IBIAS VSS 1e6
+Bpre_f VF VSS I = v(PRE) > v(VDD) / 2 ? (v(VF) - v(VDD)) * 1e-3 : 0
+Bpre_st VST VSS I = v(PRE) > v(VDD) / 2 ? (v(VST) - v(VDD)) * 1e-3 : 0
+Bif VF VSS I = v(TF) > v(VDD) / 2 ? 50n : 0
+Bist VST VSS I = v(TST) > v(VDD) / 2 ? 12.5n : 0
+Bcmp CMP VSS V = v(VF) - v(VST) > 15m ? v(VDD) : 0
+Bflop Q VSS V = (v(PRE) < v(VDD) / 2 && v(TF) < v(VDD) / 2 && v(CMP) < v(VDD) / 2 && v(VF) < v(VDD) - 1m) ? v(VDD) : 0
+Rflop Q TST 1k
+.ends
