@@ -34,7 +34,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RING_GDS = $(sort $(LAYOUTS) $(wildcard build/gds/*.gds))
 
-.PHONY: all layouts netlists sizing figures ringcheck test clean overrange-split check-devices
+.PHONY: all layouts netlists sizing figures ringcheck test clean overrange-split check-devices mc
 
 all: layouts netlists sizing figures
 
@@ -191,6 +191,28 @@ overrange-split:
 		END { if (seen != count / 8) { print "tt gives " seen " of the study'"'"'s " count / 8 " schedules"; exit 1 } \
 			exit wrong > 0 }' $(SPLIT_OUT)/tt.txt || { echo "overrange-split: tt does not repeat the study"; status=1; }; \
 	exit $$status
+
+# Monte Carlo of the factor at tt, outside CI: the report is committed, the
+# histogram is drawn under build/mc by matplotlib in a venv of its own
+MC_SAMPLES := 500
+MC_RUNS := build/signoff/stretcher.sim.tf_sweep/spec/tf_sweep
+MC_OUT := build/mc
+MC_REPORT := doc/mc.md
+MC_VENV := build/venv
+MATPLOTLIB := matplotlib==3.9.2
+MC_JOBS ?= $(SPLIT_JOBS)
+
+mc: layouts netlists
+	@mkdir -p $(MC_OUT)
+	signoff sim -j $(MC_JOBS) $(CONFIG) tf_sweep --corner tt --samples $(MC_SAMPLES) > $(MC_OUT)/signoff.log 2>&1 \
+		|| { tail -n 20 $(MC_OUT)/signoff.log; echo "mc: signoff sim failed, see $(MC_OUT)/signoff.log"; exit 1; }
+	tail -n 4 $(MC_OUT)/signoff.log
+	tclsh benches/mc_report.tcl $(MC_RUNS) $(MC_SAMPLES) $(MC_REPORT) $(MC_OUT)/histogram.dat
+	@test -x $(MC_VENV)/bin/python || python3 -m venv $(MC_VENV)
+	@$(MC_VENV)/bin/python -c 'import matplotlib' 2> /dev/null \
+		|| $(MC_VENV)/bin/pip install --quiet $(MATPLOTLIB) \
+		|| { echo "mc: $(MATPLOTLIB) did not install from PyPI"; exit 1; }
+	$(MC_VENV)/bin/python benches/mc_plot.py $(MC_OUT)/histogram.dat $(MC_OUT)/histogram.png "Stretch factor at tt"
 
 clean:
 	rm -rf build

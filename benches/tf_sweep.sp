@@ -31,13 +31,20 @@ Vtf TF 0 PWL(
 * comparator switched and the time step shrank.
 .options reltol=1e-4 chgtol=1e-16
 
+* Let the step grow to 250 ns on the ramps and hold the truncation error
+* tighter (trtol 2 for 7) at the edges. Against a 10 ns step the factor
+* moved by at most 0.01% and the INL by 0.3 ns at tt, fs_1v14_85c and
+* ss_1v14_m40c, as with a 100 ns step, and a run takes a third less time.
+* KLU solves the same matrix faster.
+.options trtol=2 klu
+
 .control
 * Print twelve digits. At wrdata's default of eight, time points less than
 * 10 ps apart at a breakpoint print as one time.
 set numdgt = 12
 set wr_singlescale
 set wr_vecnames
-tran 100n 1920u 0 100n
+tran 100n 1920u 0 250n
 wrdata frames.dat v(vdd) v(tf) v(tst) v(xdut.cmp)
 .endc
 .end

@@ -12,14 +12,14 @@ namespace eval model {
     # The operating point holds both nodes this far below VDD, in V
     variable drop 0.2
     variable bias 12.5n
-    variable options "reltol=1e-4 chgtol=1e-16"
+    variable options "reltol=1e-4 chgtol=1e-16 trtol=2 klu"
     # T_f of each frame in us. No frame precedes the two points: the first
     # frame after the operating point read T_st within 1.5 ns of the same
     # T_f after a completed conversion at tt, ff_1v26_85c and ss_1v14_m40c,
     # because PRE resets both nodes and the flip-flop before TF rises.
     variable schedule {2 8}
     variable tf_start 14.0
-    # Largest time step; the factor read 0.007% above that of a 10 ns step
+    # Largest time step, with the truncation error held as in tf_sweep
     variable step 250n
     variable ngspice ngspice
 }
@@ -359,7 +359,10 @@ proc model::instance {ports extra} {
 }
 
 # Measure I_f and I_st at the operating point of a copy of the netlist
-# whose nodes are ports, each held at VDD - 0.2 V; return them in A
+# whose nodes are ports, each held at VDD - 0.2 V; return them in A. Each is
+# the change of its node's current when its cell turns on, so the precharge
+# switches' leakage, which enters both nodes in proportion to their
+# capacitance and cancels in a conversion, stays out of the sink currents.
 proc model::currents {header text ports folder} {
     variable cell
     variable nodes
@@ -388,17 +391,24 @@ proc model::currents {header text ports folder} {
         "set num_threads = 1" \
         "set numdgt = 12" \
         "op" \
-        "let i_f_na = -1e9 * i(vhold_f)" \
-        "let i_st_na = -1e9 * i(vhold_st)" \
-        "print i_f_na" \
-        "print i_st_na" \
+        "let on_f_na = -1e9 * i(vhold_f)" \
+        "let on_st_na = -1e9 * i(vhold_st)" \
+        "print on_f_na" \
+        "print on_st_na" \
+        "alter vtf dc = 0" \
+        "alter vtst dc = 0" \
+        "op" \
+        "let off_f_na = -1e9 * i(vhold_f)" \
+        "let off_st_na = -1e9 * i(vhold_st)" \
+        "print off_f_na" \
+        "print off_st_na" \
         ".endc" \
         ".end"] \n]
     set log [simulate $deck]
 
-    # Read each current once
-    set found {}
-    foreach name {i_f_na i_st_na} {
+    # Read each current once, and take each cell's share
+    set read {}
+    foreach name {on_f_na on_st_na off_f_na off_st_na} {
         set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $log]
         if {[llength $values] != 2} {
             error "the operating point log [file rootname $deck].log gives $name [expr {[llength $values] / 2}] times, not once"
@@ -407,8 +417,13 @@ proc model::currents {header text ports folder} {
         if {$value eq ""} {
             error "the operating point log gives $name as '[lindex $values 1]', not a number"
         }
+        dict set read $name $value
+    }
+    set found {}
+    foreach node {f st} {
+        set value [expr {[dict get $read on_${node}_na] - [dict get $read off_${node}_na]}]
         if {$value <= 0.0} {
-            error "the operating point gives $name = $value, so its node is not discharged"
+            error "the operating point gives I_$node = $value nA, so its cell does not discharge its node"
         }
         lappend found [expr {$value * 1e-9}]
     }

@@ -153,7 +153,7 @@ test::case failing_ngspice_fails {
 }
 test::case garbled_ngspice_fails {
     refused [command garbled_log model_standin.spice $nominal -ngspice [file join $cases ngspice_garbled]] \
-        {gives i_f_na 0 times}
+        {gives on_f_na 0 times}
 }
 test::case silent_ngspice_fails {
     refused [command silent model_standin.spice $nominal -ngspice true] {empty log}
@@ -169,6 +169,20 @@ test::case standin_model {
     expr {[llength $wrong] ? $wrong : 1}
 }
 test::case standin_agrees {
+    set wrong [test::misfits $result {factor_sim 16.8 0.03}]
+    set error [test::figure [lindex $result 1] error_pct]
+    expr {![llength $wrong] && [string is double -strict $error] && $error < 0.2 ? 1 : "$wrong $error"}
+}
+
+# Leakage into both nodes, in proportion to their capacitance, stays out of
+# the sink currents and cancels in the transient
+set result [command standin_leak model_standin_leak.spice $nominal]
+puts [lindex $result 1]
+test::case standin_leak_model {
+    set wrong [test::misfits $result {i_f_na 50 1e-3 i_st_na 12.5 1e-3 factor_model 16.8 1e-5}]
+    expr {[llength $wrong] ? $wrong : 1}
+}
+test::case standin_leak_agrees {
     set wrong [test::misfits $result {factor_sim 16.8 0.03}]
     set error [test::figure [lindex $result 1] error_pct]
     expr {![llength $wrong] && [string is double -strict $error] && $error < 0.2 ? 1 : "$wrong $error"}

@@ -1,0 +1,200 @@
+# Monte Carlo report of the factor
+
+package require math::statistics
+source [file join [file dirname [file normalize [info script]]] frames.tcl]
+
+namespace eval mc {
+    variable confidence 0.95
+    variable bins 20
+    # The specification's band and spread
+    variable band_low 15.52
+    variable band_high 16.48
+    variable spread_limit 0.01333
+}
+
+proc mc::usage {} {
+    error "usage: tclsh benches/mc_report.tcl RUNS COUNT REPORT HISTOGRAM (RUNS holds tt_sample_1 to tt_sample_COUNT)"
+}
+
+# Read the factor that one sample's post-processing printed
+proc mc::sample_factor {path} {
+    if {[catch {open $path r} handle]} {
+        error "cannot read $path: $handle"
+    }
+    set text [read $handle]
+    close $handle
+    set found [regexp -all -line -inline {^factor\s*=\s*(\S*)\s*$} $text]
+    if {[llength $found] == 0} {
+        error "$path prints no factor"
+    }
+    if {[llength $found] > 2} {
+        error "$path prints the factor [expr {[llength $found] / 2}] times"
+    }
+    set value [frames::number [lindex $found 1]]
+    if {$value eq "" || $value <= 0.0} {
+        error "$path: factor '[lindex $found 1]' is not a positive number"
+    }
+    return $value
+}
+
+# Read samples 1 to count, every one of them
+proc mc::read_samples {runs count} {
+    if {![string is integer -strict $count] || $count < 3} {
+        error "the sample count must be a whole number of at least 3, got '$count'"
+    }
+    set values {}
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        lappend values [sample_factor [file join $runs tt_sample_$sample post.log]]
+    }
+    set extra [file join $runs tt_sample_[expr {$count + 1}]]
+    if {[file exists $extra]} {
+        error "$runs holds more than $count samples ($extra), so it is not the run named"
+    }
+    return $values
+}
+
+# Find the chi-square quantile of dof degrees of freedom by bisection
+proc mc::chisquare_quantile {dof probability} {
+    set low 0.0
+    set high [expr {$dof + 20.0 * sqrt(2.0 * $dof) + 20.0}]
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[math::statistics::cdf-chisquare $dof $middle] < $probability} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    expr {($low + $high) / 2.0}
+}
+
+# Mean, sample sigma, sigma/mean and its confidence interval. The interval
+# is that of sigma from the chi-square distribution, divided by the mean,
+# whose own uncertainty is sigma / sqrt(n) and is left out.
+proc mc::statistics {values} {
+    variable confidence
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set dof [expr {$count - 1}]
+    set sigma [expr {sqrt($squares / $dof)}]
+    set tail [expr {(1.0 - $confidence) / 2.0}]
+    set upper_quantile [chisquare_quantile $dof [expr {1.0 - $tail}]]
+    set lower_quantile [chisquare_quantile $dof $tail]
+    dict create count $count mean $mean sigma $sigma spread [expr {$sigma / $mean}] \
+        spread_low [expr {$sigma * sqrt($dof / $upper_quantile) / $mean}] \
+        spread_high [expr {$sigma * sqrt($dof / $lower_quantile) / $mean}] \
+        least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values]
+}
+
+# Count the values in equal bins from the least to the greatest
+proc mc::histogram {values count} {
+    set least [tcl::mathfunc::min {*}$values]
+    set greatest [tcl::mathfunc::max {*}$values]
+    set width [expr {($greatest - $least) / $count}]
+    if {$width <= 0.0} {
+        error "every sample reads [format %.6f $least], so no histogram can be drawn"
+    }
+    set counts [lrepeat $count 0]
+    foreach value $values {
+        set bin [expr {min($count - 1, int(($value - $least) / $width))}]
+        lset counts $bin [expr {[lindex $counts $bin] + 1}]
+    }
+    set rows {}
+    for {set bin 0} {$bin < $count} {incr bin} {
+        lappend rows [list [expr {$least + $bin * $width}] [expr {$least + ($bin + 1) * $width}] \
+            [lindex $counts $bin]]
+    }
+    return $rows
+}
+
+# Count the samples outside the specification's band
+proc mc::outside {values} {
+    variable band_low
+    variable band_high
+    set outside 0
+    foreach value $values {
+        if {$value < $band_low || $value > $band_high} {incr outside}
+    }
+    return $outside
+}
+
+proc mc::percent {value} {
+    format %.3f%% [expr {100.0 * $value}]
+}
+
+# Write the report, generated, with the figures and the histogram's table
+proc mc::write_report {path runs stats rows outside} {
+    variable confidence
+    variable band_low
+    variable band_high
+    variable spread_limit
+    dict with stats {}
+    set verdict [expr {$spread_high <= $spread_limit ? "below" : "not below"}]
+    set lines [list \
+        "# Monte Carlo spread of the factor" \
+        "" \
+        "Generated by \`make mc\` (benches/mc_report.tcl) from \`signoff sim signoff/stretcher.toml tf_sweep --corner tt --samples $count\`, seeds 1 to $count, on the extracted stretcher. Do not edit by hand." \
+        "" \
+        "| Figure | Value |" \
+        "|---|---|" \
+        "| samples | $count |" \
+        "| mean factor | [format %.5f $mean] |" \
+        "| sigma | [format %.5f $sigma] |" \
+        "| sigma/mean | [percent $spread] |" \
+        "| [expr {round(100 * $confidence)}]% interval of sigma/mean | [percent $spread_low] to [percent $spread_high] |" \
+        "| least and greatest factor | [format %.4f $least] and [format %.4f $greatest] |" \
+        "| samples outside $band_low to $band_high | $outside |" \
+        "" \
+        "The upper end of the interval is $verdict the limit of factor_spread, [percent $spread_limit]." \
+        "" \
+        "| Factor from | to | Samples |" \
+        "|---|---|---|"]
+    foreach row $rows {
+        lassign $row low high samples
+        lappend lines "| [format %.4f $low] | [format %.4f $high] | $samples |"
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc mc::write_histogram {path rows} {
+    set handle [open $path w]
+    puts $handle "low high samples"
+    foreach row $rows {
+        puts $handle [format "%.6f %.6f %d" {*}$row]
+    }
+    close $handle
+}
+
+proc mc::main {argv} {
+    variable bins
+    if {[llength $argv] != 4} usage
+    lassign $argv runs count report histogram
+    puts "reading $count samples from $runs"
+    set values [read_samples $runs $count]
+    set stats [statistics $values]
+    set rows [histogram $values $bins]
+    set outside [outside $values]
+    write_report $report $runs $stats $rows $outside
+    write_histogram $histogram $rows
+    dict with stats {}
+    puts "factor: mean [format %.5f $mean], sigma/mean [percent $spread] ([percent $spread_low] to [percent $spread_high]), [format %.4f $least] to [format %.4f $greatest], $outside outside the band"
+    puts "wrote $report and $histogram"
+    foreach {name value} [list mean $mean spread_pct [expr {100.0 * $spread}] \
+        spread_low_pct [expr {100.0 * $spread_low}] spread_high_pct [expr {100.0 * $spread_high}] \
+        outside $outside] {
+        puts "$name = [format %.6g $value]"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {mc::main $argv} message]} {
+        puts stderr "mc_report.tcl: $message"
+        exit 1
+    }
+}

@@ -226,7 +226,16 @@ IBIAS enters the diode of a mirror of the hm_mirror unit (seven nfet_01v8_lvt of
 
 The block is 186.8 by 124.4 um, 23281 um² by `signoff run signoff/stretcher.toml`, 58% of the 40000 um² limit. The precharge switches with their dummies are 34.6 um wide, and the comparator moved 25 um to the right to make room for them in the hub. The ring check covers the mirror, the PMOS bias, the clamp's bias, both switched cells, the array, the digital row, the precharge switches and the comparator's five ringed parts on the stretcher's GDS.
 
-The stretcher's frame is 192 us. PRE is high from 0 to 12 us, and TF rises at 14 us. The precharge switches are weak, so that they leak little, and they need the 12 us to settle (see Precharge switches). The frame benches `benches/tf_sweep.sp`, `benches/tf_short.sp`, `benches/overrange.sp` and `benches/supply.sp` run several such frames in one ngspice process with a largest step of 100 ns. They tighten ngspice's tolerances to reltol = 1e-4 and chgtol = 1e-16. With the defaults, the extracted flip-flop missed the TF fall at fs_1v26_85c in the 0.5 us and 8 us frames, and at ff_1v26_85c it dropped TST while RESET_B was high, just as the comparator began to switch and the time step shrank. The 0.5, 1 and 8 us frames on the extracted row alone pass at reltol = 1e-4 and chgtol = 1e-16 at all 20 corners of the grid outside tt, in a study deck not kept in the project. tf_sweep, tf_short and overrange write their waveforms for `benches/frames.tcl`.
+The stretcher's frame is 192 us. PRE is high from 0 to 12 us, and TF rises at 14 us. The precharge switches are weak, so that they leak little, and they need the 12 us to settle (see Precharge switches). The frame benches `benches/tf_sweep.sp`, `benches/tf_short.sp`, `benches/overrange.sp` and `benches/supply.sp` run several such frames in one ngspice process with an explicit largest step. They tighten ngspice's tolerances to reltol = 1e-4 and chgtol = 1e-16. overrange and supply take a largest step of 100 ns. tf_sweep, tf_short and the model's transient let the step grow to 250 ns on the ramps, hold the truncation error tighter at the edges (trtol = 2 for ngspice's 7) and solve with KLU, which takes a third less time. Against the same decks with a largest step of 10 ns and ngspice's trtol, the factor moved by at most 0.010% and the INL by at most 0.06 ns, where a largest step of 100 ns moved them by at most 0.011% and 0.30 ns:
+
+| Corner | Factor, 10 ns | 100 ns | 250 ns, trtol 2 | INL (ns), 10 ns | 100 ns | 250 ns, trtol 2 |
+|---|---|---|---|---|---|---|
+| tt | 16.03931 | 16.03961 | 16.04014 | 1.68 | 1.75 | 1.66 |
+| fs_1v14_85c | 15.97613 | 15.97786 | 15.97688 | 12.58 | 12.51 | 12.53 |
+| ss_1v14_m40c | 15.98966 | 15.98970 | 15.99121 | 3.47 | 3.77 | 3.53 |
+| fs_1v26_85c, tf_short | 15.98404 | | 15.98477 | 10.74 | | 10.70 |
+
+These come from `signoff sim signoff/stretcher.toml tf_sweep --corner CORNER --samples 0` (and tf_short) on copies of the project whose decks differ only in the step and tolerance. With a largest step of 250 ns and ngspice's own trtol, the factor moved by 0.081% at fs_1v14_85c and the INL by 0.77 ns, since T_st came out about 0.12 us short in seven of the ten frames, so the tighter truncation error is needed with the longer step. A tf_sweep run takes 32 s at fs_1v14_85c on one free core, against 47 s with a largest step of 100 ns. With the defaults, the extracted flip-flop missed the TF fall at fs_1v26_85c in the 0.5 us and 8 us frames, and at ff_1v26_85c it dropped TST while RESET_B was high, just as the comparator began to switch and the time step shrank. The 0.5, 1 and 8 us frames on the extracted row alone pass at reltol = 1e-4 and chgtol = 1e-16 at all 20 corners of the grid outside tt, in a study deck not kept in the project. tf_sweep, tf_short and overrange write their waveforms for `benches/frames.tcl`.
 
 ## Stretcher figures
 
