@@ -21,22 +21,22 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - A schematic-only patch for the doubled I_st multiplicity or the swapped pair left the extracted factor at 16 and failed only LVS, so the fault counted as not caught.
      - serious
      - Both patches edit the schematic and the layout together, so LVS passes and stretch_factor_tt catches them. The opened C_st unit is a layout patch with separate ``[[fault]]`` entries for lvs and for the factor.
-     - Comes with the planted faults. The stretcher's tf_sweep, which will judge them through stretch_factor_tt, exists.
+     - ``tests/faults/mirror_doubled.patch`` and ``tests/faults/pair_swapped.patch`` edit the schematic and the layout together, and ``tests/faults/cst_unit_open.patch`` the layout alone. In ``signoff run`` inside ``.ci/run`` (404f3e1, two cores) stretch_factor_tt read 8.029 under mirror_doubled, -11.39 under pair_swapped and 12.445 under cst_unit_open_factor, and lvs refused hm_cap_array under cst_unit_open_lvs. All seven ``[[fault]]`` entries were caught, in 110 s.
    * - 3
      - Under the swapped-pair fault TST never rose, the edge measures failed and the post-processing stopped with an error, which signoff counts as no catch.
      - serious
      - T_st is measured in each frame as the integral of v(TST) / VDD over a fixed window, so a missing pulse reads zero. The post-processing tells a valid zero from a missing or garbled log and prints the number of frames without exactly one TST pulse.
-     - ``benches/frames.tcl`` integrates v(TST) / VDD in each frame and counts pulses. ``tests/test_frames.tcl`` gives a log with no pulse factor 0 and exit 0, and fails truncated or garbled logs. ``tests/test_stretcher.tcl`` runs tf_sweep on an ideal stand-in with the comparator's inputs swapped: every frame reads zero and the figures still print. The swapped-pair ``[[fault]]`` entry comes with the planted faults.
+     - ``benches/frames.tcl`` integrates v(TST) / VDD in each frame and counts pulses. ``tests/test_frames.tcl`` gives a log with no pulse factor 0 and exit 0, and fails truncated or garbled logs. ``tests/test_stretcher.tcl`` runs tf_sweep on an ideal stand-in with the comparator's inputs swapped: every frame reads zero and the figures still print. Under the swapped-pair ``[[fault]]`` pair_swapped the extracted stretcher gives TST pulses only in the 0.5, 1 and 2 us frames, the fit reads a factor of -11.39, frames.tcl prints every figure with exit code 0 (missing_pulses 7), and stretch_factor_tt fails with that number.
    * - 4
      - Node loading that is not 1:4 moved the factor by -0.6% to -3.7% in a schematic stand-in at tt, with no budget line for it. Equations (3) and (4) fed MIM values alone were about 2% off.
      - serious
      - A budget line of 0.5% for node loading and coupling. vst carries four times the switch diffusion and comparator gate area of vf, the tail must not couple into vf through the off device, and the model takes the total extracted node capacitance. The half-size dummy needs a switch of at least 0.84 um.
-     - The switched cell sets the diffusion on its capacitor node with ``-cap_slices``: the I_f cell has one main finger and its dummy on V_f, the I_st cell four on V_st. hm_switch, the I_f cell, carries 2.07 fF on CAP with the cell off (``signoff sim signoff/stretcher.toml switch_leakage --corner tt``). The input pair's gates are 79.8 fF (A, on V_f) and 100.9 fF (B, on V_st) at tt, so V_st needs about 218 fF more gate to keep 1:4. The comparator carries it as four load fingers on INN, so its extracted inputs are 76.3 fF (INP) and 299.2 fF (INN) at tt. Row comparator_factor_share places the extracted comparator between ideal 1 pF and 4 pF capacitors and holds the factor's shift to 0.5% (-0.354% at fs_1v14_m40c). On the extracted stretcher the wiring outside the comparator is 61.5 fF on V_f and 228.0 fF on V_st, 18 fF short of 1:4, and a trim MIM of 5.1 by 5.1 um (52 fF) on V_st makes that up and centres the factor: tf_sweep reads 16.042 at tt and 15.975 to 16.052 over the corners (see the README's Stretcher figures). The model comes with the planted faults and the Monte Carlo.
+     - The switched cell sets the diffusion on its capacitor node with ``-cap_slices``: the I_f cell has one main finger and its dummy on V_f, the I_st cell four on V_st. hm_switch, the I_f cell, carries 2.07 fF on CAP with the cell off (``signoff sim signoff/stretcher.toml switch_leakage --corner tt``). The input pair's gates are 79.8 fF (A, on V_f) and 100.9 fF (B, on V_st) at tt, so V_st needs about 218 fF more gate to keep 1:4. The comparator carries it as four load fingers on INN, so its extracted inputs are 76.3 fF (INP) and 299.2 fF (INN) at tt. Row comparator_factor_share places the extracted comparator between ideal 1 pF and 4 pF capacitors and holds the factor's shift to 0.5% (-0.354% at fs_1v14_m40c). On the extracted stretcher the wiring outside the comparator is 61.5 fF on V_f and 228.0 fF on V_st, 18 fF short of 1:4, and a trim MIM of 5.1 by 5.1 um (52 fF) on V_st makes that up and centres the factor: tf_sweep reads 16.042 at tt and 15.975 to 16.052 over the corners (see the README's Stretcher figures). Row model_agreement runs ``model/stretcher_model.tcl``, which feeds equations (3) and (4) the total extracted capacitance of V_f and V_st (1073.9 and 4311.4 fF, MIM units and wiring) and the sink currents at the operating point. It agrees with a two-point transient within 0.229% at every corner (ff_1v26_85c) and reads -0.146% at tt.
    * - 5
      - The Monte Carlo budget summed to a true sigma/mean of 1.28 to 1.32% against 1.333%, and a fixed set of 40 seeds read above the limit in 33 to 42% of resampled trials.
      - serious
      - The design is held to a true 1.1%, with 0.8% for the mirror and 0.7% for the rest. The mirror unit is seven nfet_01v8_lvt devices of W = 2 um and L = 20 um in series (280 um² of gate). Its gm/Id is 16.3 /V at 12.5 nA in the sizing script, which gives a ratio sigma/mean of 0.59% by the sizing formula.
-     - Signoff row mirror_spread (40 samples, sigma/mean at most 0.8%) with the bench ``benches/mirror.sp``, which reads 0.704%, and 0.596% with 300 samples (``signoff sim signoff/stretcher.toml mirror --samples 300``). ``tests/test_sizing.tcl`` covers the 0.7% target of the sizing script. Row factor_spread reads 0.567% for the stretcher's factor with 40 samples at tt, and row stretch_factor_hot holds every one of 40 samples at fs_1v26_85c in the band (case H2). The 500-sample run behind ``make mc`` is not run yet.
+     - Signoff row mirror_spread (40 samples, sigma/mean at most 0.8%) with the bench ``benches/mirror.sp``, which reads 0.704%, and 0.596% with 300 samples (``signoff sim signoff/stretcher.toml mirror --samples 300``). ``tests/test_sizing.tcl`` covers the 0.7% target of the sizing script. Row factor_spread reads 0.684% for the stretcher's factor with 40 samples at tt (404f3e1), and row stretch_factor_hot holds every one of 40 samples at fs_1v26_85c in the band (case H2). ``make mc`` gives a sigma/mean of 0.622% (95% interval 0.586% to 0.663%) from 500 samples at tt, none outside the band (``doc/mc.md``).
    * - 6
      - The jitter budget left out the sink and diode noise, which brought the total to 19.5 ns. The bench injected noise at the comparator alone, trnoise does not repeat, and an rms over 50 frames spreads by about 10%, so the row would flake.
      - serious
@@ -46,7 +46,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - CI on two cores needed 110 to 125 core-minutes, or 55 to 62 minutes of wall time before the build. With ngspice's default largest step, tf_sweep alone took about 190 core-minutes.
      - serious
      - Every transient sets its largest step (100 ns, with one comparison run at 10 ns), and all frames of a run share one ngspice process. The jitter row runs at tt and five 85 C corners, with the reason written in the locked limits. Signoff is held to 80 core-minutes.
-     - ``make test``, which ``.ci/run`` calls, prints the wall and CPU time of the signoff run into the CI log. The rule of an explicit largest step applies to every transient bench (the mirror bench is DC only). tf_sweep (ten frames), overrange (eight) and supply (two) each run in one ngspice process with a largest step of 100 ns. Once at tt, signoff's tf_sweep deck, rerun by hand with ngspice and a largest step of 10 ns, read a factor of 15.8628 against 15.8679 at 100 ns (0.03% apart), an INL of 0.66 ns against 0.94 ns and a recovery margin of 2.0425 us against 2.0432 us. It took 4 min 41 s against 34 s. A whole ``signoff run`` of 6ea34de took 7 min 23 s of wall time and 56 core-minutes on eight cores, and 28 min 9 s on two cores inside ``.ci/run`` (``taskset -c 2,3``, f9d16ca), whose whole run took 33 min 14 s. With the short sweep's 40 samples at fs_1v26_85c added (a9ad7d3), ``signoff run`` took 8 min 32 s of wall time and 66 core-minutes on eight cores, and 29 min 13 s and 58 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 33 min 36 s. With the overrange bench's eight frames and the clamp bench (c7e2d44), ``signoff run`` took 38 min 41 s and 77 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 44 min 40 s; on six cores, shared with other work, it took 15 min 20 s and 89.7 core-minutes. With the overrange bench's twelve frames, the redrawn clamp bias and the device-set fault (bf70d30), ``signoff run`` took 47 min 49 s and 94.1 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 55 min 5 s; on six cores, shared with other work, it took 17 min 55 s and 104.1 core-minutes. That is over the 80 core-minutes that this fix set for signoff, and it leaves CI 4 min 55 s under its 60 minutes on two cores, so the next bench that CI runs needs time taken from another.
+     - ``make test``, which ``.ci/run`` calls, prints the wall and CPU time of the signoff run into the CI log. The rule of an explicit largest step applies to every transient bench (the mirror bench is DC only). tf_sweep (ten frames), overrange (eight) and supply (two) each run in one ngspice process with a largest step of 100 ns. Once at tt, signoff's tf_sweep deck, rerun by hand with ngspice and a largest step of 10 ns, read a factor of 15.8628 against 15.8679 at 100 ns (0.03% apart), an INL of 0.66 ns against 0.94 ns and a recovery margin of 2.0425 us against 2.0432 us. It took 4 min 41 s against 34 s. A whole ``signoff run`` of 6ea34de took 7 min 23 s of wall time and 56 core-minutes on eight cores, and 28 min 9 s on two cores inside ``.ci/run`` (``taskset -c 2,3``, f9d16ca), whose whole run took 33 min 14 s. With the short sweep's 40 samples at fs_1v26_85c added (a9ad7d3), ``signoff run`` took 8 min 32 s of wall time and 66 core-minutes on eight cores, and 29 min 13 s and 58 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 33 min 36 s. With the overrange bench's eight frames and the clamp bench (c7e2d44), ``signoff run`` took 38 min 41 s and 77 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 44 min 40 s; on six cores, shared with other work, it took 15 min 20 s and 89.7 core-minutes. With the overrange bench's twelve frames, the redrawn clamp bias and the device-set fault (bf70d30), ``signoff run`` took 47 min 49 s and 94.1 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 55 min 5 s; on six cores, shared with other work, it took 17 min 55 s and 104.1 core-minutes. That was over the 80 core-minutes that this fix set for signoff, and it left CI 4 min 55 s under its 60 minutes on two cores. tf_sweep, tf_short and the model's transient then took a largest step of 250 ns with trtol = 2 and KLU, which moved the factor by at most 0.010% and the INL by at most 0.06 ns against a 10 ns step at tt, fs_1v14_85c and ss_1v14_m40c, where 100 ns moved them by at most 0.011% and 0.30 ns (README, Stretcher). With that, the equation model at 21 corners and seven faults (404f3e1), ``signoff run`` took 39 min 39 s and 78.3 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 46 min 55 s. tf_sweep's 61 runs there took 37.8 core-minutes against 47.8 before, overrange's 21 runs 18.4 and the model's 3.2.
    * - 8
      - At T_f = 8 us TST fell at 155 to 165 us, and the next PRE at 160 us cut it. The clip lowered the fitted factor, raised INL by 38 ns per us and made the jitter bench measure the PRE edge.
      - serious

@@ -4,7 +4,7 @@ hausmag is a library of matched layout primitives for SkyWater SKY130, written a
 
 The stretcher discharges C_f = 1 pF with I_f = 50 nA for the fine interval T_f, then discharges C_st = 4 pF with I_st = 12.5 nA until a comparator sees V_st pass the held V_f. TST is high for 16 T_f plus a constant pedestal, so a slow counter at 62.5 kHz reads T_f with a fine LSB of 1 us. The sinks are units of one nfet_01v8_lvt mirror, so the factor depends on the mirror ratio and the capacitor ratio alone.
 
-The stretcher is drawn in `xschem/stretcher.sch` and laid out whole by `layout/stretcher.tcl` from the primitives, the comparator `hm_comparator`, the precharge switches `hm_precharge` and the digital row `hm_digital_row`. Each of these passes drc, lvs and pex on its own, and so does the stretcher, whose rows are met at every corner (see Stretcher figures). The jitter and ripple benches, the equation model and the LEF view are not written yet, and `signoff/pending` carries their rows.
+The stretcher is drawn in `xschem/stretcher.sch` and laid out whole by `layout/stretcher.tcl` from the primitives, the comparator `hm_comparator`, the precharge switches `hm_precharge` and the digital row `hm_digital_row`. Each of these passes drc, lvs and pex on its own, and so does the stretcher, whose rows are met at every corner (see Stretcher figures). The jitter and ripple benches and the LEF view are not written yet, and `signoff/pending` carries their rows.
 
 ## Getting started
 
@@ -16,6 +16,8 @@ Two commands do all the set-up on a fresh machine:
 make        # builds every layout, netlist and view into build/ and prints the nominal figures
 make test   # runs the project's tests, then signoff run signoff/stretcher.toml
 ```
+
+`make mc` runs the 500-sample Monte Carlo of the factor, outside CI (see Monte Carlo of the factor).
 
 `tclsh tests/run.tcl tests/test_make.tcl` runs `make -n` in a clean copy and checks that plain `make` would build every layout and netlist and print the nominal figures.
 
@@ -32,9 +34,10 @@ The specification names CACE for the datasheet runs. It is served by PyPI (cace 
 | `xschem/` | schematics and symbols, netlisted by `xschem/netlist.sh` |
 | `layout/` | Magic scripts that build each cell |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists, and their post-processing |
+| `model/` | the model of equations (3) and (4), which the bench `model` runs |
 | `checks/` | the closed guard ring check |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the generated reports of `make overrange-split` and `make mc` |
 | `tests/` | the test runner, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` patches |
 
 ## Generators
@@ -239,21 +242,22 @@ These come from `signoff sim signoff/stretcher.toml tf_sweep --corner CORNER --s
 
 ## Stretcher figures
 
-These rows come from `signoff run signoff/stretcher.toml` on the extracted stretcher at all 21 corners, except where a row names fewer. The run that made them, with the redrawn clamp and the EN_F gate of the digital row, took 17 min 55 s wall and 104.1 CPU-min on six cores (`taskset -c 2-7`), while other work shared the machine. In that run the new fault clamp_regular_device_set failed, as its first patch changed the schematic alone and `signoff extract` refuses a layout that does not match; the patch now changes the layout too, and `signoff run signoff/stretcher.toml --only faults` then caught all three faults (Planted faults). Inside `.ci/run` on two cores (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`, at bf70d30) the signoff run took 47 min 49 s and 94.1 CPU-min, and the whole CI run 55 min 5 s.
+These rows come from `signoff run signoff/stretcher.toml` on the extracted stretcher at all 21 corners, except where a row names fewer. The run that made them is the one inside `.ci/run` on a clean clone of 404f3e1 on two cores (`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`). The signoff run took 39 min 39 s of wall time and 78.3 CPU-min, with the equation model and the seven `[[fault]]` entries, and the whole CI run 46 min 55 s. The step of tf_sweep and tf_short was 100 ns until 2a6a0ff, and the same run on dc48b6d took 43 min 0 s and 84.6 CPU-min without the model and four of the faults.
 
 | Row | Limit | Result |
 |---|---|---|
-| stretch_factor | 15.52 to 16.48 at every corner | 15.978 to 16.050 at ff_1v26_m40c |
+| stretch_factor | 15.52 to 16.48 at every corner | 15.977 to 16.049 at ff_1v26_m40c |
 | stretch_factor_tt | 15.52 to 16.48 at tt | 16.040 |
-| stretch_factor_hot | every one of 40 samples 15.52 to 16.48 at fs_1v26_85c, on tf_short | 15.704 to 16.205 |
+| stretch_factor_hot | every one of 40 samples 15.52 to 16.48 at fs_1v26_85c, on tf_short | 15.702 to 16.203 |
 | inl | at most 250 ns | 12.5 ns at fs_1v14_85c |
 | supply_current | at most 1.5 uA at tt | 0.361 uA |
 | area | at most 40000 um² | 23281 um² |
 | switch_overrange | at most 250 ns, the worst of five out-of-range schedules | 23.8 ns at fs_1v14_85c |
 | switch_clamp_share | at most 0.1% | 0.0335% at fs_1v14_m40c |
 | switch_clamp_level | at least 0.3 V at the ten 85 C corners | 0.323 V at ss_1v14_85c |
-| comparator_recovery | at least 1 us | 8.209 us at sf_1v14_m40c |
-| factor_spread | sigma/mean at most 1.333% with 40 samples at tt | 0.684% |
+| comparator_recovery | at least 1 us | 8.205 us at sf_1v14_m40c |
+| factor_spread | sigma/mean at most 1.333% with 40 samples at tt | 0.684%, and 0.622% with 500 samples (`make mc`) |
+| model_agreement | at most 2% between equations (3) and (4) and ngspice | 0.229% at ff_1v26_85c, 0.146% at tt |
 | tst_fall | at most 180 us | 163.4 us at ss_1v26_85c |
 | tst_pulses | no frame without exactly one TST pulse | 0 at every corner |
 | cmp_to_tst | at most 10 us | 0.025 us at ss_1v14_m40c |
@@ -345,6 +349,22 @@ Before the precharge switches were redrawn (at f6c89c1), the factor at tt was co
 
 `signoff sim signoff/stretcher.toml tf_sweep overrange supply --corner tt --samples 0` prints the nominal figures, and `tclsh tests/run.tcl tests/test_stretcher.tcl` runs the three decks on ideal stand-ins: the sweep gives 16 and a pedestal of 4.8 us as equation (4) and the 15 mV offset predict, the swapped comparator gives no pulse in any frame with the figures still printed, and the supply bench reads 1.0125 uA for 1 uA through a resistor plus IBIAS.
 
+### Equation model
+
+`model/stretcher_model.tcl` is the command bench `model` of row model_agreement. At each corner it computes the factor from equations (3) and (4) of the reference paper, I_f C_st / (C_f I_st), and compares it with a two-point transient of the same extracted netlist.
+
+- C_f and C_st are the total capacitance on V_f and V_st in `$SIGNOFF_NETLIST`: every cap_mim_m3_1 unit on the node, from the kit's area and edge terms at the corner (read from the parameters_cap file that `$SIGNOFF_HEADER` includes), and every extracted capacitor with one terminal on the node, a coupling to any other net counted whole. The gate and junction capacitance of the devices on the nodes is not in the netlist and is left out.
+- I_f and I_st come from two operating points of a copy of the netlist whose V_f and V_st are ports, held at VDD - 0.2 V by sources, with PRE low: one with TF and TST high, so that both cells steer their sinks onto the nodes, and one with both low. Each current is the change of its node's current between the two. The precharge switches' leakage therefore stays out, as it enters both nodes in proportion to their capacitance and cancels in a conversion. The first form took the node currents of the first operating point alone, and read 4.7% at fs_1v14_85c and fs_1v26_85c, where each switch leaks about 0.16 nA.
+- The transient runs frames of T_f = 2 and 8 us with tf_sweep's frame timing and step, and its slope comes from the procs of `benches/frames.tcl`. No completed conversion precedes them: the 2 us frame straight after the operating point read T_st within 1.5 ns of the same frame after a conversion at tt, ff_1v26_85c and ss_1v14_m40c.
+
+It prints i_f_na, i_st_na, c_f_ff, c_st_ff, factor_model, factor_sim, error_signed_pct and error_pct, the magnitude that the row judges. In the CI run above the model reads C_f = 1073.9 fF and C_st = 4311.4 fF at every corner, and the error is -0.146% at tt (16.0115 against 16.0349, I_f = 50.231 nA, I_st = 12.595 nA) and at most 0.229% in magnitude, at ff_1v26_85c (16.0065 against 16.0433). The model reads low at 17 of the 21 corners. Its I_f / I_st is 3.988 at tt, against 4.000 from the mirror bench, whose outputs sit at one drain voltage, and C_st / C_f is 4.0146. The error has not been split into its parts.
+
+### Monte Carlo of the factor
+
+`make mc` runs 500 samples of tf_sweep at tt (`signoff sim signoff/stretcher.toml tf_sweep --corner tt --samples 500`, seeds 1 to 500, so the first 40 are those of row factor_spread) and writes `doc/mc.md` with `benches/mc_report.tcl`. The report gives the mean, sigma, sigma/mean with its 95% interval (that of sigma from the chi-square distribution, divided by the mean), the least and greatest factor, the samples outside 16 within 3% and a table of the histogram. `benches/mc_plot.py` draws the histogram into `build/mc/histogram.png` with matplotlib 3.9.2, which the target installs from PyPI into a venv under `build/`. The target takes MC_JOBS cores (all by default) and is not part of CI.
+
+The run of 2a6a0ff (tf_sweep as in the CI run above) took 74 min of wall time on four cores (`taskset -c 4-7 make mc MC_JOBS=4`). Its 500 factors have a mean of 16.0386 and a sigma/mean of 0.622%, with a 95% interval of 0.586% to 0.663%, against the limit of 1.333% and the design's 1.1%. They range from 15.729 to 16.334, none outside 16 within 3%. The first 40 seeds give 0.684% in row factor_spread. The sigma/mean that the report computes equals the figure that signoff prints for factor_spread over the same 500 samples (0.00622164), a second computation from the same factors, and `tests/test_mc_report.tcl` compares the report with a hand calculation.
+
 ## Guard ring check
 
 `make ringcheck` runs `checks/ring_check.py` (KLayout Python) on every built GDS with the cells that the Makefile names for it in `RINGED_<cell>`, and `make test` runs it too. For every placement of a named cell it prints one line. A placement passes when a tap loop holds all of the cell's diffusion, poly and MIM, when li1 and metal 1 cover that whole loop, and when the diffusion keeps at least 0.27 um from it. A GDS with no `RINGED_` entry fails, so a new cell cannot go unchecked.
@@ -373,6 +393,17 @@ The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.
 `tests/faults/ring_spacing.patch` draws every guard ring 0.15 um closer to its devices than its checked spacing. Both the ring check (`[[fault]]` ring_spacing_ring_check) and signoff's drc (`[[fault]]` ring_spacing_drc) catch it. In the patched copy, `signoff run signoff/stretcher.toml` finds 48 errors of rule difftap.3 (diffusion to tap spacing) in hm_comparator.
 
 `tests/faults/clamp_regular.patch` draws the clamp bias's upper replica device as nfet_01v8 in the schematic and the layout together, so the cell still extracts and matches. `[[fault]]` clamp_regular_device_set requires `make check-devices` in the patched copy to print that nfet_01v8 is outside the device set; the checker refuses it four times there, in the schematic and the extracted netlist of hm_clamp_bias and of the stretcher. `signoff run signoff/stretcher.toml --only faults` caught all three faults in 43 s.
+
+The factor has three planted faults. Signoff simulates the netlist extracted from the layout, so each changes the layout, and `make layouts netlists` (or `make layouts`) rebuilds the copy.
+
+| Patch | Change | Entry | Caught by | Figure under the fault |
+|---|---|---|---|---|
+| `mirror_doubled.patch` | the stretcher's mirror gets a second I_st unit, in the schematic (XS2 beside XS on SINKST) and the layout (ST 2) | mirror_doubled | spec:stretch_factor_tt | factor 8.029 |
+| `pair_swapped.patch` | INP and INN of the comparator come from the other gate bars of its input pair, and the load fingers follow INN's old bar, in the schematic and the layout | pair_swapped | spec:stretch_factor_tt | factor -11.39 |
+| `cst_unit_open.patch` | the lower C_st unit of the array is drawn as a dummy, in the layout alone | cst_unit_open_lvs | lvs of hm_cap_array | C_st 1973.1 um² in the schematic against 1479.9 um² in the layout |
+| | | cst_unit_open_factor | spec:stretch_factor_tt | factor 12.445 |
+
+Signoff simulates the layout of the opened unit even though it no longer matches its schematic. Under the swapped pair CMP rises once V_f falls below V_st by the offset. No TST pulse comes in frame 0 and in the frames of 3 us and up, and at the TF fall of the 3 us frame CMP is already high, which holds the flip-flop in reset. In the 0.5 us frame TST rises and runs until the next PRE ends it, and in the 1 and 2 us frames it lasts 2.5 and 0.7 us. The fit of these T_st gives a slope of -11.39, which the row fails with a number, and `benches/frames.tcl` prints every figure with exit code 0 (missing_pulses 7, inl_ns 1e6). In the CI run above all seven `[[fault]]` entries were caught, in 110 s.
 
 ## Frame post-processing
 
@@ -414,4 +445,8 @@ ngspice can write two rows at one time stamp at a breakpoint, so equal consecuti
 
 `tclsh tests/run.tcl` runs every `tests/test_*.tcl` and ends with `N passed, N failed`. A case named in `tests/misses` is reported as a listed miss and does not fail the run.
 
-`tests/test_devices.tcl` checks the device set of every cell that `signoff/stretcher.toml` names, so you must run `make` first. It extracts the cells with `signoff extract` and runs `checks/device_set.tcl` on the schematic netlist (`build/xschem/CELL.spice`) and on the extracted one (`build/extracted/CELL.spice`) of each. The checker refuses every kit device other than nfet_01v8_lvt and pfet_01v8_lvt with L of at least 0.35 um, nfet_03v3_nvt with L from 0.5 to 0.9 um and cap_mim_m3_1, every standard cell outside sky130_fd_sc_hd, a missing netlist and any line that it cannot read, and it prints each refusal with its file and line. Instances of the project's own subcircuits are followed into the netlists checked. Magic's netlist is flat, so the transistors of the standard cells appear in it as kit devices outside the set. They pass only as far as the standard cells of the schematic given with `--schematic` account for them by model, W and L. `make check-devices` extracts the layouts and runs the checker on both netlists of every configured cell, and it exits non-zero on any refusal. Every configured cell passes. The fault `clamp_regular_device_set` of `signoff run` applies `tests/faults/clamp_regular.patch`, a deliberate test bug that draws the clamp bias's upper replica device as nfet_01v8 in the schematic, to a copy of the project and requires `make check-devices` there to print that nfet_01v8 is outside the device set.
+`tests/test_devices.tcl` checks the device set of every cell that `signoff/stretcher.toml` names, so you must run `make` first. It extracts the cells with `signoff extract` and runs `checks/device_set.tcl` on the schematic netlist (`build/xschem/CELL.spice`) and on the extracted one (`build/extracted/CELL.spice`) of each. The checker refuses every kit device other than nfet_01v8_lvt and pfet_01v8_lvt with L of at least 0.35 um, nfet_03v3_nvt with L from 0.5 to 0.9 um and cap_mim_m3_1, every standard cell outside sky130_fd_sc_hd, a missing netlist and any line that it cannot read, and it prints each refusal with its file and line. Instances of the project's own subcircuits are followed into the netlists checked. Magic's netlist is flat, so the transistors of the standard cells appear in it as kit devices outside the set. They pass only as far as the standard cells of the schematic given with `--schematic` account for them by model, W and L. `make check-devices` extracts the layouts and runs the checker on both netlists of every configured cell, and it exits non-zero on any refusal. Every configured cell passes. The fault `clamp_regular_device_set` of `signoff run` applies `tests/faults/clamp_regular.patch`, a deliberate test bug that draws the clamp bias's upper replica device as nfet_01v8 in the schematic and the layout, to a copy of the project and requires `make check-devices` there to print that nfet_01v8 is outside the device set.
+
+`tests/test_model.tcl` checks `model/stretcher_model.tcl`: the factor of 16 from 50 nA, 12.5 nA, 1 pF and 4 pF, errors just past and just inside 2% on both sides, one MIM unit by hand (999.94 fF), the kit's MIM terms at the nominal and the high capacitor corner, and the sums of V_f and V_st on a hand-written netlist (`tests/cases/model_nodes.spice`) with MIM units, couplings on both nodes and one between them. A missing node, a garbled netlist, a missing netlist or header, a capacitor hidden in a subcircuit, a live process draw of the MIM terms and a failing, garbled or silent ngspice each stop the command with no figure. Two runs of the whole command on ideal stand-ins (`tests/cases/model_standin.spice`, and `model_standin_leak.spice` with 1 nA per pF leaking into both nodes) read I_f = 50 nA, I_st = 12.5 nA and a factor of 16.8 from the model, and within 0.2% of it from their transients.
+
+`tests/test_mc_report.tcl` checks `benches/mc_report.tcl` on sample folders that it writes under `build/tests/mc`. Five factors of 16, 16.1, 15.9, 16.2 and 15.8 must give a sigma/mean of 0.98821% and a 95% interval of 0.592071% to 2.83968%, from the chi-square quantiles of 4 degrees of freedom by hand, in either order. Factors of 15.51 and 16.49 count outside the band and 15.52 and 16.48 inside, and an interval whose upper end is just above or below 1.333% is reported as such. A missing sample, one that prints no factor, a garbled or nan factor, more samples than named, equal samples and a count below 3 fail.
