@@ -392,7 +392,7 @@ The pair's gates are large: at tt and VDD - 0.2 V, Cgg is 79.8 fF for A and 100.
 
 `tests/faults/ring_spacing.patch` draws every guard ring 0.15 um closer to its devices than its checked spacing. Both the ring check (`[[fault]]` ring_spacing_ring_check) and signoff's drc (`[[fault]]` ring_spacing_drc) catch it. In the patched copy, `signoff run signoff/stretcher.toml` finds 48 errors of rule difftap.3 (diffusion to tap spacing) in hm_comparator.
 
-`tests/faults/clamp_regular.patch` draws the clamp bias's upper replica device as nfet_01v8 in the schematic and the layout together, so the cell still extracts and matches. `[[fault]]` clamp_regular_device_set requires `make check-devices` in the patched copy to print that nfet_01v8 is outside the device set; the checker refuses it four times there, in the schematic and the extracted netlist of hm_clamp_bias and of the stretcher. `signoff run signoff/stretcher.toml --only faults` caught all three faults in 43 s.
+`tests/faults/clamp_regular.patch` draws the clamp bias's upper replica device as nfet_01v8 in the schematic and the layout together, so the cell still extracts and matches. `[[fault]]` clamp_regular_device_set requires `make check-devices` in the patched copy to print that nfet_01v8 is outside the device set; the checker refuses it four times there, in the schematic and the extracted netlist of hm_clamp_bias and of the stretcher. Before the factor faults were planted, `signoff run signoff/stretcher.toml --only faults` caught the three faults of that time in 43 s.
 
 The factor has three planted faults. Signoff simulates the netlist extracted from the layout, so each changes the layout, and `make layouts netlists` (or `make layouts`) rebuilds the copy.
 
@@ -403,7 +403,7 @@ The factor has three planted faults. Signoff simulates the netlist extracted fro
 | `cst_unit_open.patch` | the lower C_st unit of the array is drawn as a dummy, in the layout alone | cst_unit_open_lvs | lvs of hm_cap_array | C_st 1973.1 um² in the schematic against 1479.9 um² in the layout |
 | | | cst_unit_open_factor | spec:stretch_factor_tt | factor 12.445 |
 
-Signoff simulates the layout of the opened unit even though it no longer matches its schematic. Under the swapped pair CMP rises once V_f falls below V_st by the offset. No TST pulse comes in frame 0 and in the frames of 3 us and up, and at the TF fall of the 3 us frame CMP is already high, which holds the flip-flop in reset. In the 0.5 us frame TST rises and runs until the next PRE ends it, and in the 1 and 2 us frames it lasts 2.5 and 0.7 us. The fit of these T_st gives a slope of -11.39, which the row fails with a number, and `benches/frames.tcl` prints every figure with exit code 0 (missing_pulses 7, inl_ns 1e6). In the CI run above all seven `[[fault]]` entries were caught, in 110 s.
+Signoff simulates the layout of the opened unit even though it no longer matches its schematic. Under the swapped pair CMP rises once V_f falls below V_st by the offset. No TST pulse comes in frame 0 and in the frames of 3 us and up, and at the TF fall of the 3 us frame CMP is already high, which holds the flip-flop in reset. In the 0.5 us frame TST rises and runs until the next PRE ends it, and in the 1 and 2 us frames it lasts 2.5 and 0.7 us. The fit of these T_st gives a slope of -11.39, which the row fails with a number, and `benches/frames.tcl` prints every figure with exit code 0 (missing_pulses 7, inl_ns 1e6). In the CI run above all seven `[[fault]]` entries were caught, in 110 s. A fault judged by a spec row needs the clean spec results of the same run: `signoff run signoff/stretcher.toml --only faults` starts a whole clean spec run on one core for them instead, which passed signoff's 60-minute limit on two cores and left the three factor entries in error, so run `--only spec,faults` (2682 s on two cores, all seven caught).
 
 ## Frame post-processing
 
