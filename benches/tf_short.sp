@@ -26,9 +26,8 @@ Vtf TF 0 PWL(
 .options reltol=1e-4 chgtol=1e-16
 
 * Let the step grow to 250 ns on the ramps and hold the truncation error
-* tighter (trtol 2 for 7) at the edges. Against a 10 ns step the factor
-* moved by at most 0.01% and the INL by 0.3 ns at tt, fs_1v14_85c and
-* ss_1v14_m40c, as with a 100 ns step, and a run takes a third less time.
+* tighter (trtol 2 for 7) at the edges, as tf_sweep does. Against a 10 ns
+* step the factor moved by 0.005% and the INL by 0.04 ns at fs_1v26_85c.
 * KLU solves the same matrix faster.
 .options trtol=2 klu
 

@@ -33,9 +33,9 @@ Vtf TF 0 PWL(
 
 * Let the step grow to 250 ns on the ramps and hold the truncation error
 * tighter (trtol 2 for 7) at the edges. Against a 10 ns step the factor
-* moved by at most 0.01% and the INL by 0.3 ns at tt, fs_1v14_85c and
-* ss_1v14_m40c, as with a 100 ns step, and a run takes a third less time.
-* KLU solves the same matrix faster.
+* moved by at most 0.01% and the INL by at most 0.06 ns at tt, fs_1v14_85c
+* and ss_1v14_m40c (0.011% and 0.30 ns with a 100 ns step), and a run takes
+* a third less time. KLU solves the same matrix faster.
 .options trtol=2 klu
 
 .control
