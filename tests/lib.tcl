@@ -78,6 +78,28 @@ proc test::bench {deck netlist {models 1} {ngspice ngspice}} {
     test::run $ngspice -b $folder/deck.sp
 }
 
+# Run a bench deck on a stand-in of tests/cases in a folder of its own, as
+# signoff does, so that the logs it writes land there; return {exit-code output}
+proc test::standin {deck standin folder} {
+    variable root
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $root $deck]]
+    set body [lrange [split [read $handle] \n] 1 end]
+    close $handle
+    set handle [open $folder/deck.sp w]
+    puts $handle [join [list "* [file tail $deck] on $standin" ".param vdd=1.2" \
+        ".include [file join $root tests cases stretcher_$standin.spice]" {*}$body] \n]
+    close $handle
+    puts "running [file tail $deck] on stretcher_$standin"
+    flush stdout
+    set here [pwd]
+    cd $folder
+    set result [test::run ngspice -b deck.sp]
+    cd $here
+    return $result
+}
+
 # Run a bench deck that must not fail, and return its output
 proc test::simulate {deck netlist {simulator ngspice}} {
     lassign [test::bench $deck $netlist 1 $simulator] code output

@@ -4,25 +4,11 @@ source [file join [file dirname [info script]] lib.tcl]
 cd $test::root
 set env(OMP_NUM_THREADS) 1
 
-# Run a frame bench on a stand-in in a folder of its own, as signoff does,
-# then its post-processing on the log it wrote; return {code output}
+# Run a frame bench on a stand-in, then its post-processing on the log it
+# wrote; return {code output}
 proc frame_run {deck standin mode schedule} {
     set folder [file join $test::root build tests [file rootname [file tail $deck]]_$standin]
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open $deck]
-    set body [lrange [split [read $handle] \n] 1 end]
-    close $handle
-    set handle [open $folder/deck.sp w]
-    puts $handle [join [list "* [file tail $deck] on $standin" ".param vdd=1.2" \
-        ".include [file normalize tests/cases/stretcher_$standin.spice]" {*}$body] \n]
-    close $handle
-    puts "running [file tail $deck] on stretcher_$standin"
-    flush stdout
-    set here [pwd]
-    cd $folder
-    lassign [test::run ngspice -b deck.sp] code output
-    cd $here
+    lassign [test::standin $deck $standin $folder] code output
     if {$code} {return [list $code $output]}
     test::run tclsh benches/frames.tcl $mode [file join $folder frames.dat] {*}$schedule
 }
