@@ -34,7 +34,11 @@ Btf TF 0 V = v(VDD) * v(TF_LOGIC)
 * Tighten the tolerances for the flip-flop's latches, as tf_sweep does
 .options reltol=1e-4 chgtol=1e-16
 
-* Let the step grow to 250 ns on the ramps, with trtol 2 at the edges
+* Let the step grow to 250 ns on the ramps, with trtol 2 at the edges, as
+* tf_sweep does. Against a 10 ns step and ngspice's trtol at ff_1v14_85c,
+* factor_shift_pct moved from 1.0068% to 1.0022%, no shift by more than
+* 0.005 points, and tst_shift_ns from 123.86 to 123.47 ns. That run took
+* seven times as long.
 .options trtol=2 klu
 
 .control

@@ -221,6 +221,9 @@ test::case phase_mismatch {
 test::case sense_swapped {
     refused [ripple [logs sense 70 {first rising}]] {not a falling one}
 }
+test::case edge_missing {
+    refused [ripple [logs skip 70 {skip 3}]] {frame 3: the supply has 0 edges}
+}
 test::case short_log {
     refused [ripple [logs short 70 {schedule {8 2 2 8}}]] {ends at}
 }

@@ -49,13 +49,13 @@ proc ripple_logs::supply {vdd swing edges t} {
 
 # Write one log. Options: phase (us, empty for a flat supply), shifts (dict
 # of frame to T_st shift in us), schedule, vdd, swing, first (the sense of
-# frame 0's supply edge) and header
+# frame 0's supply edge), skip (frames left without an edge) and header
 proc ripple_logs::write {path args} {
     variable period
     variable standard
     variable names
     set options [dict merge [dict create phase "" shifts {} schedule $standard \
-        vdd 1.2 swing 0.1 first falling header $names] $args]
+        vdd 1.2 swing 0.1 first falling skip {} header $names] $args]
     dict with options {}
     set frames $schedule
     set level $vdd
@@ -78,7 +78,7 @@ proc ripple_logs::write {path args} {
         lappend tf [list [ps [expr {$start + 14.0}]] [ps $fall]]
         lappend tst [list [ps $fall] [ps [expr {$fall + $stretch}]]]
         lappend times [ps $start]
-        if {$phase ne ""} {
+        if {$phase ne "" && $frame ni $skip} {
             lappend edges [ps [expr {$start + $phase}]]
         }
     }

@@ -349,6 +349,50 @@ Before the precharge switches were redrawn (at f6c89c1), the factor at tt was co
 
 `signoff sim signoff/stretcher.toml tf_sweep overrange supply --corner tt --samples 0` prints the nominal figures, and `tclsh tests/run.tcl tests/test_stretcher.tcl` runs the three decks on ideal stand-ins: the sweep gives 16 and a pedestal of 4.8 us as equation (4) and the 15 mV offset predict, the swapped comparator gives no pulse in any frame with the figures still printed, and the supply bench reads 1.0125 uA for 1 uA through a resistor plus IBIAS.
 
+### Supply ripple
+
+`benches/ripple.sp` is the bench `ripple` of row supply_ripple, a stretch row that is printed and gates nothing. It puts a 100 mVpp, 2.5 kHz square wave on VDD (VDD ± 50 mV, edges of 100 ns) and drives PRE and TF as VDD times a logic pulse of 0 or 1, so their high level follows the supply as the logic that drives them would. The frames last 200 us, half a ripple period, so each frame holds one supply edge at the same phase, falling in even frames and rising in odd ones. PRE and TF keep the timing of the other frame benches. Each run is a completed conversion at T_f = 8 us followed by frames of 2, 2, 8 and 8 us, so each edge sense has a 2 us and an 8 us frame. The deck runs five transients in one ngspice process, with the edge at 6 us (inside PRE), 13 us (after PRE and before TF rises, design review finding 9), 70 us (on the ramp of the 8 us frames, after the TST of every 2 us frame has fallen) and 185 us (after the last TST fall), and then with the square wave altered to a flat 0 V as the reference. The 70 us phase is placed so that a step on the ramp moves only one point of each slope.
+
+`benches/ripple.tcl` reads the five logs, `ripple_6us.dat` to `ripple_185us.dat` and `ripple_flat.dat`, with the procs of `benches/frames.tcl` and a frame of 200 us. You give it the folder, the phases and the scheduled T_f of each frame:
+
+```
+tclsh benches/ripple.tcl FOLDER 6,13,70,185 8 2 2 8 8
+```
+
+It compares each frame with the same frame of the reference and prints a line per frame and per slope, then its figures:
+
+| Figure | Meaning |
+|---|---|
+| shift_PHASEus_SENSE_pct | slope of T_st against T_f over the frames of one edge sense at one phase, less the slope of the same frames of the reference, in per cent of the latter, signed |
+| factor_shift_pct | the largest magnitude of those, which row supply_ripple holds to 1% |
+| tst_shift_ns | the largest change of T_st in a single frame against the same frame of the reference, divided by 16 |
+| missing_pulses | frames of all five runs without exactly one TST pulse |
+
+A note names the phase that drops the supply between the end of PRE and the TF fall. If the reference's slope for one edge sense is not positive, that sense's shifts read 1e6, with a note. A run fails with exit code 1 and no figure when a log is missing or garbled (as in Frame post-processing), when T_f does not match the schedule, when a log's supply does not hold exactly one edge per frame at its phase with the frame's sense or does not swing 100 mV within 1 mV, when the reference's supply moves by more than 1 mV or sits more than 1 mV from the ripple's mid level, and when the phases or the schedule cannot be read.
+
+From `signoff sim signoff/stretcher.toml ripple --corner tt,ss_1v14_m40c,ff_1v14_85c -j 2` at 22717e6, with reference factors of 16.035 at tt, 15.979 at ss_1v14_m40c and 16.024 at ff_1v14_85c:
+
+| Phase | Edge | tt | ss_1v14_m40c | ff_1v14_85c |
+|---|---|---|---|---|
+| 6 us | rising | +0.2916% | +0.5136% | +0.2359% |
+| 6 us | falling | -0.2997% | -0.4885% | -0.2386% |
+| 13 us | rising | +0.2839% | +0.4668% | +0.3426% |
+| 13 us | falling | -0.2640% | -0.3993% | -1.0022% |
+| 70 us | rising | -0.8134% | -1.1052% | -0.5448% |
+| 70 us | falling | +0.8636% | +1.1579% | +0.7009% |
+| 185 us | rising | -0.2221% | -0.3469% | -0.1736% |
+| 185 us | falling | +0.2124% | +0.3689% | +0.1712% |
+| factor_shift_pct | | 0.8636% | 1.1579% | 1.0022% |
+| tst_shift_ns | | 51.09 ns | 78.75 ns | 123.47 ns |
+
+No frame lost its pulse. The row is met at tt and missed at ss_1v14_m40c and ff_1v14_85c. A rising-edge frame at 185 us converts wholly at VDD - 50 mV, since its edge comes after its TST fall and the falling edge came 200 us before, so that row is the factor's sensitivity to a static supply step, about 4.3% per volt at tt. The 8 us frames carry it (-13.5 ns at the input at tt) while the 2 us frames move by less than 0.5 ns. An edge at 6 us also moves the level of the whole conversion, and the precharge has 6 us left to follow it. At 70 us the 8 us frames convert partly at each level and take the step on their ramp, while the 2 us frames have ended: -48.7 and +51.1 ns at tt, -78.7 and +77.9 ns at ss_1v14_m40c, which gives the largest shift at those two corners. In earlier runs at tt, not kept in the project, an edge at 40 us, on the ramps of both T_f, read -0.385% and +0.413%, and one at 100 us -0.725% and +0.775%.
+
+The case of finding 9 is the falling edge at 13 us at ff_1v14_85c: -1.0022%, against -4.6% in the review's stand-in. Its 2 us and 8 us frames read -63.2 and -123.5 ns at the input, where the rising edge at the same phase reads -10.0 and +10.5 ns. A scratch run at ff_1v14_85c, not kept in the project, shows V_f and V_st 96 mV above VDD just after the drop. The same case reads -0.264% at tt and -0.399% at ss_1v14_m40c. A precharge level that does not follow a supply drop is left to the design and to the gate doubler of release 2.
+
+Against a largest step of 10 ns with ngspice's trtol, factor_shift_pct at ff_1v14_85c moved from 1.0068% to 1.0022% and tst_shift_ns from 123.86 to 123.47 ns, and no single shift by more than 0.005 points. One corner takes 98 to 111 s on one core (`taskset -c 6 signoff sim signoff/stretcher.toml ripple --corner tt -j 1` reads 1 min 46 s), about 20 s for each of the five transients, so the three corners add about 5 CPU-minutes to the signoff run. The run at 10 ns took 12 min 26 s.
+
+`tclsh tests/run.tcl tests/test_ripple.tcl` checks the script on logs that `tests/cases/ripple_logs.tcl` writes under `build/tests/ripple`, with phases of 13 and 70 us. Adding 0.96 us to the rising-edge 8 us frame must read +1% on that sense and 0 on the other, and 60 ns, and adding it to the rising-edge 2 us frame -1%. Shifts of 0.961 and 0.959 us read 1.0010% and 0.9990%, the worst is picked with the larger shift in either sense and in either phase, a shift common to both frames of a sense reads in tst_shift_ns alone, and frame 0 is not fitted. Every refusal above has a case. The deck itself runs on two stand-ins of ideal parts (`tests/cases/stretcher_ripple.spice`): the plain one reads no shift beyond the 250 ns time step, and one whose I_st follows VDD reads +4.23% and -3.91% at 185 us, within one time step of the +4.35% and -4.00% that 1.2 / 1.15 and 1.2 / 1.25 give by hand.
+
 ### Equation model
 
 `model/stretcher_model.tcl` is the command bench `model` of row model_agreement. At each corner it computes the factor from equations (3) and (4) of the reference paper, I_f C_st / (C_f I_st), and compares it with a two-point transient of the same extracted netlist.
