@@ -34,7 +34,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RING_GDS = $(sort $(LAYOUTS) $(wildcard build/gds/*.gds))
 
-.PHONY: all layouts netlists sizing figures ringcheck test clean overrange-split check-devices mc
+.PHONY: all layouts netlists sizing figures ringcheck test clean overrange-split check-devices mc noise-sources jitter-checks corners
 
 all: layouts netlists sizing figures
 
@@ -92,9 +92,11 @@ figures: layouts netlists
 	signoff sim $(CONFIG) precharge_conversion precharge_charge --corner fs_1v26_85c
 	signoff sim $(CONFIG) tf_sweep overrange supply --corner tt --samples 0
 
-test: all
+# The tests and the signoff run need the layouts and netlists, not the
+# nominal figures of plain make
+test: layouts netlists
 	@status=0; \
-	tclsh tests/run.tcl || status=1; \
+	/usr/bin/time -f 'tests: wall %e s' tclsh tests/run.tcl || status=1; \
 	$(MAKE) --no-print-directory -k ringcheck || status=1; \
 	/usr/bin/time -f 'signoff run: wall %e s, cpu %U s user and %S s system' \
 		signoff run $(CONFIG) || status=1; \
@@ -191,6 +193,61 @@ overrange-split:
 		END { if (seen != count / 8) { print "tt gives " seen " of the study'"'"'s " count / 8 " schedules"; exit 1 } \
 			exit wrong > 0 }' $(SPLIT_OUT)/tt.txt || { echo "overrange-split: tt does not repeat the study"; status=1; }; \
 	exit $$status
+
+# Noise sources of the jitter bench at every corner, from the comparator's
+# delay and noise and the mirror's noise on the extracted cells. The table
+# is committed, and the jitter bench reads its corner's rows.
+ALL_CORNERS := $(shell awk '/^\[\[corner\]\]/ { getline; gsub(/"/, "", $$3); print $$3 }' signoff/stretcher.limits.toml)
+NOISE_SOURCES := benches/noise_sources.txt
+NOISE_STEP := 1e-6
+NOISE_OUT := build/noise
+NOISE_RUNS := $(NOISE_OUT)/runs/spec
+
+noise-sources: layouts netlists
+	@mkdir -p $(NOISE_OUT)
+	signoff sim -j $(SPLIT_JOBS) --out $(NOISE_OUT)/runs $(CONFIG) comparator comparator_noise mirror_noise --samples 0 \
+		--corner $(subst $(empty) $(empty),$(comma),$(ALL_CORNERS)) > $(NOISE_OUT)/signoff.log 2>&1 \
+		|| { tail -n 20 $(NOISE_OUT)/signoff.log; echo "noise-sources: signoff sim failed, see $(NOISE_OUT)/signoff.log"; exit 1; }
+	tclsh benches/noise_sources.tcl $(NOISE_RUNS)/comparator $(NOISE_RUNS)/comparator_noise $(NOISE_RUNS)/mirror_noise \
+		$(NOISE_STEP) $(NOISE_SOURCES) $(ALL_CORNERS)
+
+# Checks of the jitter bench at tt, outside CI: the numerical floor, the
+# comparator's sources alone, no flicker, no sink or diode sources (also at
+# ff_1v26_85c) and another seed, against the hand calculation. The report
+# is committed.
+JITTER_OUT := build/jitter_checks
+JITTER_REPORT := doc/jitter.md
+JITTER_JOBS ?= $(SPLIT_JOBS)
+
+jitter-checks: layouts netlists
+	@mkdir -p $(JITTER_OUT)
+	signoff sim -j $(JITTER_JOBS) --out $(JITTER_OUT)/tt $(CONFIG) jitter jitter_floor jitter_comparator jitter_white jitter_nosinks \
+		jitter_seed --corner tt > $(JITTER_OUT)/tt.log 2>&1 \
+		|| { tail -n 20 $(JITTER_OUT)/tt.log; echo "jitter-checks: signoff sim failed, see $(JITTER_OUT)/tt.log"; exit 1; }
+	signoff sim -j $(JITTER_JOBS) --out $(JITTER_OUT)/hot $(CONFIG) jitter jitter_nosinks \
+		--corner ff_1v26_85c > $(JITTER_OUT)/hot.log 2>&1 \
+		|| { tail -n 20 $(JITTER_OUT)/hot.log; echo "jitter-checks: signoff sim failed, see $(JITTER_OUT)/hot.log"; exit 1; }
+	tclsh benches/noise_report.tcl checks $(JITTER_OUT)/tt/spec $(JITTER_OUT)/hot/spec $(JITTER_REPORT)
+
+# The jitter bench at the corners that CI leaves out and the ripple bench
+# at every corner, outside CI, into a committed report
+JITTER_CI := $(shell awk '/^figure = "jitter.jitter_ns"/ { found = 1 } found && /^corners = / { gsub(/[][",]/, " "); $$1 = $$2 = ""; print; exit }' signoff/stretcher.limits.toml)
+JITTER_COLD := $(filter-out $(JITTER_CI),$(ALL_CORNERS))
+CORNERS_OUT := build/corners
+CORNERS_REPORT := doc/corners.md
+CORNERS_JOBS ?= $(SPLIT_JOBS)
+CORNERS_JITTER = signoff sim -j $(CORNERS_JOBS) --out $(CORNERS_OUT)/jitter $(CONFIG) jitter --corner $(subst $(empty) $(empty),$(comma),$(JITTER_COLD))
+CORNERS_RIPPLE = signoff sim -j $(CORNERS_JOBS) --out $(CORNERS_OUT)/ripple $(CONFIG) ripple --corner $(subst $(empty) $(empty),$(comma),$(ALL_CORNERS))
+
+corners: layouts netlists
+	@test -n "$(JITTER_CI)" || { echo "corners: no corners of the jitter row in signoff/stretcher.limits.toml"; exit 1; }
+	@mkdir -p $(CORNERS_OUT)
+	$(CORNERS_JITTER) > $(CORNERS_OUT)/jitter.log 2>&1 \
+		|| { tail -n 20 $(CORNERS_OUT)/jitter.log; echo "corners: signoff sim failed, see $(CORNERS_OUT)/jitter.log"; exit 1; }
+	$(CORNERS_RIPPLE) > $(CORNERS_OUT)/ripple.log 2>&1 \
+		|| { tail -n 20 $(CORNERS_OUT)/ripple.log; echo "corners: signoff sim failed, see $(CORNERS_OUT)/ripple.log"; exit 1; }
+	tclsh benches/noise_report.tcl corners $(CORNERS_OUT)/jitter/spec $(CORNERS_OUT)/ripple/spec $(CORNERS_REPORT) \
+		"$(subst -j $(CORNERS_JOBS) ,,$(CORNERS_JITTER)) && $(subst -j $(CORNERS_JOBS) ,,$(CORNERS_RIPPLE))" $(ALL_CORNERS)
 
 # Monte Carlo of the factor at tt, outside CI: the report is committed, the
 # histogram is drawn under build/mc by matplotlib in a venv of its own

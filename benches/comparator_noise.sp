@@ -4,7 +4,10 @@ Comparator input-referred noise at the trip point
 * INN and integrated from 100 Hz, the span of 50 frames, up to the first
 * stage's unity-gain frequency, beyond which the band-limited stage no
 * longer amplifies. A stage that cannot be balanced, has no gain, or keeps
-* a gain above 1 up to 100 MHz ends the run with exit code 1.
+* a gain above 1 up to 100 MHz ends the run with exit code 1. The ratio of
+* the gain from INN to the gain from a current into XB, the drain of the
+* pair's INN side, refers the noise to a current source there, where the
+* jitter bench injects it.
 
 Xdut INP INN CMP IBIAS VDD VSS hm_comparator
 Ibias 0 IBIAS 12.5n
@@ -12,6 +15,7 @@ Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vp INP 0 {vdd - 0.2}
 Vn INN 0 {vdd - 0.2} ac 1
+Iprobe 0 xdut.xb dc 0 ac 0
 
 .control
 set numdgt = 8
@@ -70,6 +74,10 @@ print gain_db
 let bandwidth_khz = bandwidth / 1000
 print bandwidth_khz
 set bandwidth = $&bandwidth
+let input_100hz = gain[20]
+let input_100khz = gain[80]
+set input_100hz = $&input_100hz
+set input_100khz = $&input_100khz
 
 * noise density from 100 Hz, 20 points a decade, past the bandwidth and 100 kHz
 let stop = 1.2 * max(bandwidth, 100k)
@@ -105,5 +113,14 @@ print vn_mv
 let white_mv = 1000 * density[60] * sqrt($bandwidth - 100)
 let flicker_mv = sqrt(max(0, vn_mv^2 - white_mv^2))
 print white_mv flicker_mv
+
+* transconductance from INN to the current into XB, at 100 Hz and 100 kHz
+alter vn ac = 0
+alter iprobe ac = 1
+ac dec 20 10 100Meg
+let transimpedance = abs(v(xdut.out1))
+let gm_us = 1e6 * $input_100hz / transimpedance[20]
+let gm_100khz_us = 1e6 * $input_100khz / transimpedance[80]
+print gm_us gm_100khz_us
 .endc
 .end

@@ -41,7 +41,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - The jitter budget left out the sink and diode noise, which brought the total to 19.5 ns. The bench injected noise at the comparator alone, trnoise does not repeat, and an rms over 50 frames spreads by about 10%, so the row would flake.
      - serious
      - Comparator noise is held to 0.72 mV and the total to 16.5 ns. The jitter bench adds noise currents across each sink and at the diode, uses seeded trrandom so that the figure repeats, and runs at least 50 frames (see also S2).
-     - Row comparator_noise integrates the extracted comparator's input-referred noise over its bandwidth, flicker included, at the 85 C corners: 0.322 mV at fs_1v26_85c. ``benches/mirror_noise.sp`` prints the sink and diode noise densities that the jitter bench's current sources will carry. The jitter bench is not built yet.
+     - Row comparator_noise integrates the extracted comparator's input-referred noise over its bandwidth, flicker included, at the 85 C corners: 0.322 mV at fs_1v26_85c. Row jitter runs ``benches/jitter.tcl`` on the extracted stretcher at its six corners with seeded trrandom sources at the comparator's pair, at each sink, at the diode and for kT/C, over 51 frames (README, Jitter). It reads 5.303 ns at tt and at most 5.784 ns at tt_1v14_85c against 20 ns. Without the sink and diode sources it reads 2.294 ns at tt and 2.627 ns at ff_1v26_85c, against 5.303 and 5.748 ns with them, so the sinks carry most of the jitter, as the finding said (``make jitter-checks``, ``doc/jitter.md``).
    * - 7
      - CI on two cores needed 110 to 125 core-minutes, or 55 to 62 minutes of wall time before the build. With ngspice's default largest step, tf_sweep alone took about 190 core-minutes.
      - serious
@@ -51,17 +51,17 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - At T_f = 8 us TST fell at 155 to 165 us, and the next PRE at 160 us cut it. The clip lowered the fitted factor, raised INL by 38 ns per us and made the jitter bench measure the PRE edge.
      - serious
      - The frame is 192 us (twelve clock periods), PRE lasts 12 us and TF rises at 14 us (4 us and 6 us until the precharge switches were weakened, case H2). The comparator's delay on the ramp stays below 10 us. The benches print the latest TST fall and the CMP-to-TST delay, which are held below 180 us and 10 us.
-     - Row comparator_delay holds the delay from the trip crossing to CMP to 10 us at every corner: 5.53 us at fs_1v26_85c on the extracted comparator, plus 4.1 to 5.5 us for the ramp to cross the drawn offset. tf_sweep prints the latest TST fall, at most 163.3 us (ss_1v26_85c, row tst_fall, limit 180 us), and the CMP-to-TST delay, at most 0.025 us (ss_1v14_m40c, row cmp_to_tst, limit 10 us), at every corner. A TST fall up to 0.1 us before CMP reaches half of the supply counts as its reset, since the NOR gate trips lower (``tests/test_frames.tcl``, cases cmp_after50 and cmp_after150). The jitter bench comes later.
+     - Row comparator_delay holds the delay from the trip crossing to CMP to 10 us at every corner: 5.53 us at fs_1v26_85c on the extracted comparator, plus 4.1 to 5.5 us for the ramp to cross the drawn offset. tf_sweep prints the latest TST fall, at most 163.3 us (ss_1v26_85c, row tst_fall, limit 180 us), and the CMP-to-TST delay, at most 0.025 us (ss_1v14_m40c, row cmp_to_tst, limit 10 us), at every corner. A TST fall up to 0.1 us before CMP reaches half of the supply counts as its reset, since the NOR gate trips lower (``tests/test_frames.tcl``, cases cmp_after50 and cmp_after150). The jitter bench's frames read T_st of 140.2 to 141.3 us on average at its six corners, so TST falls near 162 us, well inside the frame.
    * - 9
      - A 100 mV supply drop just after PRE (ff_1v14_85c) left V_st above VDD. The precharge PMOS then conducted in reverse on vst only and moved the factor by -4.6% in a stand-in. No edge of the ripple bench fell in that phase.
      - minor (stretch row)
      - The ripple bench places edges at several phases of the frame, one of them between the end of PRE and the end of TF. A precharge level that does not follow a VDD drop is left to the design and to the gate doubler of release 2.
-     - Comes with the ripple bench (ff_1v14_85c, a falling edge between the end of PRE and the end of TF).
+     - The ripple bench (``benches/ripple.sp``, README, Supply ripple) puts the edge at 6, 13, 70 and 185 us of its 200 us frames, and 13 us falls between the end of PRE and the TF rise. At ff_1v14_85c the falling edge there moves the factor by -1.002%, against -4.6% in the stand-in, just past the stretch row's 1%, and V_f and V_st stand 96 mV above VDD just after the drop. It reads -0.264% at tt and -0.399% at ss_1v14_m40c. The row stays on the pending list (``todo:supply_ripple``).
 
 Second review of the plan
 -------------------------
 
-The three cases below were found by reading the plan. S1 and S3 are measured on the extracted stretcher. S2 needs the jitter bench, which is not built yet, so its rule is written into the configuration and the pending list.
+The three cases below were found by reading the plan. S1, S2 and S3 are measured on the extracted stretcher.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ The three cases below were found by reading the plan. S1 and S3 are measured on 
    * - S2
      - trrandom gives white samples, so sources sized to the white floor drop the comparator's flicker noise. For example, 0.5 mV white, 0.9 mV flicker and 0.38 mV from the rest add to 1.10 mV (22 ns), while a white-only bench reads 0.63 mV (12.6 ns).
      - Each source is sized to the rms integrated from about 100 Hz (50 frames) to the comparator's bandwidth, flicker included, at each jitter corner. Seeded trnoise with its 1/f term is the alternative.
-     - The noise bench prints the white and flicker parts and the densities from 100 Hz up: at tt 0.260 mV white and 0.113 mV flicker, 368 nV/√Hz at 100 Hz and 220 nV/√Hz at 100 kHz (``signoff sim signoff/stretcher.toml comparator_noise --corner tt``). The rule stays in the pending row of jitter until the jitter bench exists.
+     - The noise bench prints the white and flicker parts and the densities from 100 Hz up: at tt 0.260 mV white and 0.113 mV flicker, 368 nV/√Hz at 100 Hz and 220 nV/√Hz at 100 kHz (``signoff sim signoff/stretcher.toml comparator_noise --corner tt``). The jitter bench fits each density as white plus flicker over f and carries the flicker part in four filtered trrandom sources per net, from 100 Hz to 100 kHz (README, Jitter). At tt the bench reads 5.303 ns with the flicker parts and 5.276 ns without, a flicker share of 0.53 ns in quadrature, where the hand calculation expects 0.27 ns. In this comparator the flicker corner lies near 1 kHz, so the example of the case does not arise, and the difference sits within the spread of one draw (``doc/jitter.md``).
    * - S3
      - At T_f = 150 us V_f collapses and the I_f sink leaves saturation. When TF falls the sink saturates again and disturbs the shared mirror gate, which recovers slowly. I_f is then several percent high in the next valid conversion (over 250 ns at the input at T_f = 8 us).
      - The drain of the I_f sink is clamped so that the sink stays saturated when V_f collapses. A bench with T_f = 150 us followed by T_f = 8 us holds the second T_st to the INL limit.
@@ -87,7 +87,7 @@ The three cases below were found by reading the plan. S1 and S3 are measured on 
 Review of the built stretcher
 -----------------------------
 
-The built stretcher was probed once more with new Monte Carlo seeds and with decks derived from the sign-off's overrange deck. H1, H2 and R1 are fixed. The others need the benches and design changes named below, which are not built yet.
+The built stretcher was probed once more with new Monte Carlo seeds and with decks derived from the sign-off's overrange deck. H1, H2 and R1 are fixed, and the ripple and jitter benches cover R2 and R3.
 
 .. list-table::
    :header-rows: 1
@@ -112,11 +112,11 @@ The built stretcher was probed once more with new Monte Carlo seeds and with dec
    * - R2
      - A 2.5 kHz square wave drifts against the 192 us frame, so a ripple bench would mix edge phase with the order of T_f.
      - The ripple bench locks its edges to its frames and fits rising-edge and falling-edge frames apart.
-     - Not built yet (``todo:supply_ripple``).
+     - ``benches/ripple.sp`` runs frames of 200 us, one edge each at a fixed phase, rising and falling in turn, with PRE and TF swung to the rippled supply, and ``benches/ripple.tcl`` fits each edge sense apart against the same frames without ripple. Row supply_ripple reads 0.864% at tt, 1.158% at ss_1v14_m40c (the edge on the 8 us frames' ramp) and 1.002% at ff_1v14_85c (finding 9's case), with the worst single frame 51, 79 and 123 ns at the input. ``make corners`` runs it at all 21 corners (``doc/corners.md``).
    * - R3
      - The comparator decides with a bandwidth near 100 kHz, so white sources sized to the in-band rms of its .noise row would read its share low, and the diode's noise would be counted twice.
      - Each source carries its density's shape, and the diode enters once.
-     - Not built yet (``stretcher:spec:jitter``).
+     - The jitter bench injects the comparator's density, flicker included, as a current at the drain of the pair's INN side, scaled by the pair's transconductance that the noise bench prints, so the comparator's own dynamics set its bandwidth. The diode's noise enters once, at IBIAS, and each sink carries its output noise less the diode's share. With the comparator's sources alone the bench reads 1.839 ns at tt, against 1.474 ns from its density over 1 / (2 t_d) = 98.9 kHz. With every source it reads 5.303 ns (6.036 ns with seed 2027) against a hand calculation of 5.382 ns, inside the 30% that ``make jitter-checks`` holds (``doc/jitter.md``). The hand calculation first left the diode out, as if its noise cancelled between the windows, and read 4.491 ns; through the gate's pole of 3.9 kHz the diode adds 0.138 mV at the comparator, next to 0.161 mV from the I_f sink's own noise.
 
 Review after the repairs
 ------------------------

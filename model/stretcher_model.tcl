@@ -445,6 +445,15 @@ proc model::tf_wave {schedule} {
     return "Vtf TF 0 PWL(\n[join $points \n])"
 }
 
+# Write the control block of a frame deck: the transient to stop (us) with
+# a largest step, and the frames' waveforms into data, as frames.tcl reads
+# them; extra lines come before the transient
+proc model::frames_control {stop step data {extra {}}} {
+    list ".control" "set num_threads = 1" "set numdgt = 12" "set wr_singlescale" "set wr_vecnames" \
+        {*}$extra "tran 100n [format %gu $stop] 0 $step" \
+        "wrdata [file tail $data] v(vdd) v(tf) v(tst) v(xdut.cmp)" ".endc"
+}
+
 # Run the frames on the netlist as drawn and fit T_st against T_f
 proc model::transient {header netlist ports folder} {
     variable schedule
@@ -466,14 +475,7 @@ proc model::transient {header netlist ports folder} {
         "Vpre PRE 0 PULSE(0 {vdd} 0 10n 10n 12u [format %gu $frames::period])" \
         [tf_wave $schedule] \
         ".options $options" \
-        ".control" \
-        "set num_threads = 1" \
-        "set numdgt = 12" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "tran 100n [format %gu $stop] 0 $step" \
-        "wrdata [file tail $data] v(vdd) v(tf) v(tst) v(xdut.cmp)" \
-        ".endc" \
+        {*}[frames_control $stop $step $data] \
         ".end"] \n]
     simulate $deck
     if {![file exists $data]} {

@@ -392,3 +392,11 @@ set handle [open [file join $folder frames_ngspice.sp] w]
 puts $handle [join $deck \n]
 close $handle
 puts "wrote frames_ngspice.sp"
+
+# Jitter: five frames at T_f = 8 us, T_st 133 us plus the given shifts
+proc jitter_frames {shifts} {
+    lmap shift $shifts {frame 8 [expr {133.0 + $shift}]}
+}
+write jitter_known [render [jitter_frames {1.0 0.0 1.6 -1.6 0.0}]]
+write jitter_flat [render [jitter_frames {2.0 0.0 0.0 0.0 0.0}]]
+write jitter_nopulse [render [patch [patch [jitter_frames {0.0 0.0 0.0 0.0 0.0}] 2 tst {}] 2 cmp {}]]

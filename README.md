@@ -4,7 +4,7 @@ hausmag is a library of matched layout primitives for SkyWater SKY130, written a
 
 The stretcher discharges C_f = 1 pF with I_f = 50 nA for the fine interval T_f, then discharges C_st = 4 pF with I_st = 12.5 nA until a comparator sees V_st pass the held V_f. TST is high for 16 T_f plus a constant pedestal, so a slow counter at 62.5 kHz reads T_f with a fine LSB of 1 us. The sinks are units of one nfet_01v8_lvt mirror, so the factor depends on the mirror ratio and the capacitor ratio alone.
 
-The stretcher is drawn in `xschem/stretcher.sch` and laid out whole by `layout/stretcher.tcl` from the primitives, the comparator `hm_comparator`, the precharge switches `hm_precharge` and the digital row `hm_digital_row`. Each of these passes drc, lvs and pex on its own, and so does the stretcher, whose rows are met at every corner (see Stretcher figures). The jitter and ripple benches and the LEF view are not written yet, and `signoff/pending` carries their rows.
+The stretcher is drawn in `xschem/stretcher.sch` and laid out whole by `layout/stretcher.tcl` from the primitives, the comparator `hm_comparator`, the precharge switches `hm_precharge` and the digital row `hm_digital_row`. Each of these passes drc, lvs and pex on its own, and so does the stretcher, whose rows are met at every corner (see Stretcher figures). Row jitter is met at its six corners. The stretch row supply_ripple is met at tt and missed at ss_1v14_m40c and ff_1v14_85c, and the LEF view is not written yet. `signoff/pending` carries both.
 
 ## Getting started
 
@@ -14,7 +14,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make        # builds every layout, netlist and view into build/ and prints the nominal figures
-make test   # runs the project's tests, then signoff run signoff/stretcher.toml
+make test   # builds the layouts and netlists, runs the project's tests, then signoff run signoff/stretcher.toml
 ```
 
 `make mc` runs the 500-sample Monte Carlo of the factor, outside CI (see Monte Carlo of the factor).
@@ -409,6 +409,37 @@ It prints i_f_na, i_st_na, c_f_ff, c_st_ff, factor_model, factor_sim, error_sign
 
 The run of 2a6a0ff (tf_sweep as in the CI run above) took 74 min of wall time on four cores (`taskset -c 4-7 make mc MC_JOBS=4`). Its 500 factors have a mean of 16.0386 and a sigma/mean of 0.622%, with a 95% interval of 0.586% to 0.663%, against the limit of 1.333% and the design's 1.1%. They range from 15.729 to 16.334, none outside 16 within 3%. The first 40 seeds give 0.684% in row factor_spread. The sigma/mean that the report computes equals the figure that signoff prints for factor_spread over the same 500 samples (0.00622164), a second computation from the same factors, and `tests/test_mc_report.tcl` compares the report with a hand calculation.
 
+### Jitter
+
+`benches/jitter.tcl` is the command bench `jitter` of row jitter. It writes a copy of the deck around `$SIGNOFF_NETLIST` with noise sources on the nets that carry them, runs 51 frames at T_f = 8 us with the sweep's frame timing, and prints the sample rms of T_st over the 50 frames after the first, divided by 16, as jitter_ns. The block stays as drawn: every source is an element of the bench that names a net of the instance.
+
+| Source | Net | Density from |
+|---|---|---|
+| comparator, input-referred | xcmp_xb, the drain of the pair's INN side | `benches/comparator_noise.sp`, times its transconductance to that drain |
+| diode of the mirror | IBIAS | `benches/mirror_noise.sp`, the noise at the gate referred to the diode's current |
+| I_st sink, its own | sinkst | `benches/mirror_noise.sp`, the output noise less the diode's share |
+| I_f sink, its own | sinkf | as I_st |
+| kT/C of C_f and C_st | vf, vst | the extracted capacitance of each node and the corner's temperature |
+
+The diode's noise therefore enters once, at the diode, and reaches both sinks through the mirror as drawn. Each density is fitted as white plus flicker over f at 100 Hz, 1, 10 and 100 kHz. The white part is a seeded trrandom source of sigma sqrt(S / (2 ts)) with ts = 1 us. The flicker part is four more trrandom sources, each through an RC pole at 100 Hz, 1, 10 or 100 kHz, weighted so that the poles add up to the flicker density within 11% from 100 Hz to 100 kHz. A transconductance turns each into a current on its net. The comparator's bandwidth is its own: the source carries the density flat up to several hundred kHz (the sample-and-hold loses 3% at 100 kHz). kT/C enters as a charge drawn once a frame and pushed onto each node in the 1 us after the PRE fall. `make noise-sources` runs the comparator, comparator_noise and mirror_noise benches at all 21 corners and writes the table `benches/noise_sources.txt` with `benches/noise_sources.tcl`. The table is committed, and the bench reads its corner's rows. The comparator_noise bench prints the transconductance for it (gm_us, 1.431 uS at tt), and mirror_noise the diode's density and each sink's own density.
+
+Two traps of ngspice 45 shaped the sources. A trrandom current source with a delay stays at 0, so every source is a voltage source. The sources change a quarter of a microsecond off the PRE and TF edges, and the kT/C draws fall inside PRE. The draws also differ between ngspice's compatibility modes, so a run outside `signoff sim` reads another realization. The deck takes the sweep's tolerances (reltol = 1e-4, chgtol = 1e-16) with ngspice's own trtol, since the sources' breakpoints every microsecond hold the step short anyway.
+
+With the header's seed 1, from `make jitter-checks` (tt and ff_1v26_85c) and `signoff sim signoff/stretcher.toml jitter --corner tt_1v14_85c,ss_1v14_85c,sf_1v14_85c,fs_1v26_85c`:
+
+| Corner | Jitter (ns) | Hand calculation (ns) |
+|---|---|---|
+| tt | 5.303 | 5.382 |
+| tt_1v14_85c | 5.784 | 5.734 |
+| ss_1v14_85c | 5.761 | 5.698 |
+| ff_1v26_85c | 5.748 | 5.764 |
+| sf_1v14_85c | 5.732 | 5.737 |
+| fs_1v26_85c | 5.745 | 5.726 |
+
+The limit is 20 ns. `make jitter-checks` reruns the bench at tt with every source at zero, with the comparator's sources alone, without the flicker parts, without the sink and diode sources and with seed 2027, and at ff_1v26_85c with and without the sink and diode sources, and writes `doc/jitter.md` with `benches/noise_report.tcl`. It fails when the floor reaches 1 ns or when the bench and the hand calculation differ by more than 30%. The hand calculation that the bench prints (hand_ns) adds kT/C, each sink's own density through its window (8 us and 128 us), the diode's density through the gate's pole into both windows (16 times in power on I_f, and taken as unrelated in the two, which is the budget's view), and the comparator's density over 1 / (2 t_d), where t_d is the comparator bench's delay on the ramp. mirror_noise prints the gate's pole for it (gate_pole_khz, 3.93 kHz at tt). A first form left the diode out and read 4.49 ns at tt, 15% under the bench. The diode's share is 0.138 mV at tt, next to 0.161 mV for the I_f sink's own noise, 0.092 mV for I_st's, 0.069 mV for the comparator's and 0.069 mV for kT/C. In the run of `doc/jitter.md` at tt, the floor reads 0.0022 ns, the comparator's sources alone 1.839 ns (1.474 ns by hand), the bench without flicker 5.276 ns, so the flicker adds 0.53 ns in quadrature (0.27 ns by hand), and the bench without the sink and diode sources 2.294 ns, 2.627 ns at ff_1v26_85c. Seed 2027 reads 6.036 ns against 5.303 ns with seed 1, a spread that an rms over 50 frames (about 10%) allows.
+
+The step was checked once at tt. The same deck, written by the bench with a largest step of 10 ns and run under signoff's ngspice settings, read 5.3062 ns against 5.3032 ns, and its T_st of the 50 frames differ from those of the 250 ns run by at most 0.36 ns at the input (0.28 ns rms). It took 25 min 39 s on one core. With the 250 ns step a jitter run takes about 4 min 30 s of CPU. A source step of 2 us with a largest step of 1 us would take a third less, but it draws other numbers, so it cannot be compared with a run of the same draw, and it loses 12% of the density at 100 kHz. It was not taken.
+
 ## Guard ring check
 
 `make ringcheck` runs `checks/ring_check.py` (KLayout Python) on every built GDS with the cells that the Makefile names for it in `RINGED_<cell>`, and `make test` runs it too. For every placement of a named cell it prints one line. A placement passes when a tap loop holds all of the cell's diffusion, poly and MIM, when li1 and metal 1 cover that whole loop, and when the diffusion keeps at least 0.27 um from it. A GDS with no `RINGED_` entry fails, so a new cell cannot go unchecked.
@@ -492,5 +523,11 @@ ngspice can write two rows at one time stamp at a breakpoint, so equal consecuti
 `tests/test_devices.tcl` checks the device set of every cell that `signoff/stretcher.toml` names, so you must run `make` first. It extracts the cells with `signoff extract` and runs `checks/device_set.tcl` on the schematic netlist (`build/xschem/CELL.spice`) and on the extracted one (`build/extracted/CELL.spice`) of each. The checker refuses every kit device other than nfet_01v8_lvt and pfet_01v8_lvt with L of at least 0.35 um, nfet_03v3_nvt with L from 0.5 to 0.9 um and cap_mim_m3_1, every standard cell outside sky130_fd_sc_hd, a missing netlist and any line that it cannot read, and it prints each refusal with its file and line. Instances of the project's own subcircuits are followed into the netlists checked. Magic's netlist is flat, so the transistors of the standard cells appear in it as kit devices outside the set. They pass only as far as the standard cells of the schematic given with `--schematic` account for them by model, W and L. `make check-devices` extracts the layouts and runs the checker on both netlists of every configured cell, and it exits non-zero on any refusal. Every configured cell passes. The fault `clamp_regular_device_set` of `signoff run` applies `tests/faults/clamp_regular.patch`, a deliberate test bug that draws the clamp bias's upper replica device as nfet_01v8 in the schematic and the layout, to a copy of the project and requires `make check-devices` there to print that nfet_01v8 is outside the device set.
 
 `tests/test_model.tcl` checks `model/stretcher_model.tcl`: the factor of 16 from 50 nA, 12.5 nA, 1 pF and 4 pF, errors just past and just inside 2% on both sides, one MIM unit by hand (999.94 fF), the kit's MIM terms at the nominal and the high capacitor corner, and the sums of V_f and V_st on a hand-written netlist (`tests/cases/model_nodes.spice`) with MIM units, couplings on both nodes and one between them. A missing node, a garbled netlist, a missing netlist or header, a capacitor hidden in a subcircuit, a live process draw of the MIM terms and a failing, garbled or silent ngspice each stop the command with no figure. Two runs of the whole command on ideal stand-ins (`tests/cases/model_standin.spice`, and `model_standin_leak.spice` with 1 nA per pF leaking into both nodes) read I_f = 50 nA, I_st = 12.5 nA and a factor of 16.8 from the model, and within 0.2% of it from their transients.
+
+`tests/test_noise_sources.tcl` checks `benches/noise_sources.tcl` on the figure lines of the tt noise runs (`tests/cases/noise`). The fit must return white and flicker parts of 4e-27 and 8e-24 from their own sum at the four frequencies, fall back to white alone or flicker alone where the other part would be negative, and refuse a zero density. A white source of 2e-26 A²/Hz at a step of 1 us must read 1e-10 A, four times the density must double it, and the flicker poles must follow flicker over f within 12% from 100 Hz to 100 kHz. From the logs, the comparator's white source must read 2.1946e-10 A, the density scaled by 2 and by 2.02 must scale it by exactly that, and the diode's row must carry the gate's pole. A missing corner, a garbled number, a figure printed twice, a step of 0 and a garbled or missing table fail.
+
+`tests/test_jitter.tcl` checks `benches/jitter.tcl` without running the stretcher. Five frames whose T_st move by 0, 1.6, -1.6 and 0 us after the first must read 81.650 ns (the sample rms, sqrt(5.12 / 3) us, over 16). A first frame 2 us off must read 0, and a frame without a pulse, a log of another schedule and a missing log fail. The hand calculation is checked term by term for white densities against kT/C, S T / 2 over C² and the comparator's S / (2 t_d), the diode's share with and without the gate's pole, and its refusal of a diode without a pole. Every mode must write the same 20 trrandom sources, with the floor all at 0, the comparator's alone, and no flicker pole in the white mode. A source on a missing net, an unknown mode, a seed of 0, a missing environment and a corner outside the table fail.
+
+`tests/test_noise_report.tcl` checks `benches/noise_report.tcl` on run logs that `tests/cases/noise_report_make.tcl` writes under `tests/cases/noise_report`. The shares in quadrature must match a hand calculation, a floor of 1.01 ns fails and one of 0.99 ns passes, and a bench reading 6.55 or 3.45 ns against a hand calculation of 5 ns fails where 6.45 and 3.55 ns pass. In the corner report the worst jitter and the worst factor shift are picked in either order, 20.01 ns and 1.001% read not met, 19.99 ns and 0.999% met. A missing run and a garbled or nan figure fail.
 
 `tests/test_mc_report.tcl` checks `benches/mc_report.tcl` on sample folders that it writes under `build/tests/mc`. Five factors of 16, 16.1, 15.9, 16.2 and 15.8 must give a sigma/mean of 0.98821% and a 95% interval of 0.592071% to 2.83968%, from the chi-square quantiles of 4 degrees of freedom by hand, in either order. Factors of 15.51 and 16.49 count outside the band and 15.52 and 16.48 inside, and an interval whose upper end is just above or below 1.333% is reported as such. A missing sample, one that prints no factor, a garbled or nan factor, more samples than named, equal samples and a count below 3 fail.
