@@ -19,9 +19,10 @@ namespace eval jitter {
     # above ngspice's absolute voltage tolerance
     variable scale 1e9
     variable resistance 1e6
-    # The sweep's tolerances, with ngspice's own truncation error: the
-    # noise sources' breakpoints every step hold the time step short
-    variable options "reltol=1e-4 chgtol=1e-16 klu"
+    # The sweep's tolerances. With ngspice's own trtol, T_st came out about
+    # 0.2 us short in some frames at the cold corners, as in the sweep, and
+    # ss_1v14_m40c read 7.52 ns where trtol 2 reads 4.69 ns.
+    variable options "reltol=1e-4 chgtol=1e-16 trtol=2 klu"
     variable step 250n
     # Noise samples change a quarter step off the whole microseconds of the
     # PRE and TF edges, and the kT/C draws inside PRE: a breakpoint of a

@@ -423,7 +423,7 @@ The run of 2a6a0ff (tf_sweep as in the CI run above) took 74 min of wall time on
 
 The diode's noise therefore enters once, at the diode, and reaches both sinks through the mirror as drawn. Each density is fitted as white plus flicker over f at 100 Hz, 1, 10 and 100 kHz. The white part is a seeded trrandom source of sigma sqrt(S / (2 ts)) with ts = 1 us. The flicker part is four more trrandom sources, each through an RC pole at 100 Hz, 1, 10 or 100 kHz, weighted so that the poles add up to the flicker density within 11% from 100 Hz to 100 kHz. A transconductance turns each into a current on its net. The comparator's bandwidth is its own: the source carries the density flat up to several hundred kHz (the sample-and-hold loses 3% at 100 kHz). kT/C enters as a charge drawn once a frame and pushed onto each node in the 1 us after the PRE fall. `make noise-sources` runs the comparator, comparator_noise and mirror_noise benches at all 21 corners and writes the table `benches/noise_sources.txt` with `benches/noise_sources.tcl`. The table is committed, and the bench reads its corner's rows. The comparator_noise bench prints the transconductance for it (gm_us, 1.431 uS at tt), and mirror_noise the diode's density and each sink's own density.
 
-Two traps of ngspice 45 shaped the sources. A trrandom current source with a delay stays at 0, so every source is a voltage source. The sources change a quarter of a microsecond off the PRE and TF edges, and the kT/C draws fall inside PRE. The draws also differ between ngspice's compatibility modes, so a run outside `signoff sim` reads another realization. The deck takes the sweep's tolerances (reltol = 1e-4, chgtol = 1e-16) with ngspice's own trtol, since the sources' breakpoints every microsecond hold the step short anyway.
+Two traps of ngspice 45 shaped the sources. A trrandom current source with a delay stays at 0, so every source is a voltage source. The sources change a quarter of a microsecond off the PRE and TF edges, and the kT/C draws fall inside PRE. The draws also differ between ngspice's compatibility modes, so a run outside `signoff sim` reads another realization. The deck takes the sweep's tolerances and step (reltol = 1e-4, chgtol = 1e-16, trtol = 2, a largest step of 250 ns). With ngspice's own trtol, T_st came out about 0.2 us short in some frames at the cold corners, as in the sweep, and ss_1v14_m40c read 7.52 ns against 4.69 ns with trtol 2.
 
 With the header's seed 1, from `make jitter-checks` (tt and ff_1v26_85c) and `signoff sim signoff/stretcher.toml jitter --corner tt_1v14_85c,ss_1v14_85c,sf_1v14_85c,fs_1v26_85c`:
 
