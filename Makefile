@@ -93,13 +93,19 @@ figures: layouts netlists
 	signoff sim $(CONFIG) tf_sweep overrange supply --corner tt --samples 0
 
 # The tests and the signoff run need the layouts and netlists, not the
-# nominal figures of plain make
+# nominal figures of plain make. The tests, on one thread, run beside the
+# signoff run, and their report follows it.
 test: layouts netlists
 	@status=0; \
-	/usr/bin/time -f 'tests: wall %e s' tclsh tests/run.tcl || status=1; \
+	mkdir -p build/tests; rm -f build/tests/run.status; \
+	( /usr/bin/time -f 'tests: wall %e s' tclsh tests/run.tcl > build/tests/run.txt 2>&1; \
+		echo $$? > build/tests/run.status ) & \
 	$(MAKE) --no-print-directory -k ringcheck || status=1; \
 	/usr/bin/time -f 'signoff run: wall %e s, cpu %U s user and %S s system' \
 		signoff run $(CONFIG) || status=1; \
+	wait; \
+	cat build/tests/run.txt; \
+	test "$$(cat build/tests/run.status 2> /dev/null)" = 0 || status=1; \
 	exit $$status
 
 # Corners and schedule of the overrange split; the schedule is the one that
@@ -199,7 +205,7 @@ overrange-split:
 # is committed, and the jitter bench reads its corner's rows.
 ALL_CORNERS := $(shell awk '/^\[\[corner\]\]/ { getline; gsub(/"/, "", $$3); print $$3 }' signoff/stretcher.limits.toml)
 NOISE_SOURCES := benches/noise_sources.txt
-NOISE_STEP := 1e-6
+NOISE_STEP := 2e-6
 NOISE_OUT := build/noise
 NOISE_RUNS := $(NOISE_OUT)/runs/spec
 

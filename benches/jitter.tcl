@@ -27,7 +27,8 @@ namespace eval jitter {
     # Noise samples change a quarter step off the whole microseconds of the
     # PRE and TF edges, and the kT/C draws inside PRE: a breakpoint of a
     # source a rounding error away from an edge stopped ngspice with a
-    # time step too small at a PRE edge
+    # time step too small at a PRE edge. The step itself, 2 us, comes with
+    # the source table.
     variable offset 0.25
     variable ktc_draw 6.0
     variable modes {all none comparator white nosinks}
