@@ -24,12 +24,12 @@ namespace eval jitter {
     # ss_1v14_m40c read 7.52 ns where trtol 2 reads 4.69 ns.
     variable options "reltol=1e-4 chgtol=1e-16 trtol=2 klu"
     variable step 250n
-    # Noise samples change a quarter step off the whole microseconds of the
-    # PRE and TF edges, and the kT/C draws inside PRE: a breakpoint of a
-    # source a rounding error away from an edge stopped ngspice with a
-    # time step too small at a PRE edge. The step itself, 2 us, comes with
-    # the source table.
-    variable offset 0.25
+    # Noise samples change 0.75 us off the whole and half microseconds of
+    # the PRE, TF and kT/C edges (3/8 of the 2 us step that comes with the
+    # source table), and the kT/C draws inside PRE: a breakpoint of a
+    # source a rounding error away from an edge stops ngspice with a time
+    # step too small
+    variable offset 0.375
     variable ktc_draw 6.0
     variable modes {all none comparator white nosinks}
     variable boltzmann 1.380649e-23
@@ -65,6 +65,24 @@ proc jitter::node {net text ports} {
         error "the netlist has no net $net for a noise source"
     }
     return xdut.$net
+}
+
+# Refuse a source step whose breakpoints come within 0.1 us of an edge of
+# the frame (times in us), or drift against the frames
+proc jitter::clear {step edges} {
+    variable offset
+    set step_us [expr {$step * 1e6}]
+    set delay [expr {$offset * $step_us}]
+    set count [expr {$frames::period / $step_us}]
+    if {abs($count - round($count)) > 1e-9} {
+        error "a source step of $step_us us does not divide the frame of $frames::period us"
+    }
+    foreach edge $edges {
+        set phase [expr {fmod($edge - $delay + 100.0 * $step_us, $step_us)}]
+        if {min($phase, $step_us - $phase) < 0.1} {
+            error "the sources' breakpoints at $delay us past each $step_us us fall within 0.1 us of the edge at $edge us"
+        }
+    }
 }
 
 # Write the noise network: each location's white source and its flicker
@@ -286,6 +304,16 @@ proc jitter::main {argv} {
     puts [format "sources of %s from %s, step %g s, mode %s; C_f %.2f fF, C_st %.2f fF" \
         $corner $table $source_step $mode [expr {$c_f * 1e15}] [expr {$c_st * 1e15}]]
     flush stdout
+
+    # Keep the sources' breakpoints off the edges of PRE, TF and kT/C
+    variable ktc_start
+    variable ktc_width
+    variable ktc_draw
+    set tf_start 14.0
+    clear $source_step [list 0 0.01 12 12.01 $tf_start [expr {$tf_start + 0.01}] \
+        [expr {$tf_start + $tf}] [expr {$tf_start + $tf + 0.01}] $ktc_draw \
+        $ktc_start [expr {$ktc_start + 0.01}] [expr {$ktc_start + $ktc_width + 0.01}] \
+        [expr {$ktc_start + $ktc_width + 0.02}]]
 
     # Write the deck: frames at T_f = 8 us with the sources inside the block
     set data [file join $folder frames.dat]

@@ -115,6 +115,21 @@ test::case hand_hotter_is_larger {
     close_to [expr {$hot / $cold}] [expr {sqrt(358.15 / 233.15)}] 2e-3
 }
 
+# Breakpoints of the sources against the frame's edges: 0.5 us past each
+# 2 us meets the kT/C pulse at 12.5 us, which stopped ngspice
+test::case clear_refuses_edge {
+    set jitter::offset 0.25
+    set refused [catch {jitter::clear 2e-6 {0 12 12.5 14 22}}]
+    set jitter::offset 0.375
+    expr {$refused == 1}
+}
+test::case clear_passes_off_edges {
+    expr {[catch {jitter::clear 2e-6 {0 0.01 12 12.5 13.51 14 22 6}}] == 0}
+}
+test::case clear_refuses_drift {
+    expr {[catch {jitter::clear 5e-6 {0}}] == 1}
+}
+
 # Nets of the sources
 set text ".subckt stretcher VDD VSS IBIAS PRE TF TST\nM1 sinkst IBIAS VSS VSS nfet\nM2 xcmp_xb a b c nfet\n.ends"
 set ports {VDD VSS IBIAS PRE TF TST}
