@@ -218,17 +218,17 @@ noise-sources: layouts netlists
 		$(NOISE_STEP) $(NOISE_SOURCES) $(ALL_CORNERS)
 
 # Checks of the jitter bench at tt, outside CI: the numerical floor, the
-# comparator's sources alone, no flicker, no sink or diode sources (also at
-# ff_1v26_85c) and another seed, against the hand calculation. The report
-# is committed.
+# comparator's sources alone, no flicker, flicker alone, no sink or diode
+# sources (also at ff_1v26_85c) and another seed, against the hand
+# calculation. The report is committed.
 JITTER_OUT := build/jitter_checks
 JITTER_REPORT := doc/jitter.md
 JITTER_JOBS ?= $(SPLIT_JOBS)
 
 jitter-checks: layouts netlists
 	@mkdir -p $(JITTER_OUT)
-	signoff sim -j $(JITTER_JOBS) --out $(JITTER_OUT)/tt $(CONFIG) jitter jitter_floor jitter_comparator jitter_white jitter_nosinks \
-		jitter_seed --corner tt > $(JITTER_OUT)/tt.log 2>&1 \
+	signoff sim -j $(JITTER_JOBS) --out $(JITTER_OUT)/tt $(CONFIG) jitter jitter_floor jitter_comparator jitter_white jitter_flicker \
+		jitter_nosinks jitter_seed --corner tt > $(JITTER_OUT)/tt.log 2>&1 \
 		|| { tail -n 20 $(JITTER_OUT)/tt.log; echo "jitter-checks: signoff sim failed, see $(JITTER_OUT)/tt.log"; exit 1; }
 	signoff sim -j $(JITTER_JOBS) --out $(JITTER_OUT)/hot $(CONFIG) jitter jitter_nosinks \
 		--corner ff_1v26_85c > $(JITTER_OUT)/hot.log 2>&1 \

@@ -31,7 +31,7 @@ namespace eval jitter {
     # step too small
     variable offset 0.375
     variable ktc_draw 6.0
-    variable modes {all none comparator white nosinks}
+    variable modes {all none comparator white flicker nosinks}
     variable boltzmann 1.380649e-23
 }
 
@@ -41,13 +41,15 @@ proc jitter::usage {} {
 }
 
 # Scale each location's sigmas for a mode: every source, none (the
-# numerical floor), the comparator's alone, no flicker, or no sink or diode
+# numerical floor), the comparator's alone, no flicker, flicker alone, or
+# no sink or diode
 proc jitter::weights {mode location} {
     switch -- $mode {
         all {return {1 1}}
         none {return {0 0}}
         comparator {return [expr {$location eq "comparator" ? {1 1} : {0 0}}]}
         white {return {1 0}}
+        flicker {return {0 1}}
         nosinks {return [expr {$location eq "comparator" ? {1 1} : {0 0}}]}
     }
     usage

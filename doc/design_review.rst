@@ -41,12 +41,12 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - The jitter budget left out the sink and diode noise, which brought the total to 19.5 ns. The bench injected noise at the comparator alone, trnoise does not repeat, and an rms over 50 frames spreads by about 10%, so the row would flake.
      - serious
      - Comparator noise is held to 0.72 mV and the total to 16.5 ns. The jitter bench adds noise currents across each sink and at the diode, uses seeded trrandom so that the figure repeats, and runs at least 50 frames (see also S2).
-     - Row comparator_noise integrates the extracted comparator's input-referred noise over its bandwidth, flicker included, at the 85 C corners: 0.322 mV at fs_1v26_85c. Row jitter runs ``benches/jitter.tcl`` on the extracted stretcher at its six corners with seeded trrandom sources at the comparator's pair, at each sink, at the diode and for kT/C, over 51 frames (README, Jitter). It reads 5.303 ns at tt and at most 5.784 ns at tt_1v14_85c against 20 ns. Without the sink and diode sources it reads 2.294 ns at tt and 2.627 ns at ff_1v26_85c, against 5.303 and 5.748 ns with them, so the sinks carry most of the jitter, as the finding said (``make jitter-checks``, ``doc/jitter.md``).
+     - Row comparator_noise integrates the extracted comparator's input-referred noise over its bandwidth, flicker included, at the 85 C corners: 0.322 mV at fs_1v26_85c. Row jitter runs ``benches/jitter.tcl`` on the extracted stretcher at its six corners with seeded trrandom sources at the comparator's pair, at each sink, at the diode and for kT/C, over 51 frames (README, Jitter). It reads 5.076 ns at tt against 20 ns (``make jitter-checks``). Without the sink and diode sources it reads 2.246 ns at tt and 2.527 ns at ff_1v26_85c, against 5.076 and 5.449 ns with them, so the sinks carry most of the jitter, as the finding said (``make jitter-checks``, ``doc/jitter.md``).
    * - 7
      - CI on two cores needed 110 to 125 core-minutes, or 55 to 62 minutes of wall time before the build. With ngspice's default largest step, tf_sweep alone took about 190 core-minutes.
      - serious
      - Every transient sets its largest step (100 ns, with one comparison run at 10 ns), and all frames of a run share one ngspice process. The jitter row runs at tt and five 85 C corners, with the reason written in the locked limits. Signoff is held to 80 core-minutes.
-     - ``make test``, which ``.ci/run`` calls, prints the wall and CPU time of the signoff run into the CI log. The rule of an explicit largest step applies to every transient bench (the mirror bench is DC only). tf_sweep (ten frames), overrange (eight) and supply (two) each run in one ngspice process with a largest step of 100 ns. Once at tt, signoff's tf_sweep deck, rerun by hand with ngspice and a largest step of 10 ns, read a factor of 15.8628 against 15.8679 at 100 ns (0.03% apart), an INL of 0.66 ns against 0.94 ns and a recovery margin of 2.0425 us against 2.0432 us. It took 4 min 41 s against 34 s. A whole ``signoff run`` of 6ea34de took 7 min 23 s of wall time and 56 core-minutes on eight cores, and 28 min 9 s on two cores inside ``.ci/run`` (``taskset -c 2,3``, f9d16ca), whose whole run took 33 min 14 s. With the short sweep's 40 samples at fs_1v26_85c added (a9ad7d3), ``signoff run`` took 8 min 32 s of wall time and 66 core-minutes on eight cores, and 29 min 13 s and 58 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 33 min 36 s. With the overrange bench's eight frames and the clamp bench (c7e2d44), ``signoff run`` took 38 min 41 s and 77 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 44 min 40 s; on six cores, shared with other work, it took 15 min 20 s and 89.7 core-minutes. With the overrange bench's twelve frames, the redrawn clamp bias and the device-set fault (bf70d30), ``signoff run`` took 47 min 49 s and 94.1 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 55 min 5 s; on six cores, shared with other work, it took 17 min 55 s and 104.1 core-minutes. That was over the 80 core-minutes that this fix set for signoff, and it left CI 4 min 55 s under its 60 minutes on two cores. tf_sweep, tf_short and the model's transient then took a largest step of 250 ns with trtol = 2 and KLU, which moved the factor by at most 0.010% and the INL by at most 0.06 ns against a 10 ns step at tt, fs_1v14_85c and ss_1v14_m40c, where 100 ns moved them by at most 0.011% and 0.30 ns (README, Stretcher). With that, the equation model at 21 corners and seven faults (404f3e1), ``signoff run`` took 39 min 39 s and 78.3 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 46 min 55 s. tf_sweep's 61 runs there took 37.8 core-minutes against 47.8 before, overrange's 21 runs 18.4 and the model's 3.2.
+     - ``make test``, which ``.ci/run`` calls, prints the wall and CPU time of the signoff run into the CI log. The rule of an explicit largest step applies to every transient bench (the mirror bench is DC only). tf_sweep (ten frames), overrange (eight) and supply (two) each run in one ngspice process with a largest step of 100 ns. Once at tt, signoff's tf_sweep deck, rerun by hand with ngspice and a largest step of 10 ns, read a factor of 15.8628 against 15.8679 at 100 ns (0.03% apart), an INL of 0.66 ns against 0.94 ns and a recovery margin of 2.0425 us against 2.0432 us. It took 4 min 41 s against 34 s. A whole ``signoff run`` of 6ea34de took 7 min 23 s of wall time and 56 core-minutes on eight cores, and 28 min 9 s on two cores inside ``.ci/run`` (``taskset -c 2,3``, f9d16ca), whose whole run took 33 min 14 s. With the short sweep's 40 samples at fs_1v26_85c added (a9ad7d3), ``signoff run`` took 8 min 32 s of wall time and 66 core-minutes on eight cores, and 29 min 13 s and 58 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 33 min 36 s. With the overrange bench's eight frames and the clamp bench (c7e2d44), ``signoff run`` took 38 min 41 s and 77 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 44 min 40 s; on six cores, shared with other work, it took 15 min 20 s and 89.7 core-minutes. With the overrange bench's twelve frames, the redrawn clamp bias and the device-set fault (bf70d30), ``signoff run`` took 47 min 49 s and 94.1 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 55 min 5 s; on six cores, shared with other work, it took 17 min 55 s and 104.1 core-minutes. That was over the 80 core-minutes that this fix set for signoff, and it left CI 4 min 55 s under its 60 minutes on two cores. tf_sweep, tf_short and the model's transient then took a largest step of 250 ns with trtol = 2 and KLU, which moved the factor by at most 0.010% and the INL by at most 0.06 ns against a 10 ns step at tt, fs_1v14_85c and ss_1v14_m40c, where 100 ns moved them by at most 0.011% and 0.30 ns (README, Stretcher). With that, the equation model at 21 corners and seven faults (404f3e1), ``signoff run`` took 39 min 39 s and 78.3 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``), whose whole run took 46 min 55 s. tf_sweep's 61 runs there took 37.8 core-minutes against 47.8 before, overrange's 21 runs 18.4 and the model's 3.2. With the jitter row at six corners and the ripple bench at three (1501beb), the tests moved beside the signoff run and the nominal figures left ``make test``, ``signoff run`` took 59 min 6 s and 112 core-minutes on two cores inside ``.ci/run`` (``taskset -c 0,1``, with other simulations on the remaining six cores), whose whole run took 59 min 14 s. The jitter sources are drawn every 2 us for it, where 1 us took about a quarter more CPU. That is over the 80 core-minutes that this fix set, and CI then has under a minute to spare on two busy cores.
    * - 8
      - At T_f = 8 us TST fell at 155 to 165 us, and the next PRE at 160 us cut it. The clip lowered the fitted factor, raised INL by 38 ns per us and made the jitter bench measure the PRE edge.
      - serious
@@ -56,7 +56,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - A 100 mV supply drop just after PRE (ff_1v14_85c) left V_st above VDD. The precharge PMOS then conducted in reverse on vst only and moved the factor by -4.6% in a stand-in. No edge of the ripple bench fell in that phase.
      - minor (stretch row)
      - The ripple bench places edges at several phases of the frame, one of them between the end of PRE and the end of TF. A precharge level that does not follow a VDD drop is left to the design and to the gate doubler of release 2.
-     - The ripple bench (``benches/ripple.sp``, README, Supply ripple) puts the edge at 6, 13, 70 and 185 us of its 200 us frames, and 13 us falls between the end of PRE and the TF rise. At ff_1v14_85c the falling edge there moves the factor by -1.002%, against -4.6% in the stand-in, just past the stretch row's 1%, and V_f and V_st stand 96 mV above VDD just after the drop. It reads -0.264% at tt and -0.399% at ss_1v14_m40c. The row stays on the pending list (``todo:supply_ripple``).
+     - The ripple bench (``benches/ripple.sp``, README, Supply ripple) puts the edge at 6, 13, 70 and 185 us of its 200 us frames, and 13 us falls between the end of PRE and the TF rise. At ff_1v14_85c the falling edge there moves the factor by -1.002%, against -4.6% in the stand-in, just past the stretch row's 1%, and V_f and V_st stand 96 mV above VDD just after the drop. It reads -0.264% at tt and -0.399% at ss_1v14_m40c. ``make corners`` reads -2.475% at fs_1v14_85c and -2.419% at fs_1v26_85c for the same edge, where the fast PMOS switches conduct most in reverse (``doc/corners.md``). The row stays on the pending list (``todo:supply_ripple``).
 
 Second review of the plan
 -------------------------
@@ -78,7 +78,7 @@ The three cases below were found by reading the plan. S1, S2 and S3 are measured
    * - S2
      - trrandom gives white samples, so sources sized to the white floor drop the comparator's flicker noise. For example, 0.5 mV white, 0.9 mV flicker and 0.38 mV from the rest add to 1.10 mV (22 ns), while a white-only bench reads 0.63 mV (12.6 ns).
      - Each source is sized to the rms integrated from about 100 Hz (50 frames) to the comparator's bandwidth, flicker included, at each jitter corner. Seeded trnoise with its 1/f term is the alternative.
-     - The noise bench prints the white and flicker parts and the densities from 100 Hz up: at tt 0.260 mV white and 0.113 mV flicker, 368 nV/√Hz at 100 Hz and 220 nV/√Hz at 100 kHz (``signoff sim signoff/stretcher.toml comparator_noise --corner tt``). The jitter bench fits each density as white plus flicker over f and carries the flicker part in four filtered trrandom sources per net, from 100 Hz to 100 kHz (README, Jitter). At tt the bench reads 5.303 ns with the flicker parts and 5.276 ns without, a flicker share of 0.53 ns in quadrature, where the hand calculation expects 0.27 ns. In this comparator the flicker corner lies near 1 kHz, so the example of the case does not arise, and the difference sits within the spread of one draw (``doc/jitter.md``).
+     - The noise bench prints the white and flicker parts and the densities from 100 Hz up: at tt 0.260 mV white and 0.113 mV flicker, 368 nV/√Hz at 100 Hz and 220 nV/√Hz at 100 kHz (``signoff sim signoff/stretcher.toml comparator_noise --corner tt``). The jitter bench fits each density as white plus flicker over f and carries the flicker part in four filtered trrandom sources per net, from 100 Hz to 100 kHz (README, Jitter). At tt the flicker parts alone read 0.310 ns, where the hand calculation expects 0.272 ns. With every source the bench reads 5.076 ns with the flicker parts and 5.082 ns without: a share that small sits within the spread of one draw. In this comparator the flicker corner lies near 1 kHz, so the example of the case does not arise (``doc/jitter.md``).
    * - S3
      - At T_f = 150 us V_f collapses and the I_f sink leaves saturation. When TF falls the sink saturates again and disturbs the shared mirror gate, which recovers slowly. I_f is then several percent high in the next valid conversion (over 250 ns at the input at T_f = 8 us).
      - The drain of the I_f sink is clamped so that the sink stays saturated when V_f collapses. A bench with T_f = 150 us followed by T_f = 8 us holds the second T_st to the INL limit.
@@ -116,7 +116,7 @@ The built stretcher was probed once more with new Monte Carlo seeds and with dec
    * - R3
      - The comparator decides with a bandwidth near 100 kHz, so white sources sized to the in-band rms of its .noise row would read its share low, and the diode's noise would be counted twice.
      - Each source carries its density's shape, and the diode enters once.
-     - The jitter bench injects the comparator's density, flicker included, as a current at the drain of the pair's INN side, scaled by the pair's transconductance that the noise bench prints, so the comparator's own dynamics set its bandwidth. The diode's noise enters once, at IBIAS, and each sink carries its output noise less the diode's share. With the comparator's sources alone the bench reads 1.839 ns at tt, against 1.474 ns from its density over 1 / (2 t_d) = 98.9 kHz. With every source it reads 5.303 ns (6.036 ns with seed 2027) against a hand calculation of 5.382 ns, inside the 30% that ``make jitter-checks`` holds (``doc/jitter.md``). The hand calculation first left the diode out, as if its noise cancelled between the windows, and read 4.491 ns; through the gate's pole of 3.9 kHz the diode adds 0.138 mV at the comparator, next to 0.161 mV from the I_f sink's own noise.
+     - The jitter bench injects the comparator's density, flicker included, as a current at the drain of the pair's INN side, scaled by the pair's transconductance that the noise bench prints, so the comparator's own dynamics set its bandwidth. The diode's noise enters once, at IBIAS, and each sink carries its output noise less the diode's share. With the comparator's sources alone the bench reads 1.713 ns at tt, against 1.474 ns from its density over 1 / (2 t_d) = 98.9 kHz. With every source it reads 5.076 ns (4.361 ns with seed 2027) against a hand calculation of 5.382 ns, inside the 30% that ``make jitter-checks`` holds (``doc/jitter.md``). The hand calculation first left the diode out, as if its noise cancelled between the windows, and read 4.491 ns; through the gate's pole of 3.9 kHz the diode adds 0.138 mV at the comparator, next to 0.161 mV from the I_f sink's own noise.
 
 Review after the repairs
 ------------------------

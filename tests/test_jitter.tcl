@@ -188,6 +188,20 @@ test::case network_white_has_no_poles {
     }
     expr {$wrong eq "" ? 1 : $wrong}
 }
+test::case network_flicker_has_no_white {
+    set wrong {}
+    dict for {name sigma} $written(flicker) {
+        if {[string match *_white $name] == ($sigma != 0.0)} {
+            lappend wrong $name
+        }
+    }
+    expr {$wrong eq "" ? 1 : $wrong}
+}
+test::case ktc_off_in_flicker_mode {
+    set lines [jitter::ktc flicker 1e-12 4e-12 27]
+    regexp {Bktc_vf \S+ VSS I = (\S+) \*} [join $lines \n] -> current
+    expr {$current == 0.0}
+}
 test::case network_scale {
     # 1e-10 A is written as 0.1 V, which a transconductance of 1 nS returns
     expr {[dict get $written(all) st_white] == 0.1}

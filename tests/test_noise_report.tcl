@@ -78,7 +78,8 @@ test::case checks_shares_hand {
     expr {[string match "*flicker share 1.442 ns, hand 0.995 ns*" $report]
         && [string match "*sinks' share 4.908 ns*" $report]
         && [string match "*| no sink or diode | 2.500 | 5.454 |*" $report]
-        && [string match "*| every source, seed 2027 | 4.800 | seed 1 5.300 ns | printed |*" $report]}
+        && [string match "*| every source, seed 2027 | 4.800 | seed 1 5.300 ns | printed |*" $report]
+        && [string match "*| flicker alone | 0.900 | hand calculation 0.995 ns | printed |*" $report]}
 }
 test::case checks_floor_past {
     lassign [checks floor_past] code text report

@@ -25,7 +25,7 @@ proc log {case runs bench corner name figures} {
 proc checks {case floor jitter {skip {}}} {
     set hand {hand_ns 5.0 hand_white_ns 4.9 hand_comparator_ns 1.5}
     log $case tt jitter tt command.log [list {*}$hand jitter_ns $jitter]
-    foreach {bench value} [list jitter_floor $floor jitter_comparator 1.6 jitter_white 5.1 jitter_nosinks 2.0 jitter_seed 4.8] {
+    foreach {bench value} [list jitter_floor $floor jitter_comparator 1.6 jitter_white 5.1 jitter_flicker 0.9 jitter_nosinks 2.0 jitter_seed 4.8] {
         if {$bench ne $skip} {
             log $case tt $bench tt command.log [list {*}$hand jitter_ns $value]
         }

@@ -18,6 +18,7 @@ make test   # builds the layouts and netlists, runs the project's tests, then si
 ```
 
 `make mc` runs the 500-sample Monte Carlo of the factor, outside CI (see Monte Carlo of the factor).
+`make noise-sources` writes the jitter bench's source table, `make jitter-checks` checks the jitter bench at tt and ff_1v26_85c, and `make corners` runs the jitter and ripple benches at the corners that CI leaves out (see Jitter and Supply ripple). They too run outside CI.
 
 `tclsh tests/run.tcl tests/test_make.tcl` runs `make -n` in a clean copy and checks that plain `make` would build every layout and netlist and print the nominal figures.
 
@@ -389,6 +390,8 @@ No frame lost its pulse. The row is met at tt and missed at ss_1v14_m40c and ff_
 
 The case of finding 9 is the falling edge at 13 us at ff_1v14_85c: -1.0022%, against -4.6% in the review's stand-in. Its 2 us and 8 us frames read -63.2 and -123.5 ns at the input, where the rising edge at the same phase reads -10.0 and +10.5 ns. A scratch run at ff_1v14_85c, not kept in the project, shows V_f and V_st 96 mV above VDD just after the drop. The same case reads -0.264% at tt and -0.399% at ss_1v14_m40c. A precharge level that does not follow a supply drop is left to the design and to the gate doubler of release 2.
 
+`make corners` runs the bench at all 21 corners and writes `doc/corners.md`, with the jitter of the 15 corners that CI leaves out. The factor shift passes 1% at 9 of the 21 corners. The worst is finding 9's falling edge at 13 us at fs_1v14_85c, -2.475% (327 ns in its 8 us frame), and -2.419% at fs_1v26_85c, where the fast PMOS of the precharge switches conducts most in reverse. The row stays on `signoff/pending` as todo:supply_ripple.
+
 Against a largest step of 10 ns with ngspice's trtol, factor_shift_pct at ff_1v14_85c moved from 1.0068% to 1.0022% and tst_shift_ns from 123.86 to 123.47 ns, and no single shift by more than 0.005 points. One corner takes 98 to 111 s on one core (`taskset -c 6 signoff sim signoff/stretcher.toml ripple --corner tt -j 1` reads 1 min 46 s), about 20 s for each of the five transients, so the three corners add about 5 CPU-minutes to the signoff run. The run at 10 ns took 12 min 26 s.
 
 `tclsh tests/run.tcl tests/test_ripple.tcl` checks the script on logs that `tests/cases/ripple_logs.tcl` writes under `build/tests/ripple`, with phases of 13 and 70 us. Adding 0.96 us to the rising-edge 8 us frame must read +1% on that sense and 0 on the other, and 60 ns, and adding it to the rising-edge 2 us frame -1%. Shifts of 0.961 and 0.959 us read 1.0010% and 0.9990%, the worst is picked with the larger shift in either sense and in either phase, a shift common to both frames of a sense reads in tst_shift_ns alone, and frame 0 is not fitted. Every refusal above has a case. The deck itself runs on two stand-ins of ideal parts (`tests/cases/stretcher_ripple.spice`): the plain one reads no shift beyond the 250 ns time step, and one whose I_st follows VDD reads +4.23% and -3.91% at 185 us, within one time step of the +4.35% and -4.00% that 1.2 / 1.15 and 1.2 / 1.25 give by hand.
@@ -421,24 +424,24 @@ The run of 2a6a0ff (tf_sweep as in the CI run above) took 74 min of wall time on
 | I_f sink, its own | sinkf | as I_st |
 | kT/C of C_f and C_st | vf, vst | the extracted capacitance of each node and the corner's temperature |
 
-The diode's noise therefore enters once, at the diode, and reaches both sinks through the mirror as drawn. Each density is fitted as white plus flicker over f at 100 Hz, 1, 10 and 100 kHz. The white part is a seeded trrandom source of sigma sqrt(S / (2 ts)) with ts = 1 us. The flicker part is four more trrandom sources, each through an RC pole at 100 Hz, 1, 10 or 100 kHz, weighted so that the poles add up to the flicker density within 11% from 100 Hz to 100 kHz. A transconductance turns each into a current on its net. The comparator's bandwidth is its own: the source carries the density flat up to several hundred kHz (the sample-and-hold loses 3% at 100 kHz). kT/C enters as a charge drawn once a frame and pushed onto each node in the 1 us after the PRE fall. `make noise-sources` runs the comparator, comparator_noise and mirror_noise benches at all 21 corners and writes the table `benches/noise_sources.txt` with `benches/noise_sources.tcl`. The table is committed, and the bench reads its corner's rows. The comparator_noise bench prints the transconductance for it (gm_us, 1.431 uS at tt), and mirror_noise the diode's density and each sink's own density.
+The diode's noise therefore enters once, at the diode, and reaches both sinks through the mirror as drawn. Each density is fitted as white plus flicker over f at 100 Hz, 1, 10 and 100 kHz. The white part is a seeded trrandom source of sigma sqrt(S / (2 ts)) with ts = 2 us. The flicker part is four more trrandom sources, each through an RC pole at 100 Hz, 1, 10 or 100 kHz, weighted so that the poles add up to the flicker density within 11% from 100 Hz to 100 kHz. A transconductance turns each into a current on its net. The comparator's bandwidth is its own. The sample-and-hold source carries the density within 12% up to 100 kHz, the comparator's decision bandwidth on the ramp, and within 3% up to 50 kHz. kT/C enters as a charge drawn once a frame and pushed onto each node in the 1 us after the PRE fall. `make noise-sources` runs the comparator, comparator_noise and mirror_noise benches at all 21 corners and writes the table `benches/noise_sources.txt` with `benches/noise_sources.tcl`. The table is committed, and the bench reads its corner's rows. The comparator_noise bench prints the transconductance for it (gm_us, 1.431 uS at tt), and mirror_noise the diode's density and each sink's own density.
 
-Two traps of ngspice 45 shaped the sources. A trrandom current source with a delay stays at 0, so every source is a voltage source. The sources change a quarter of a microsecond off the PRE and TF edges, and the kT/C draws fall inside PRE. The draws also differ between ngspice's compatibility modes, so a run outside `signoff sim` reads another realization. The deck takes the sweep's tolerances and step (reltol = 1e-4, chgtol = 1e-16, trtol = 2, a largest step of 250 ns). With ngspice's own trtol, T_st came out about 0.2 us short in some frames at the cold corners, as in the sweep, and ss_1v14_m40c read 7.52 ns against 4.69 ns with trtol 2.
+Two traps of ngspice 45 shaped the sources. A trrandom current source with a delay stays at 0, so every source is a voltage source. A breakpoint of a source a rounding error away from an edge of PRE, TF or the kT/C pulse stops ngspice with a time step too small, so the sources change 0.75 us past each 2 us, at least 0.24 us from every such edge, the kT/C draws fall inside PRE, and the bench refuses a table whose step would bring a breakpoint within 0.1 us of an edge. The draws also differ between ngspice's compatibility modes, so a run outside `signoff sim` reads another realization. The deck takes the sweep's tolerances and step (reltol = 1e-4, chgtol = 1e-16, trtol = 2, a largest step of 250 ns). With ngspice's own trtol, T_st came out about 0.2 us short in some frames at the cold corners, as in the sweep, and ss_1v14_m40c read 7.52 ns against 4.69 ns with trtol 2.
 
-With the header's seed 1, from `make jitter-checks` (tt and ff_1v26_85c) and `signoff sim signoff/stretcher.toml jitter --corner tt_1v14_85c,ss_1v14_85c,sf_1v14_85c,fs_1v26_85c`:
+With the header's seed 1, in the signoff run of `.ci/run` on a clean clone of 1501beb on two cores:
 
 | Corner | Jitter (ns) | Hand calculation (ns) |
 |---|---|---|
-| tt | 5.303 | 5.382 |
-| tt_1v14_85c | 5.784 | 5.734 |
-| ss_1v14_85c | 5.761 | 5.698 |
-| ff_1v26_85c | 5.748 | 5.764 |
-| sf_1v14_85c | 5.732 | 5.737 |
-| fs_1v26_85c | 5.745 | 5.726 |
+| tt | 5.076 | 5.382 |
+| tt_1v14_85c | 5.394 | 5.734 |
+| ss_1v14_85c | 5.342 | 5.698 |
+| ff_1v26_85c | 5.449 | 5.764 |
+| sf_1v14_85c | 5.415 | 5.737 |
+| fs_1v26_85c | 5.402 | 5.726 |
 
-The limit is 20 ns. `make jitter-checks` reruns the bench at tt with every source at zero, with the comparator's sources alone, without the flicker parts, without the sink and diode sources and with seed 2027, and at ff_1v26_85c with and without the sink and diode sources, and writes `doc/jitter.md` with `benches/noise_report.tcl`. It fails when the floor reaches 1 ns or when the bench and the hand calculation differ by more than 30%. The hand calculation that the bench prints (hand_ns) adds kT/C, each sink's own density through its window (8 us and 128 us), the diode's density through the gate's pole into both windows (16 times in power on I_f, and taken as unrelated in the two, which is the budget's view), and the comparator's density over 1 / (2 t_d), where t_d is the comparator bench's delay on the ramp. mirror_noise prints the gate's pole for it (gate_pole_khz, 3.93 kHz at tt). A first form left the diode out and read 4.49 ns at tt, 15% under the bench. The diode's share is 0.138 mV at tt, next to 0.161 mV for the I_f sink's own noise, 0.092 mV for I_st's, 0.069 mV for the comparator's and 0.069 mV for kT/C. In the run of `doc/jitter.md` at tt, the floor reads 0.0022 ns, the comparator's sources alone 1.839 ns (1.474 ns by hand), the bench without flicker 5.276 ns, so the flicker adds 0.53 ns in quadrature (0.27 ns by hand), and the bench without the sink and diode sources 2.294 ns, 2.627 ns at ff_1v26_85c. Seed 2027 reads 6.036 ns against 5.303 ns with seed 1, a spread that an rms over 50 frames (about 10%) allows.
+The limit is 20 ns. At the 15 corners that CI leaves out, `make corners` reads 4.52 to 4.63 ns at -40 C and 5.32 to 5.47 ns at 85 C, at most 5.474 ns at ff_1v14_85c (`doc/corners.md`). `make jitter-checks` reruns the bench at tt with every source at zero, with the comparator's sources alone, without the flicker parts, without the sink and diode sources and with seed 2027, and at ff_1v26_85c with and without the sink and diode sources, and writes `doc/jitter.md` with `benches/noise_report.tcl`. It fails when the floor reaches 1 ns or when the bench and the hand calculation differ by more than 30%. The hand calculation that the bench prints (hand_ns) adds kT/C, each sink's own density through its window (8 us and 128 us), the diode's density through the gate's pole into both windows (16 times in power on I_f, and taken as unrelated in the two, which is the budget's view), and the comparator's density over 1 / (2 t_d), where t_d is the comparator bench's delay on the ramp. mirror_noise prints the gate's pole for it (gate_pole_khz, 3.93 kHz at tt). A first form left the diode out and read 4.49 ns at tt, 15% under the bench. The diode's share is 0.138 mV at tt, next to 0.161 mV for the I_f sink's own noise, 0.092 mV for I_st's, 0.069 mV for the comparator's and 0.069 mV for kT/C. In the run of `doc/jitter.md` at tt, the floor reads 0.0005 ns and the comparator's sources alone 1.713 ns (1.474 ns by hand). The bench without the flicker parts reads 5.082 ns, 0.006 ns above the bench with them, where the hand calculation expects the flicker to add 0.27 ns in quadrature, a change of 0.07 ns that one draw of 50 frames cannot resolve. The flicker parts alone read 0.310 ns against those 0.272 ns. Without the sink and diode sources the bench reads 2.246 ns, and 2.527 ns at ff_1v26_85c against 5.449 ns with them. Seed 2027 reads 4.361 ns against 5.076 ns with seed 1, a spread that an rms over 50 frames (about 10%) allows.
 
-The step was checked once at tt. The same deck, written by the bench with a largest step of 10 ns and run under signoff's ngspice settings, read 5.3062 ns against 5.3032 ns, and its T_st of the 50 frames differ from those of the 250 ns run by at most 0.36 ns at the input (0.28 ns rms). It took 25 min 39 s on one core. With the 250 ns step a jitter run takes about 4 min 30 s of CPU. A source step of 2 us with a largest step of 1 us would take a third less, but it draws other numbers, so it cannot be compared with a run of the same draw, and it loses 12% of the density at 100 kHz. It was not taken.
+The step was checked once at tt. The same deck, written by the bench with a largest step of 10 ns and run under signoff's ngspice settings, read 5.0725 ns against 5.0760 ns from the bench, and its T_st of the 50 frames differ from the bench's by at most 0.44 ns at the input (0.36 ns rms). It took 25 min 49 s on one core. The source step of 2 us was taken to keep CI within its hour. In that CI run the signoff run took 59 min 6 s of wall time and 112 CPU-min on two cores, with `make jitter-checks` and `make corners` running on the machine's other six cores, and the whole `.ci/run` 59 min 14 s. With a step of 1 us a jitter run took about a quarter more CPU, and the bench read 5.318 ns at tt with another draw of the same densities (against 5.306 ns at a largest step of 10 ns); a draw of other numbers cannot be compared frame by frame, and the two readings differ by what two draws of 50 frames allow. The sample-and-hold of 2 us keeps the densities within 12% up to 100 kHz, where the 1 us step kept them within 3%.
 
 ## Guard ring check
 
