@@ -41,16 +41,15 @@ proc jitter::usage {} {
 }
 
 # Scale each location's sigmas for a mode: every source, none (the
-# numerical floor), the comparator's alone, no flicker, flicker alone, or
-# no sink or diode
+# numerical floor), the comparator's alone (nosinks keeps kT/C as well),
+# no flicker, or flicker alone
 proc jitter::weights {mode location} {
     switch -- $mode {
         all {return {1 1}}
         none {return {0 0}}
-        comparator {return [expr {$location eq "comparator" ? {1 1} : {0 0}}]}
+        comparator - nosinks {return [expr {$location eq "comparator" ? {1 1} : {0 0}}]}
         white {return {1 0}}
         flicker {return {0 1}}
-        nosinks {return [expr {$location eq "comparator" ? {1 1} : {0 0}}]}
     }
     usage
 }
