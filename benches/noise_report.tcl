@@ -129,13 +129,18 @@ proc report::corners {jitter_runs ripple_runs corners} {
     # The worst of each against the specification's limit
     lappend lines ""
     set failures {}
-    foreach {values limit text unit} [list \
-        $jitters $jitter_limit "The worst jitter of these corners is %.3f ns at %s, %s (at most %g ns)." ns \
-        $shifts $ripple_limit "The worst factor shift under ripple is %.4f%% at %s, %s (at most %g%%, a stretch row)." %] {
+    # The ripple bench's factor_shift_pct is the slope between its 2 us and
+    # 8 us frames, so the sentence names that slope and not the row's factor
+    # over 0.5 to 8 us.
+    foreach {values limit text words unit} [list \
+        $jitters $jitter_limit "The worst jitter of these corners is %.3f ns at %s, %s (at most %g ns)." \
+        {met "not met"} ns \
+        $shifts $ripple_limit "The worst shift under ripple of the slope between the 2 us and 8 us frames, at the bench's four phases, is %.4f%% at %s, %s %g%% (a stretch row). Over the specified T_f range of 0.5 to 8 us the factor shifts further." \
+        {inside past} %] {
         if {![dict size $values]} continue
         lassign [worst $values] value corner
         set met [expr {$value <= $limit}]
-        lappend lines [format $text $value $corner [expr {$met ? "met" : "not met"}] $limit]
+        lappend lines [format $text $value $corner [lindex $words [expr {!$met}]] $limit]
         if {!$met} {
             lappend failures "$value $unit at $corner"
         }

@@ -56,7 +56,7 @@ This table lists the findings of the review of the plan, the fix that the plan t
      - A 100 mV supply drop just after PRE (ff_1v14_85c) left V_st above VDD. The precharge PMOS then conducted in reverse on vst only and moved the factor by -4.6% in a stand-in. No edge of the ripple bench fell in that phase.
      - minor (stretch row)
      - The ripple bench places edges at several phases of the frame, one of them between the end of PRE and the end of TF. A precharge level that does not follow a VDD drop is left to the design and to the gate doubler of release 2.
-     - The ripple bench (``benches/ripple.sp``, README, Supply ripple) puts the edge at 6, 13, 70 and 185 us of its 200 us frames, and 13 us falls between the end of PRE and the TF rise. At ff_1v14_85c the falling edge there moves the factor by -1.002%, against -4.6% in the stand-in, just past the stretch row's 1%, and V_f and V_st stand 96 mV above VDD just after the drop. It reads -0.264% at tt and -0.399% at ss_1v14_m40c. ``make corners`` reads -2.475% at fs_1v14_85c and -2.419% at fs_1v26_85c for the same edge, where the fast PMOS switches conduct most in reverse (``doc/corners.md``). The row stays on the pending list (``todo:supply_ripple``).
+     - The ripple bench (``benches/ripple.sp``, README, Supply ripple) puts the edge at 6, 13, 70 and 185 us of its 200 us frames, and 13 us falls between the end of PRE and the TF rise. The bench fits the slope between a 2 us and an 8 us frame. At ff_1v14_85c the falling edge there shifts that slope by -1.002%, against -4.6% in the stand-in, and V_f and V_st stand 96 mV above VDD just after the drop. It reads -0.264% at tt and -0.399% at ss_1v14_m40c. ``make corners`` reads -2.475% at fs_1v14_85c and -2.419% at fs_1v26_85c for the same edge, where the fast PMOS switches conduct most in reverse (``doc/corners.md``), the worst of that slope at the bench's four phases. Under a falling edge the T_st shift grows with T_f below 2 us, which the slope leaves out, so over the specified 0.5 to 8 us the factor shifts further. The row stays on the pending list (``todo:supply_ripple``).
 
 Second review of the plan
 -------------------------

@@ -105,12 +105,12 @@ test::case checks_refuse_garbled {
 test::case corners_worst_first {
     lassign [corners worst_first] code text report
     expr {$code == 0 && [string match "*worst jitter of these corners is 6.000 ns at ss_1v14_m40c, met*" $report]
-        && [string match "*worst factor shift under ripple is 0.6000% at ss_1v14_m40c, met*" $report] ? 1 : $report}
+        && [string match "*worst shift under ripple of the slope between the 2 us and 8 us frames, at the bench's four phases, is 0.6000% at ss_1v14_m40c, inside 1%*" $report] ? 1 : $report}
 }
 test::case corners_worst_last {
     lassign [corners worst_last] code text report
     expr {$code == 0 && [string match "*worst jitter of these corners is 6.000 ns at ff_1v14_m40c*" $report]
-        && [string match "*worst factor shift under ripple is 0.6000% at ff_1v14_m40c*" $report] ? 1 : $report}
+        && [string match "*worst shift under ripple of the slope between the 2 us and 8 us frames, at the bench's four phases, is 0.6000% at ff_1v14_m40c*" $report] ? 1 : $report}
 }
 test::case corners_ci_corner {
     lassign [corners worst_first] code text report
@@ -123,9 +123,13 @@ test::case corners_jitter_past {
 foreach {case fails} {jitter_inside 0 shift_inside 0} {
     test::case corners_$case [list expr "\[lindex \[corners $case\] 0\] != 0 == $fails"]
 }
+test::case corners_shift_inside_words {
+    lassign [corners shift_inside] code text report
+    string match "*0.9990% at ff_1v14_m40c, inside 1%*" $report
+}
 test::case corners_shift_past {
     lassign [corners shift_past] code text report
-    expr {$code != 0 && [string match "*1.0010% at ff_1v14_m40c, not met*" $report]}
+    expr {$code != 0 && [string match "*1.0010% at ff_1v14_m40c, past 1%*" $report]}
 }
 test::case corners_refuse_garbled {
     lassign [corners garbled] code text report

@@ -230,7 +230,11 @@ IBIAS enters the diode of a mirror of the hm_mirror unit (seven nfet_01v8_lvt of
 
 The block is 186.8 by 124.4 um, 23281 um² by `signoff run signoff/stretcher.toml`, 58% of the 40000 um² limit. The precharge switches with their dummies are 34.6 um wide, and the comparator moved 25 um to the right to make room for them in the hub. The ring check covers the mirror, the PMOS bias, the clamp's bias, both switched cells, the array, the digital row, the precharge switches and the comparator's five ringed parts on the stretcher's GDS.
 
-The stretcher's frame is 192 us. PRE is high from 0 to 12 us, and TF rises at 14 us. The precharge switches are weak, so that they leak little, and they need the 12 us to settle (see Precharge switches). The frame benches `benches/tf_sweep.sp`, `benches/tf_short.sp`, `benches/overrange.sp` and `benches/supply.sp` run several such frames in one ngspice process with an explicit largest step. They tighten ngspice's tolerances to reltol = 1e-4 and chgtol = 1e-16. overrange and supply take a largest step of 100 ns. tf_sweep, tf_short and the model's transient let the step grow to 250 ns on the ramps, hold the truncation error tighter at the edges (trtol = 2 for ngspice's 7) and solve with KLU, which takes a third less time. Against the same decks with a largest step of 10 ns and ngspice's trtol, the factor moved by at most 0.010% and the INL by at most 0.06 ns, where a largest step of 100 ns moved them by at most 0.011% and 0.30 ns:
+The stretcher's frame is 192 us. PRE is high from 0 to 12 us, and TF rises at 14 us. The precharge switches are weak, so that they leak little, and they need the 12 us to settle (see Precharge switches).
+
+After the supply rises, or returns after a dropout, the sinks' mirror gate charges from the 12.5 nA of IBIAS alone, so the first frames convert wrongly. Discard the frames of the first T_wait = 0.75 ms. This is a hand figure. The gate joins eight units of 280 um² each (the diode, two PB units, four I_f units and the I_st unit), 2240 um², which at the kit's oxide capacitance of nfet_01v8_lvt (8.32 fF/um², from its oxide of 4.148 nm) is 18.6 pF. At the diode's gate voltage of 0.498 V at tt it holds 9.3 pC, which 12.5 nA supplies in 743 us. The figure takes the gates' full oxide capacitance and leaves out the wiring. The gate voltage is the operating point of the extracted hm_mirror at 12.5 nA, from the mirror bench (`signoff sim signoff/stretcher.toml mirror --corner tt`) with v(IBIAS) added to its print. No requirement sets a start-up time, and no bench of the project runs a power-up.
+
+The frame benches `benches/tf_sweep.sp`, `benches/tf_short.sp`, `benches/overrange.sp` and `benches/supply.sp` run several such frames in one ngspice process with an explicit largest step. They tighten ngspice's tolerances to reltol = 1e-4 and chgtol = 1e-16. overrange and supply take a largest step of 100 ns. tf_sweep, tf_short and the model's transient let the step grow to 250 ns on the ramps, hold the truncation error tighter at the edges (trtol = 2 for ngspice's 7) and solve with KLU, which takes a third less time. Against the same decks with a largest step of 10 ns and ngspice's trtol, the factor moved by at most 0.010% and the INL by at most 0.06 ns, where a largest step of 100 ns moved them by at most 0.011% and 0.30 ns:
 
 | Corner | Factor, 10 ns | 100 ns | 250 ns, trtol 2 | INL (ns), 10 ns | 100 ns | 250 ns, trtol 2 |
 |---|---|---|---|---|---|---|
@@ -386,11 +390,13 @@ From `signoff sim signoff/stretcher.toml ripple --corner tt,ss_1v14_m40c,ff_1v14
 | factor_shift_pct | | 0.8636% | 1.1579% | 1.0022% |
 | tst_shift_ns | | 51.09 ns | 78.75 ns | 123.47 ns |
 
+factor_shift_pct is the shift of the slope between the 2 us and 8 us frames. Under a falling edge the T_st shift grows with T_f below 2 us, which this slope leaves out. Over the specified T_f range of 0.5 to 8 us the factor therefore shifts further than the table shows, and the row fails by more at ff_1v14_85c and fs_1v14_85c.
+
 No frame lost its pulse. The row is met at tt and missed at ss_1v14_m40c and ff_1v14_85c. A rising-edge frame at 185 us converts wholly at VDD - 50 mV, since its edge comes after its TST fall and the falling edge came 200 us before, so that row is the factor's sensitivity to a static supply step, about 4.3% per volt at tt. The 8 us frames carry it (-13.5 ns at the input at tt) while the 2 us frames move by less than 0.5 ns. An edge at 6 us also moves the level of the whole conversion, and the precharge has 6 us left to follow it. At 70 us the 8 us frames convert partly at each level and take the step on their ramp, while the 2 us frames have ended: -48.7 and +51.1 ns at tt, -78.7 and +77.9 ns at ss_1v14_m40c, which gives the largest shift at those two corners. In earlier runs at tt, not kept in the project, an edge at 40 us, on the ramps of both T_f, read -0.385% and +0.413%, and one at 100 us -0.725% and +0.775%.
 
 The case of finding 9 is the falling edge at 13 us at ff_1v14_85c: -1.0022%, against -4.6% in the review's stand-in. Its 2 us and 8 us frames read -63.2 and -123.5 ns at the input, where the rising edge at the same phase reads -10.0 and +10.5 ns. A scratch run at ff_1v14_85c, not kept in the project, shows V_f and V_st 96 mV above VDD just after the drop. The same case reads -0.264% at tt and -0.399% at ss_1v14_m40c. A precharge level that does not follow a supply drop is left to the design and to the gate doubler of release 2.
 
-`make corners` runs the bench at all 21 corners and writes `doc/corners.md`, with the jitter of the 15 corners that CI leaves out. The factor shift passes 1% at 9 of the 21 corners. The worst is finding 9's falling edge at 13 us at fs_1v14_85c, -2.475% (327 ns in its 8 us frame), and -2.419% at fs_1v26_85c, where the fast PMOS of the precharge switches conducts most in reverse. The row stays on `signoff/pending` as todo:supply_ripple.
+`make corners` runs the bench at all 21 corners and writes `doc/corners.md`, with the jitter of the 15 corners that CI leaves out. The slope between the 2 us and 8 us frames shifts by more than 1% at 9 of the 21 corners. Its worst at the bench's four phases is finding 9's falling edge at 13 us at fs_1v14_85c, -2.475% (327 ns in its 8 us frame), and -2.419% at fs_1v26_85c, where the fast PMOS of the precharge switches conducts most in reverse. Over the specified T_f range of 0.5 to 8 us the factor shifts further there. The row stays on `signoff/pending` as todo:supply_ripple.
 
 Against a largest step of 10 ns with ngspice's trtol, factor_shift_pct at ff_1v14_85c moved from 1.0068% to 1.0022% and tst_shift_ns from 123.86 to 123.47 ns, and no single shift by more than 0.005 points. One corner takes 98 to 111 s on one core (`taskset -c 6 signoff sim signoff/stretcher.toml ripple --corner tt -j 1` reads 1 min 46 s), about 20 s for each of the five transients, so the three corners add about 5 CPU-minutes to the signoff run. The run at 10 ns took 12 min 26 s.
 
@@ -531,6 +537,6 @@ ngspice can write two rows at one time stamp at a breakpoint, so equal consecuti
 
 `tests/test_jitter.tcl` checks `benches/jitter.tcl` without running the stretcher. Five frames whose T_st move by 0, 1.6, -1.6 and 0 us after the first must read 81.650 ns (the sample rms, sqrt(5.12 / 3) us, over 16). A first frame 2 us off must read 0, and a frame without a pulse, a log of another schedule and a missing log fail. The hand calculation is checked term by term for white densities against kT/C, S T / 2 over C² and the comparator's S / (2 t_d), the diode's share with and without the gate's pole, and its refusal of a diode without a pole. Every mode must write the same 20 trrandom sources, with the floor all at 0, the comparator's alone, and no flicker pole in the white mode. A source on a missing net, an unknown mode, a seed of 0, a missing environment and a corner outside the table fail.
 
-`tests/test_noise_report.tcl` checks `benches/noise_report.tcl` on run logs that `tests/cases/noise_report_make.tcl` writes under `tests/cases/noise_report`. The shares in quadrature must match a hand calculation, a floor of 1.01 ns fails and one of 0.99 ns passes, and a bench reading 6.55 or 3.45 ns against a hand calculation of 5 ns fails where 6.45 and 3.55 ns pass. In the corner report the worst jitter and the worst factor shift are picked in either order, 20.01 ns and 1.001% read not met, 19.99 ns and 0.999% met. A missing run and a garbled or nan figure fail.
+`tests/test_noise_report.tcl` checks `benches/noise_report.tcl` on run logs that `tests/cases/noise_report_make.tcl` writes under `tests/cases/noise_report`. The shares in quadrature must match a hand calculation, a floor of 1.01 ns fails and one of 0.99 ns passes, and a bench reading 6.55 or 3.45 ns against a hand calculation of 5 ns fails where 6.45 and 3.55 ns pass. In the corner report the worst jitter and the worst factor shift are picked in either order, 20.01 ns reads not met and 1.001% past 1%, and both fail the target, where 19.99 ns and 0.999% pass. A missing run and a garbled or nan figure fail.
 
 `tests/test_mc_report.tcl` checks `benches/mc_report.tcl` on sample folders that it writes under `build/tests/mc`. Five factors of 16, 16.1, 15.9, 16.2 and 15.8 must give a sigma/mean of 0.98821% and a 95% interval of 0.592071% to 2.83968%, from the chi-square quantiles of 4 degrees of freedom by hand, in either order. Factors of 15.51 and 16.49 count outside the band and 15.52 and 16.48 inside, and an interval whose upper end is just above or below 1.333% is reported as such. A missing sample, one that prints no factor, a garbled or nan factor, more samples than named, equal samples and a count below 3 fail.
